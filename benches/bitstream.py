@@ -1,0 +1,148 @@
+#!/usr/bin/env python3
+# ============================================================================
+# bitstream.py  ones-density and supply current of the modulator
+# ============================================================================
+"""Read modulator.dat from the run folder and print ones, ones_error, idd_ua.
+
+Usage: bitstream.py [FILE]   (default $SIGNOFF_DIR/modulator.dat)
+"""
+
+import os
+import sys
+
+import numpy as np
+
+SKIP_CYCLES = 8
+COUNT_CYCLES = 200
+COLUMNS = ("time", "v(clk)", "v(rst_n)", "v(dout)", "i(vdd)")
+
+
+class BitstreamError(Exception):
+    pass
+
+
+# ---------------------------------------------------------------- reading
+
+def load(path):
+    """Return a dict of column name to array from an ngspice wrdata file."""
+    if not os.path.isfile(path):
+        raise BitstreamError(f"{path}: no such file")
+    with open(path) as handle:
+        lines = [line for line in handle.read().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise BitstreamError(f"{path}: fewer than two data rows")
+
+    names = [name.lower() for name in lines[0].split()]
+    missing = [name for name in COLUMNS if name not in names]
+    if missing:
+        raise BitstreamError(f"{path}: header lacks {' '.join(missing)}")
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise BitstreamError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise BitstreamError(f"{path}:{number}: not a number") from None
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise BitstreamError(f"{path}: non-finite value")
+
+    data = {name: table[:, names.index(name)] for name in COLUMNS}
+    if np.any(np.diff(data["time"]) <= 0):
+        raise BitstreamError(f"{path}: time does not increase")
+    return data
+
+
+# ---------------------------------------------------------------- waveform helpers
+
+def crossings(time, value, level, rising):
+    """Interpolated times at which value crosses level in one direction."""
+    below = value < level
+    if rising:
+        index = np.nonzero(below[:-1] & ~below[1:])[0]
+    else:
+        index = np.nonzero(~below[:-1] & below[1:])[0]
+    fraction = (level - value[index]) / (value[index + 1] - value[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def mid_level(value):
+    return 0.5 * (value.min() + value.max())
+
+
+def average(time, value, start, stop):
+    """Time average of a piecewise-linear waveform over [start, stop]."""
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    samples = np.interp(points, time, value)
+    area = np.sum(np.diff(points) * (samples[1:] + samples[:-1]) / 2)
+    return area / (stop - start)
+
+
+# ---------------------------------------------------------------- measurement
+
+def measure(data, dc_fs):
+    time = data["time"]
+    clk = data["v(clk)"]
+    rst_n = data["v(rst_n)"]
+
+    # release of reset
+    clk_swing = clk.max() - clk.min()
+    if clk_swing <= 0:
+        raise BitstreamError("clk never toggles")
+    if rst_n.max() - rst_n.min() < 0.25 * clk_swing:
+        raise BitstreamError("rst_n never rises")
+    releases = crossings(time, rst_n, mid_level(rst_n), rising=True)
+    if releases.size == 0:
+        raise BitstreamError("rst_n never rises")
+    release = releases[0]
+
+    # counted cycles, from rising clk edge to rising clk edge
+    threshold = mid_level(clk)
+    rises = crossings(time, clk, threshold, rising=True)
+    falls = crossings(time, clk, threshold, rising=False)
+    rises = rises[rises > release]
+    needed = SKIP_CYCLES + COUNT_CYCLES
+    if rises.size < needed + 1:
+        raise BitstreamError(f"only {max(rises.size - 1, 0)} whole clk cycles after reset, "
+                             f"{needed} needed")
+    edges = rises[SKIP_CYCLES:needed + 1]
+
+    # DOUT at the falling clk edge of each cycle
+    bits = []
+    for start, stop in zip(edges[:-1], edges[1:]):
+        inside = falls[(falls > start) & (falls < stop)]
+        if inside.size != 1:
+            raise BitstreamError(f"cycle at {start:.4g} s has {inside.size} falling clk edges")
+        bits.append(np.interp(inside[0], time, data["v(dout)"]) > threshold)
+
+    ones = float(np.mean(bits))
+    idd = -average(time, data["i(vdd)"], edges[0], edges[-1])
+    return {
+        "ones": ones,
+        "ones_error": abs(ones - (1 + dc_fs) / 2),
+        "idd_ua": idd * 1e6,
+    }
+
+
+def main(argv):
+    if len(argv) > 1:
+        path = argv[1]
+    else:
+        path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "modulator.dat")
+    try:
+        dc_fs = float(os.environ.get("SIGNOFF_DC_FS", "0.25"))
+        figures = measure(load(path), dc_fs)
+    except (BitstreamError, ValueError) as error:
+        print(f"bitstream.py: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

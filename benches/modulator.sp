@@ -1,0 +1,66 @@
+modulator  whole circuit, ones-density and supply current
+* ============================================================================
+* modulator.sp  whole modulator at one DC input
+* ============================================================================
+
+.param speed    = 1
+.param dc_fs    = 0.25
+.param cm_shift = 0
+.param tclk     = {speed > 0.5 ? 488.28125n : 3.90625u}
+.param treset   = {4*tclk}
+.param tstop    = {treset + 209*tclk}
+
+.include cells/dsm.spice
+.include cells/int1.spice
+.include cells/int2.spice
+.include cells/int1_core.spice
+.include cells/ota.spice
+.include cells/cmfb.spice
+.include cells/comparator.spice
+.include cells/clkgen.spice
+.include cells/dacgate.spice
+.include cells/bias.spice
+
+* ---------------------------------------------------------------- supply
+vdd      vdd 0 {vdd}
+
+* ---------------------------------------------------------------- bridge input
+* cm_shift moves the input common mode for the crossing run at VDD/2 - 0.05 V.
+vinp     inp_src 0 {vdd/2 + cm_shift + dc_fs*0.25}
+vinn     inn_src 0 {vdd/2 + cm_shift - dc_fs*0.25}
+rinp     inp_src inp 1k
+rinn     inn_src inn 1k
+
+* ---------------------------------------------------------------- references
+vrefp    refp_src 0 {vdd/2 + 0.25}
+vrefn    refn_src 0 {vdd/2 - 0.25}
+rrefp    refp_src vrefp 100
+rrefn    refn_src vrefn 100
+
+* ---------------------------------------------------------------- digital inputs
+vclk     clk_src 0 pulse(0 {vdd} {tclk/2} 1n 1n {tclk/2 - 1n} {tclk})
+vspeed   speed_src 0 {speed*vdd}
+vrst     rst_src 0 pwl(0 0 {treset} 0 {treset + 1n} {vdd})
+rclk     clk_src clk 50
+rspeed   speed_src speed 50
+rrst     rst_src rst_n 50
+
+* ---------------------------------------------------------------- bias current
+ibias    ibias 0 5u
+rbias    ibias 0 10meg
+
+* ---------------------------------------------------------------- device
+xdut     vdd 0 clk speed rst_n inp inn vrefp vrefn ibias dout dsm
+cdout    dout 0 50f
+
+.save v(clk) v(rst_n) v(dout) i(vdd)
+.tran {tclk/100} {tstop} 0 {tclk/100}
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata modulator.dat v(clk) v(rst_n) v(dout) i(vdd)
+.endc
+
+.end

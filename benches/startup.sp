@@ -1,0 +1,73 @@
+startup  supply ramp from 0 V, integrator output common mode
+* ============================================================================
+* startup.sp  power-up of the whole modulator from 0 V
+* ============================================================================
+
+.param speed    = 1
+.param dc_fs    = 0.25
+.param tclk     = {speed > 0.5 ? 488.28125n : 3.90625u}
+.param tramp    = 10u
+.param treset   = {tramp + 8*tclk}
+.param tstop    = {tramp + 66*tclk}
+
+* The 10 us ramp is shorter than a real supply's power-up, but it still
+* starts every node and every decoupling capacitor from 0 V. The clock starts
+* at the end of the ramp, and RST_N is held low for 8 more cycles so that the
+* reset of both integrators is exercised with a running clock. The error is
+* read 64 cycles after the ramp, 56 cycles after the release.
+
+.include cells/dsm.spice
+.include cells/int1.spice
+.include cells/int2.spice
+.include cells/int1_core.spice
+.include cells/ota.spice
+.include cells/cmfb.spice
+.include cells/comparator.spice
+.include cells/clkgen.spice
+.include cells/dacgate.spice
+.include cells/bias.spice
+
+* ---------------------------------------------------------------- supply
+vdd      vdd 0 pwl(0 0 {tramp} {vdd})
+
+* ---------------------------------------------------------------- bridge input
+* Every bench level ramps with the supply, so no pin is driven above VDD.
+vinp     inp_src 0 pwl(0 0 {tramp} {vdd/2 + dc_fs*0.25})
+vinn     inn_src 0 pwl(0 0 {tramp} {vdd/2 - dc_fs*0.25})
+rinp     inp_src inp 1k
+rinn     inn_src inn 1k
+
+* ---------------------------------------------------------------- references
+vrefp    refp_src 0 pwl(0 0 {tramp} {vdd/2 + 0.25})
+vrefn    refn_src 0 pwl(0 0 {tramp} {vdd/2 - 0.25})
+rrefp    refp_src vrefp 100
+rrefn    refn_src vrefn 100
+
+* ---------------------------------------------------------------- digital inputs
+vclk     clk_src 0 pulse(0 {vdd} {tramp + tclk/2} 1n 1n {tclk/2 - 1n} {tclk})
+vspeed   speed_src 0 pwl(0 0 {tramp} {speed*vdd})
+vrst     rst_src 0 pwl(0 0 {treset} 0 {treset + 1n} {vdd})
+rclk     clk_src clk 50
+rspeed   speed_src speed 50
+rrst     rst_src rst_n 50
+
+* ---------------------------------------------------------------- bias current
+* The sink ramps too, or it would pull IBIAS below ground at 0 V supply.
+ibias    ibias 0 pwl(0 0 {tramp} 5u)
+rbias    ibias 0 10meg
+
+* ---------------------------------------------------------------- device
+xdut     vdd 0 clk speed rst_n inp inn vrefp vrefn ibias dout dsm
+cdout    dout 0 50f
+
+.save v(vdd) v(clk) v(xdut.int1p) v(xdut.int1n) v(xdut.int2p) v(xdut.int2n) v(xdut.vcmo)
+.tran {tclk/100} {tstop} 0 {tclk/100} uic
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata startup.dat v(vdd) v(clk) v(xdut.int1p) v(xdut.int1n) v(xdut.int2p) v(xdut.int2n) v(xdut.vcmo)
+.endc
+
+.end

@@ -1,0 +1,120 @@
+#!/usr/bin/env python3
+# ============================================================================
+# startup_cm.py  integrator common-mode error after power-up
+# ============================================================================
+"""Read startup.dat from the run folder and print cm_error_mv.
+
+Usage: startup_cm.py [FILE]   (default $SIGNOFF_DIR/startup.dat)
+"""
+
+import os
+import sys
+
+import numpy as np
+
+SETTLE_CYCLES = 64
+RAMP_DONE = 0.99
+COLUMNS = ("time", "v(vdd)", "v(clk)", "v(xdut.int1p)", "v(xdut.int1n)",
+           "v(xdut.int2p)", "v(xdut.int2n)", "v(xdut.vcmo)")
+INTEGRATORS = {"int1": ("v(xdut.int1p)", "v(xdut.int1n)"),
+               "int2": ("v(xdut.int2p)", "v(xdut.int2n)")}
+
+
+class StartupError(Exception):
+    pass
+
+
+# ---------------------------------------------------------------- reading
+
+def load(path):
+    """Return a dict of column name to array from an ngspice wrdata file."""
+    if not os.path.isfile(path):
+        raise StartupError(f"{path}: no such file")
+    with open(path) as handle:
+        lines = [line for line in handle.read().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise StartupError(f"{path}: fewer than two data rows")
+
+    names = [name.lower() for name in lines[0].split()]
+    missing = [name for name in COLUMNS if name not in names]
+    if missing:
+        raise StartupError(f"{path}: header lacks {' '.join(missing)}")
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise StartupError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise StartupError(f"{path}:{number}: not a number") from None
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise StartupError(f"{path}: non-finite value")
+
+    data = {name: table[:, names.index(name)] for name in COLUMNS}
+    if np.any(np.diff(data["time"]) <= 0):
+        raise StartupError(f"{path}: time does not increase")
+    return data
+
+
+def rising_crossings(time, value, level):
+    below = value < level
+    index = np.nonzero(below[:-1] & ~below[1:])[0]
+    fraction = (level - value[index]) / (value[index + 1] - value[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+# ---------------------------------------------------------------- measurement
+
+def measure(data):
+    """Worst |Vocm - vcmo| in mV of each integrator, mid-p1 and mid-p2 of
+    the cycle that starts 64 clock cycles after the supply ramp ends."""
+    time = data["time"]
+    supply = data["v(vdd)"]
+    clk = data["v(clk)"]
+
+    final = supply[-1]
+    if final <= 0 or supply[0] > 0.5 * final:
+        raise StartupError("vdd does not ramp up from 0 V")
+    ramp_end = time[np.argmax(supply >= RAMP_DONE * final)]
+
+    swing = clk.max() - clk.min()
+    if swing < 0.5 * final:
+        raise StartupError("clk never toggles")
+    rises = rising_crossings(time, clk, clk.min() + swing / 2)
+    rises = rises[rises > ramp_end]
+    if rises.size < SETTLE_CYCLES + 2:
+        raise StartupError(f"only {max(rises.size - 1, 0)} clk cycles after the ramp, "
+                           f"{SETTLE_CYCLES + 1} needed")
+    start, stop = rises[SETTLE_CYCLES], rises[SETTLE_CYCLES + 1]
+    samples = np.array([start + 0.25 * (stop - start), start + 0.75 * (stop - start)])
+
+    vcmo = np.interp(samples, time, data["v(xdut.vcmo)"])
+    errors = {}
+    for name, (positive, negative) in INTEGRATORS.items():
+        common = 0.5 * (np.interp(samples, time, data[positive])
+                        + np.interp(samples, time, data[negative]))
+        errors[name] = float(np.max(np.abs(common - vcmo))) * 1e3
+    return errors
+
+
+def main(argv):
+    if len(argv) > 1:
+        path = argv[1]
+    else:
+        path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "startup.dat")
+    try:
+        errors = measure(load(path))
+    except StartupError as error:
+        print(f"startup_cm.py: {error}", file=sys.stderr)
+        return 1
+    print(f"int1_cm_error_mv = {errors['int1']:.4g}")
+    print(f"int2_cm_error_mv = {errors['int2']:.4g}")
+    print(f"cm_error_mv = {max(errors.values()):.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,60 @@
+* ============================================================================
+* dsm.spice  second-order delta-sigma modulator top cell
+* ============================================================================
+
+.subckt dsm VDD VSS CLK SPEED RST_N INP INN VREFP VREFN IBIAS DOUT
+
+* ---------------------------------------------------------------- clocks
+xclk CLK p1 p1b p1d p1db p2 p2b p2d p2db VDD VSS clkgen
+
+* ---------------------------------------------------------------- bias and references
+xbias IBIAS speed ibf1 ibs1 ibf2 ibs2 vcmi vcmo vbc VDD VSS bias
+
+* ---------------------------------------------------------------- integrators
+xint1 INP INN VREFP VREFN dp dpb dn dnb int1p int1n
++     p1 p1b p1d p1db p2 p2b p2d p2db rst rstb vcmi vcmo vbc ibf1 ibs1 speed VDD VSS int1
+xint2 int1p int1n VREFP VREFN dp dpb dn dnb int2p int2n
++     p1 p1b p1d p1db p2 p2b p2d p2db rst rstb vcmi vcmo vbc ibf2 ibs2 speed VDD VSS int2
+
+* ---------------------------------------------------------------- quantizer and DAC
+xcmp int2p int2n p1 d db VDD VSS comparator
+xdac d db p2d dp dpb dn dnb VDD VSS dacgate
+
+* ---------------------------------------------------------------- SPEED buffer
+* Two inverters, so the pad edge never reaches the RCM and Rc switches
+* of both op-amps and the bias fingers directly.
+xspn1  speedb SPEED VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1   $ minimum logic device
+xspp1  speedb SPEED VDD VDD sg13_lv_pmos w=1u   l=0.13u ng=1   $ twice the NMOS for mobility
+xspn2  speed  speedb VSS VSS sg13_lv_nmos w=1u  l=0.13u ng=1   $ drives two ota and the bias
+xspp2  speed  speedb VDD VDD sg13_lv_pmos w=2u  l=0.13u ng=1
+
+* ---------------------------------------------------------------- reset buffer
+* rst drives every reset switch gate of both integrators and cmfbs, about
+* 0.3 pF with wiring, so the last stages are four times the first.
+xrsn1  rst    RST_N VSS VSS sg13_lv_nmos w=1u   l=0.13u ng=1   $ about 0.3 pF of reset gates
+xrsp1  rst    RST_N VDD VDD sg13_lv_pmos w=2u   l=0.13u ng=2
+xrsn2  rstb   rst   VSS VSS sg13_lv_nmos w=1u   l=0.13u ng=1   $ complement for the PMOS halves
+xrsp2  rstb   rst   VDD VDD sg13_lv_pmos w=2u   l=0.13u ng=2
+
+* ---------------------------------------------------------------- output buffer
+* DOUT leaves the block with up to 50 fF of routing; the latch output q
+* sees only this buffer's gate.
+xdon1  doutb  d     VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1   $ light load on the latch
+xdop1  doutb  d     VDD VDD sg13_lv_pmos w=1u   l=0.13u ng=1
+xdon2  DOUT   doutb VSS VSS sg13_lv_nmos w=1u   l=0.13u ng=1   $ 50 fF in under 1 ns
+xdop2  DOUT   doutb VDD VDD sg13_lv_pmos w=2u   l=0.13u ng=1
+
+* ---------------------------------------------------------------- wire loads
+* estimated wire loads: phase lines run past both integrators and both cmfbs
+xwp1   p1    VSS cparasitic c=40f
+xwp2   p2    VSS cparasitic c=40f
+xwp1d  p1d   VSS cparasitic c=30f
+xwp2d  p2d   VSS cparasitic c=20f
+xwdp   dp    VSS cparasitic c=30f
+xwdn   dn    VSS cparasitic c=30f
+xwrst  rst   VSS cparasitic c=40f
+* estimated wire loads: int1 output to int2 input across the array
+xwi1p  int1p VSS cparasitic c=15f
+xwi1n  int1n VSS cparasitic c=15f
+
+.ends dsm

@@ -1,0 +1,134 @@
+# ============================================================================
+# test_startup_cm.py  tests of the start-up common-mode measurement
+# ============================================================================
+
+import importlib.util
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "benches" / "startup_cm.py"
+CASES = ROOT / "tests" / "cases"
+
+spec = importlib.util.spec_from_file_location("startup_cm", SCRIPT)
+startup_cm = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(startup_cm)
+
+PERIOD = 488.28125e-9
+EDGE = 1e-9
+VDD = 1.2
+RAMP = 10e-6
+HEADER = (" time            v(vdd)          v(clk)          v(xdut.int1p)   v(xdut.int1n)"
+          "   v(xdut.int2p)   v(xdut.int2n)   v(xdut.vcmo)\n")
+
+
+# ---------------------------------------------------------------- waveform writer
+
+def write_dat(path, cycles=70, int1=(0.012, -0.020), int2=(0.007, 0.004), ramp=True):
+    """Write an ngspice-style wrdata file.
+
+    The clock starts at the end of the supply ramp. Each integrator's output
+    common mode sits (p1, p2) volts off vcmo in cycle 64 after the ramp, and
+    0.3 V off in every other cycle, so a miscounted cycle shows.
+    """
+    vcmo = VDD / 2
+    rows = []
+    for cycle in range(cycles):
+        start = RAMP + (cycle + 0.5) * PERIOD
+        for offset, clk, phase in ((0, 0, 1), (EDGE, VDD, 0), (PERIOD / 2, VDD, 0),
+                                   (PERIOD / 2 + EDGE, 0, 1), (PERIOD - EDGE, 0, 1)):
+            shift = [(0.3, 0.3), (0.3, 0.3)]
+            if cycle == 64:
+                shift = [(int1[phase], 0), (int2[phase], 0)]
+            time = start + offset
+            rows.append([time, VDD, clk,
+                         vcmo + shift[0][0] + 0.15, vcmo + shift[0][0] - 0.15,
+                         vcmo + shift[1][0] - 0.1, vcmo + shift[1][0] + 0.1, vcmo])
+    table = np.array(rows)
+    ramp_rows = []
+    for time in np.linspace(0, RAMP, 11):
+        level = VDD * time / RAMP if ramp else VDD
+        ramp_rows.append([time, level, 0, level / 2, level / 2, level / 2, level / 2, level / 2])
+    table = np.vstack((ramp_rows, table))
+    with open(path, "w") as handle:
+        handle.write(HEADER)
+        for row in table:
+            handle.write(" " + "  ".join(f"{value: .8e}" for value in row) + "\n")
+    return path
+
+
+def run_main(path, capsys):
+    code = startup_cm.main(["startup_cm.py", str(path)])
+    captured = capsys.readouterr()
+    figures = {}
+    for line in captured.out.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return code, figures, captured.err
+
+
+# ---------------------------------------------------------------- known answers
+
+def test_known_error(tmp_path, capsys):
+    code, figures, _ = run_main(write_dat(tmp_path / "startup.dat"), capsys)
+    assert code == 0
+    assert figures["int1_cm_error_mv"] == pytest.approx(20.0, abs=0.01)
+    assert figures["int2_cm_error_mv"] == pytest.approx(7.0, abs=0.01)
+    assert figures["cm_error_mv"] == pytest.approx(20.0, abs=0.01)
+
+
+def test_worst_integrator_first_order(tmp_path, capsys):
+    path = write_dat(tmp_path / "startup.dat", int1=(0.031, 0.002), int2=(0.001, 0.017))
+    code, figures, _ = run_main(path, capsys)
+    assert code == 0
+    assert figures["cm_error_mv"] == pytest.approx(31.0, abs=0.01)
+
+
+def test_worst_integrator_second_order(tmp_path, capsys):
+    path = write_dat(tmp_path / "startup.dat", int1=(0.002, 0.017), int2=(-0.044, 0.001))
+    code, figures, _ = run_main(path, capsys)
+    assert code == 0
+    assert figures["cm_error_mv"] == pytest.approx(44.0, abs=0.01)
+
+
+def test_worst_phase_both_orders(tmp_path, capsys):
+    for int1, worst in (((0.005, -0.009), 9.0), ((-0.009, 0.005), 9.0)):
+        path = write_dat(tmp_path / "startup.dat", int1=int1, int2=(0, 0))
+        code, figures, _ = run_main(path, capsys)
+        assert code == 0
+        assert figures["int1_cm_error_mv"] == pytest.approx(worst, abs=0.01)
+
+
+def test_environment_folder(tmp_path):
+    write_dat(tmp_path / "startup.dat")
+    result = subprocess.run([sys.executable, str(SCRIPT)], capture_output=True, text=True,
+                            env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"})
+    assert result.returncode == 0
+    assert "cm_error_mv = 20" in result.stdout
+
+
+# ---------------------------------------------------------------- bad input
+
+def test_missing_file_fails(tmp_path, capsys):
+    code, figures, error = run_main(tmp_path / "startup.dat", capsys)
+    assert code != 0 and not figures and "no such file" in error
+
+
+@pytest.mark.parametrize("name", ["startup_garbled.dat", "startup_no_vcmo.dat"])
+def test_garbled_file_fails(name, capsys):
+    code, figures, error = run_main(CASES / name, capsys)
+    assert code != 0 and not figures and error
+
+
+def test_too_short_fails(tmp_path, capsys):
+    code, figures, error = run_main(write_dat(tmp_path / "startup.dat", cycles=64), capsys)
+    assert code != 0 and not figures and "cycles" in error
+
+
+def test_no_ramp_fails(tmp_path, capsys):
+    code, figures, error = run_main(write_dat(tmp_path / "startup.dat", ramp=False), capsys)
+    assert code != 0 and not figures and "ramp" in error
