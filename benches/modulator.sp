@@ -53,6 +53,21 @@ rbias    ibias 0 10meg
 xdut     vdd 0 clk speed rst_n inp inn vrefp vrefn ibias dout dsm
 cdout    dout 0 50f
 
+* ---------------------------------------------------------------- operating point
+* The latches of clkgen and the comparator stall the operating point, so
+* every node gets 100 Gohm to ground.
+.option rshunt=1e11
+
+* Bits are counted, not settled voltages, so reltol is relaxed to 1e-3,
+* which halves the run time.
+.option reltol=1e-3
+
+* cmc is held only by the CMFB capacitors, so its operating point is given
+* here, a little below the level the CMFB settles to at each corner.
+.param cmc0 = {0.38 - 0.625*(vdd - 1.08)}
+.ic v(xdut.xint1.cmc)={cmc0} v(xdut.xint2.cmc)={cmc0}
+.ic v(xdut.int1p)={vdd/2} v(xdut.int1n)={vdd/2} v(xdut.int2p)={vdd/2} v(xdut.int2n)={vdd/2}
+
 .save v(clk) v(rst_n) v(dout) i(vdd)
 .tran {tclk/100} {tstop} 0 {tclk/100}
 

@@ -56,5 +56,11 @@ xwrst  rst   VSS cparasitic c=40f
 * estimated wire loads: int1 output to int2 input across the array
 xwi1p  int1p VSS cparasitic c=15f
 xwi1n  int1n VSS cparasitic c=15f
+* estimated wire loads: pins to the switches of int1 and int2
+xwinp  INP   VSS cparasitic c=20f
+xwinn  INN   VSS cparasitic c=20f
+xwrfp  VREFP VSS cparasitic c=40f
+xwrfn  VREFN VSS cparasitic c=40f
+xwclk  CLK   VSS cparasitic c=10f
 
 .ends dsm

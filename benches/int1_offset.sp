@@ -1,0 +1,110 @@
+int1_offset  first integrator input-referred offset
+* ============================================================================
+* int1_offset.sp  first integrator offset from its output ramp
+* ============================================================================
+
+.param speed  = 1
+.param dc_fs  = 0.25
+.param tclk   = {speed > 0.5 ? 488.28125n : 3.90625u}
+.param tstart = 10n
+.param trel   = {tstart + 50n}
+.param tfirst = {tstart + tclk - 5n}
+.param tlast  = {tstart + 9*tclk - 5n}
+.param tstop  = {tstart + 9*tclk}
+
+.include cells/int1.spice
+.include cells/int1_core.spice
+.include cells/ota.spice
+.include cells/cmfb.spice
+.include cells/clkgen.spice
+.include cells/bias.spice
+
+* ---------------------------------------------------------------- supply
+vdd      vdd 0 {vdd}
+
+* ---------------------------------------------------------------- inputs and references
+* All four at VDD/2, so every output movement is the integrator's own.
+vinp     inp_src 0 {vdd/2}
+vinn     inn_src 0 {vdd/2}
+rinp     inp_src inp 1k
+rinn     inn_src inn 1k
+vrefp    refp_src 0 {vdd/2}
+vrefn    refn_src 0 {vdd/2}
+rrefp    refp_src vrefp 100
+rrefn    refn_src vrefn 100
+
+* ---------------------------------------------------------------- digital inputs
+* The reset is released 50 ns into the first p1, to keep each mismatch
+* sample short.
+vclk     clk_src 0 pulse(0 {vdd} {tstart} 1n 1n {tclk/2 - 1n} {tclk})
+vspeed   speed_src 0 {speed*vdd}
+vrst     rst_src 0 pwl(0 {vdd} {trel} {vdd} {trel + 1n} 0)
+vrstb    rstb_src 0 pwl(0 0 {trel} 0 {trel + 1n} {vdd})
+rclk     clk_src clk 50
+rspeed   speed_src speed 50
+rrst     rst_src rst 50
+rrstb    rstb_src rstb 50
+
+* ---------------------------------------------------------------- bias current
+ibias    ibias 0 5u
+rbias    ibias 0 10meg
+
+* ---------------------------------------------------------------- circuit
+xclk     clk p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 clkgen
+xbias    ibias speed ibf1 ibs1 ibf2 ibs2 vcmi vcmo vbc vdd 0 bias
+
+* the second op-amp's bias diodes
+xpf2     ibf2  ibf2  vdd   vdd  sg13_lv_pmos w=4u l=1u ng=1
+xps2     ibs2  ibs2  vdd   vdd  sg13_lv_pmos w=2u l=0.5u ng=1
+
+* The DAC is held at d = 1, so dp follows p2d and dn stays off.
+xint1    inp inn vrefp vrefn p2d p2db 0 vdd int1p int1n p1 p1b p1d p1db p2 p2b p2d p2db
++        rst rstb vcmi vcmo vbc ibf1 ibs1 speed vdd 0 int1
+
+* next stage: the sampling capacitance of the second integrator, one unit
+* a side. Its switches and the DAC gate are left out to keep each mismatch
+* sample well inside 30 s.
+xc2p     vcmi  int1p cap_cmim w=12.9u l=12.9u
+xc2n     vcmi  int1n cap_cmim w=12.9u l=12.9u
+
+* estimated wire loads: phase lines and the int1 to int2 route
+xwp1     p1    0 cparasitic c=40f
+xwp2     p2    0 cparasitic c=40f
+xwp1d    p1d   0 cparasitic c=30f
+xwp2d    p2d   0 cparasitic c=50f
+xwi1p    int1p 0 cparasitic c=15f
+xwi1n    int1n 0 cparasitic c=15f
+
+* The clkgen latch stalls the operating point at slow_cold, so every node
+* gets 100 Gohm to ground.
+.option rshunt=1e11
+
+* cmc is held only by the CMFB capacitors, so its operating point is set
+* here, a little below the level the CMFB settles to at each corner. Started
+* above it, the output stage leaves the operating point at mA and takes tens
+* of us to recover.
+.param cmc0 = {0.38 - 0.625*(vdd - 1.08)}
+.ic v(xint1.cmc)={cmc0}
+.ic v(int1p)={vdd/2} v(int1n)={vdd/2}
+
+.csparam tfirst = {tfirst}
+.csparam tlast  = {tlast}
+
+.tran 4n {tstop}
+
+.control
+save v(int1p) v(int1n)
+run
+
+* Both samples are taken at the end of p2, the first after one integration
+* so that the release transient has settled. Each p2 between them moves the
+* differential output by Cs1/Ci1 = 1/2 of the input-referred offset.
+meas tran vfirstp find v(int1p) at=$&tfirst
+meas tran vfirstn find v(int1n) at=$&tfirst
+meas tran vlastp find v(int1p) at=$&tlast
+meas tran vlastn find v(int1n) at=$&tlast
+let vos_mv = 1000*((vlastp - vlastn) - (vfirstp - vfirstn))/(8*0.5)
+print vos_mv
+.endc
+
+.end

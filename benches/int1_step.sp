@@ -1,0 +1,98 @@
+int1_step  first integrator settling after a full-scale reference step
+* ============================================================================
+* int1_step.sp  first integrator reference step settling
+* ============================================================================
+
+.param speed  = 1
+.param dc_fs  = 0.25
+.param tclk   = {speed > 0.5 ? 488.28125n : 3.90625u}
+.param tstart = 10n
+.param trel   = {tstart + 2*tclk + 50n}
+.param tstep  = {tstart + 10*tclk + 50n}
+.param tstop  = {tstart + 11*tclk + 20n}
+
+.include cells/int1.spice
+.include cells/int2.spice
+.include cells/int1_core.spice
+.include cells/ota.spice
+.include cells/cmfb.spice
+.include cells/comparator.spice
+.include cells/clkgen.spice
+.include cells/dacgate.spice
+.include cells/bias.spice
+
+* ---------------------------------------------------------------- supply
+vdd      vdd 0 {vdd}
+
+* ---------------------------------------------------------------- bridge input
+vinp     inp_src 0 {vdd/2}
+vinn     inn_src 0 {vdd/2}
+rinp     inp_src inp 1k
+rinn     inn_src inn 1k
+
+* ---------------------------------------------------------------- references
+* Equal until tstep, during p1 of the eleventh cycle, then full scale.
+vrefp    refp_src 0 pwl(0 {vdd/2} {tstep} {vdd/2} {tstep + 1n} {vdd/2 + 0.25})
+vrefn    refn_src 0 pwl(0 {vdd/2} {tstep} {vdd/2} {tstep + 1n} {vdd/2 - 0.25})
+rrefp    refp_src vrefp 100
+rrefn    refn_src vrefn 100
+
+* ---------------------------------------------------------------- digital inputs
+* The reset is released in p1 of the third cycle, eight cycles before the
+* step. d is held at 1, so every p2 connects botp to vrefp.
+vclk     clk_src 0 pulse(0 {vdd} {tstart} 1n 1n {tclk/2 - 1n} {tclk})
+vspeed   speed_src 0 {speed*vdd}
+vrst     rst_src 0 pwl(0 {vdd} {trel} {vdd} {trel + 1n} 0)
+vrstb    rstb_src 0 pwl(0 0 {trel} 0 {trel + 1n} {vdd})
+rclk     clk_src clk 50
+rspeed   speed_src speed 50
+rrst     rst_src rst 50
+rrstb    rstb_src rstb 50
+
+* ---------------------------------------------------------------- bias current
+ibias    ibias 0 5u
+rbias    ibias 0 10meg
+
+* ---------------------------------------------------------------- circuit
+xclk     clk p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 clkgen
+xbias    ibias speed ibf1 ibs1 ibf2 ibs2 vcmi vcmo vbc vdd 0 bias
+xdac     vdd 0 p2d dp dpb dn dnb vdd 0 dacgate
+xint1    inp inn vrefp vrefn dp dpb dn dnb int1p int1n p1 p1b p1d p1db p2 p2b p2d p2db
++        rst rstb vcmi vcmo vbc ibf1 ibs1 speed vdd 0 int1
+
+* next stage: the second integrator and the comparator behind it
+xint2    int1p int1n vrefp vrefn dp dpb dn dnb int2p int2n p1 p1b p1d p1db p2 p2b p2d p2db
++        rst rstb vcmi vcmo vbc ibf2 ibs2 speed vdd 0 int2
+xcmp     int2p int2n p1 q qb vdd 0 comparator
+
+* estimated wire loads: phase lines and the int1 to int2 route
+xwp1     p1    0 cparasitic c=40f
+xwp2     p2    0 cparasitic c=40f
+xwp1d    p1d   0 cparasitic c=30f
+xwp2d    p2d   0 cparasitic c=20f
+xwdp     dp    0 cparasitic c=30f
+xwdn     dn    0 cparasitic c=30f
+xwi1p    int1p 0 cparasitic c=15f
+xwi1n    int1n 0 cparasitic c=15f
+
+* The latches of clkgen and the comparator stall the operating point at
+* slow_cold, so every node gets 100 Gohm to ground.
+.option rshunt=1e11
+
+* cmc is held only by the CMFB capacitors, so its operating point is set
+* here, a little below the level the CMFB settles to at each corner. Started
+* above it, the output stage leaves the operating point at mA and takes tens
+* of us to recover.
+.param cmc0 = {0.38 - 0.625*(vdd - 1.08)}
+.ic v(xint1.cmc)={cmc0} v(xint2.cmc)={cmc0}
+.ic v(int1p)={vdd/2} v(int1n)={vdd/2} v(int2p)={vdd/2} v(int2n)={vdd/2}
+
+.tran 0.1n {tstop} 0 0.5n
+
+.control
+save v(int1p) v(int1n) v(p2) v(vrefp) v(vrefn)
+run
+wrdata int1_step.txt v(int1p)-v(int1n) v(p2) v(vrefp)-v(vrefn)
+.endc
+
+.end
