@@ -1,0 +1,88 @@
+* ============================================================================
+* ota.spice  class AB-AB Miller op-amp
+* ============================================================================
+* The kit subcircuits compute junction areas and perimeters from w and ng.
+
+.subckt ota inp inn outp outn cmc ibf ibs speed vdd vss
+
+* ---------------------------------------------------------------- bias
+* first-stage reference
+xpf    ibf   ibf   vdd   vdd   sg13_lv_pmos w=4u    l=1u   ng=1   $ 2 uA unit
+xptail tail  ibf   vdd   vdd   sg13_lv_pmos w=12u   l=1u   ng=3   $ 6 uA, no cascode: 0.27 V left at slow_cold
+
+* second-stage reference
+xps    ibs   ibs   vdd   vdd   sg13_lv_pmos w=3.2u  l=0.8u ng=1   $ 2 uA unit, same L as every copy
+
+* NMOS reference
+xpnb   vbn   ibs   vdd   vdd   sg13_lv_pmos w=1.6u  l=0.8u ng=1   $ half unit, 1 uA
+xnnb   vbn   vbn   vss   vss   sg13_lv_nmos w=1u    l=2u   ng=1
+
+* Y cascode gate
+xpcb   vbpc  vbpc  vdd   vdd   sg13_lv_pmos w=0.5u  l=2u   ng=1   $ 8x the cascode density, 0.14 V on the load at slow_cold
+xncb   vbpc  vbn   vss   vss   sg13_lv_nmos w=1u    l=2u   ng=1
+
+* ---------------------------------------------------------------- input stage
+* bulk at tail, so no body effect at vcmi
+xm1p   xn    inp   tail  tail  sg13_lv_pmos w=20u   l=1u   ng=4   $ weak inversion, 0.7 mV sigma of pair offset
+xm1n   xp    inn   tail  tail  sg13_lv_pmos w=20u   l=1u   ng=4
+
+* loads, gates at the RCM midpoint
+xm2p   xp    cm    vss   vss   sg13_lv_nmos w=2u    l=1u   ng=1   $ small, X pole above 140 MHz at slow_cold
+xm2n   xn    cm    vss   vss   sg13_lv_nmos w=2u    l=1u   ng=1
+
+* common-mode control, 1 uA each at vcmo
+xcmp   xp    cmc   vss   vss   sg13_lv_nmos w=1u    l=1u   ng=1   $ replicated in bias for vbc
+xcmn   xn    cmc   vss   vss   sg13_lv_nmos w=1u    l=1u   ng=1
+
+* RCM, 70 kohm, and 420 kohm at speed 0 with the upper segment open
+xrcp   xp    rp    vss   rppd w=0.5u l=134u b=0
+xrxp   rp    cm    vss   rppd w=0.5u l=673u b=0
+xsrp   rp    speed cm    vss   sg13_lv_nmos w=2u    l=0.13u ng=1  $ under 1 kohm at slow_cold
+xrcn   xn    rn    vss   rppd w=0.5u l=134u b=0
+xrxn   rn    cm    vss   rppd w=0.5u l=673u b=0
+xsrn   rn    speed cm    vss   sg13_lv_nmos w=2u    l=0.13u ng=1
+
+* ---------------------------------------------------------------- second stage
+* No NMOS cascode: Y is only 0.12 V at fast_hot at speed 0, below two
+* saturation voltages.
+xm3p   yp    xp    vss   vss   sg13_lv_nmos w=2u    l=1u   ng=1   $ 1:1 with the load, 2 uA
+xm3n   yn    xn    vss   vss   sg13_lv_nmos w=2u    l=1u   ng=1
+
+xm4p   ap    ibs   vdd   vdd   sg13_lv_pmos w=3.2u  l=0.8u ng=1   $ 2 uA
+xm4cp  yp    vbpc  ap    vdd   sg13_lv_pmos w=3.2u  l=0.8u ng=1
+xm4n   an    ibs   vdd   vdd   sg13_lv_pmos w=3.2u  l=0.8u ng=1
+xm4cn  yn    vbpc  an    vdd   sg13_lv_pmos w=3.2u  l=0.8u ng=1
+
+* ---------------------------------------------------------------- output stage
+xonp   outp  yp    vss   vss   sg13_lv_nmos w=14.4u l=0.8u ng=2   $ 24 uA in moderate inversion for the 0.2 V swing end
+xopp   outp  zp    vdd   vdd   sg13_lv_pmos w=38.4u l=0.8u ng=4   $ 12 ibs units, 24 uA
+xonn   outn  yn    vss   vss   sg13_lv_nmos w=14.4u l=0.8u ng=2
+xopn   outn  zn    vdd   vdd   sg13_lv_pmos w=38.4u l=0.8u ng=4
+
+* CBAT and RLarge
+* RLarge is a PMOS in weak inversion, about 50 Mohm. Its corner with CBAT
+* must lie far below the clock, or the doublet slows settling, and it must
+* still swamp the gate leakage of the output PMOS (tens of pA hot).
+xcbp   yp    zp    cap_cmim w=25.8u l=25.8u                    $ 1 pF, four times the output PMOS gate
+xrlp   zp    vrl   ibs   vdd   sg13_lv_pmos w=0.2u  l=2u   ng=1
+xcbn   yn    zn    cap_cmim w=25.8u l=25.8u
+xrln   zn    vrl   ibs   vdd   sg13_lv_pmos w=0.2u  l=2u   ng=1
+
+* RLarge gate
+xprl   vrl   vrl   ibs   vdd   sg13_lv_pmos w=1.5u  l=1u   ng=1   $ 15x the RLarge current density
+xnrl   vrl   vbn   vss   vss   sg13_lv_nmos w=0.15u l=10u  ng=1   $ about 7 nA
+
+* ---------------------------------------------------------------- compensation
+* Rc, 4 kohm, and 36 kohm at speed 0 with the upper segment open. The x9 step
+* exceeds the x6 of the currents because it keeps the zero on the output
+* pole, where speed 0 has its lowest margin.
+xrc1p  yp    qp    vss   rppd w=1u l=15.4u b=0
+xrc2p  qp    mp    vss   rppd w=1u l=123u b=0
+xscp   qp    speed mp    vss   sg13_lv_nmos w=2u    l=0.13u ng=1
+xccp   mp    outp  cap_cmim w=21u l=21u                        $ 0.66 pF, loop at 13 MHz in p2 at fast_hot
+xrc1n  yn    qn    vss   rppd w=1u l=15.4u b=0
+xrc2n  qn    mn    vss   rppd w=1u l=123u b=0
+xscn   qn    speed mn    vss   sg13_lv_nmos w=2u    l=0.13u ng=1
+xccn   mn    outn  cap_cmim w=21u l=21u
+
+.ends ota
