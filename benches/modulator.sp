@@ -58,13 +58,18 @@ cdout    dout 0 50f
 * every node gets 100 Gohm to ground.
 .option rshunt=1e11
 
-* Bits are counted, not settled voltages, so reltol is relaxed to 1e-3,
-* which halves the run time.
-.option reltol=1e-3
+* Bits are counted, not settled voltages, so reltol is relaxed to 5e-4,
+* which cuts the run time by a third. At 1e-3 the step collapsed at the
+* input switches now and then (timestep too small at inp), most often at
+* 256 kS/s; gmin at 1e-11 (10 pA at 1 V across each junction) is kept for
+* the same reason.
+.option reltol=5e-4 gmin=1e-11
 
 * cmc is held only by the CMFB capacitors, so its operating point is given
-* here, a little below the level the CMFB settles to at each corner.
-.param cmc0 = {0.38 - 0.625*(vdd - 1.08)}
+* here, about 10 mV below the level the CMFB settles to at each corner and
+* speed. Started above it, the class-AB output stage sits at mA and takes
+* RLarge times CBAT (tens of us) to recover, which shows in idd_ua.
+.param cmc0 = {speed > 0.5 ? 0.38 - 0.625*(vdd - 1.08) : 0.32 - 0.80*(vdd - 1.08)}
 .ic v(xdut.xint1.cmc)={cmc0} v(xdut.xint2.cmc)={cmc0}
 .ic v(xdut.int1p)={vdd/2} v(xdut.int1n)={vdd/2} v(xdut.int2p)={vdd/2} v(xdut.int2n)={vdd/2}
 
