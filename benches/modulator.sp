@@ -58,12 +58,11 @@ cdout    dout 0 50f
 * every node gets 100 Gohm to ground.
 .option rshunt=1e11
 
-* Bits are counted, not settled voltages, so reltol is relaxed to 5e-4,
-* which cuts the run time by a third. At 1e-3 the step collapsed at the
-* input switches now and then (timestep too small at inp), most often at
-* 256 kS/s; gmin at 1e-11 (10 pA at 1 V across each junction) is kept for
-* the same reason.
-.option reltol=5e-4 gmin=1e-11
+* The step collapsed now and then at the input switches (timestep too
+* small at inp) when reltol was relaxed to 5e-4 or 1e-3, so the whole-circuit
+* runs keep the configuration's 1e-4. gmin at 1e-11 (10 pA at 1 V across
+* each junction) is kept from the same search.
+.option gmin=1e-11
 
 * cmc is held only by the CMFB capacitors, so its operating point is given
 * here, about 10 mV below the level the CMFB settles to at each corner and

@@ -62,11 +62,14 @@ xs2sm    s2ss   ngsw   vss   vss sg13_lv_nmos w=2.5u l=8u    ng=5
 xs2sc    ibs2   vcsw   s2ss  vss sg13_lv_nmos w=20u  l=1u    ng=5
 
 * ---------------------------------------------------------------- cmc replica
-* The diode is exactly the ota cmc device, so vbc tracks its gate voltage.
+* The diode stack is exactly the ota cmc stack, so vbc tracks its gate voltage.
 xrepf    vbc    ibias  vdd   vdd sg13_lv_pmos w=1u   l=4u    ng=1   $ 0.167 uA, both speeds
 xrepsm   reps   ibias  vdd   vdd sg13_lv_pmos w=5u   l=4u    ng=5   $ 0.833 uA at speed 1
 xrepsw   reps   speedb vbc   vdd sg13_lv_pmos w=1u   l=0.13u ng=1   $ drain switch
-xrep     vbc    vbc    vss   vss sg13_lv_nmos w=1u   l=1u    ng=1   $ ota cmc device
+xrep     vbc    vbc    vbc1  vss sg13_lv_nmos w=4u   l=1u    ng=4   $ ota cmc stack
+xrepb    vbc1   vbc    vbc2  vss sg13_lv_nmos w=4u   l=1u    ng=4
+xrepc    vbc2   vbc    vbc3  vss sg13_lv_nmos w=4u   l=1u    ng=4
+xrepd    vbc3   vbc    vss   vss sg13_lv_nmos w=4u   l=1u    ng=4
 xcvbc    vbc    vss    cap_cmim w=25.8u l=25.8u                     $ 1.0 pF
 
 * ---------------------------------------------------------------- common-mode dividers

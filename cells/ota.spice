@@ -27,12 +27,30 @@ xm1p   xn    inp   tail  tail  sg13_lv_pmos w=20u   l=1u   ng=4   $ weak inversi
 xm1n   xp    inn   tail  tail  sg13_lv_pmos w=20u   l=1u   ng=4
 
 * loads, gates at the RCM midpoint
-xm2p   xp    cm    vss   vss   sg13_lv_nmos w=2u    l=1u   ng=1   $ small, X pole above 140 MHz at slow_cold
-xm2n   xn    cm    vss   vss   sg13_lv_nmos w=2u    l=1u   ng=1
+* Each load is four stacked rows of four 2u/1u fingers, 16 times the area of
+* one 2u/1u device at the same W/L. A single long device of that W/L sits
+* 30 mV lower in VGS and breaks the mirror to M3.
+xm2p   xp    cm    sp1   vss   sg13_lv_nmos w=8u    l=1u   ng=4   $ 16x area for offset
+xm2pb  sp1   cm    sp2   vss   sg13_lv_nmos w=8u    l=1u   ng=4
+xm2pc  sp2   cm    sp3   vss   sg13_lv_nmos w=8u    l=1u   ng=4
+xm2pd  sp3   cm    vss   vss   sg13_lv_nmos w=8u    l=1u   ng=4
+xm2n   xn    cm    sn1   vss   sg13_lv_nmos w=8u    l=1u   ng=4
+xm2nb  sn1   cm    sn2   vss   sg13_lv_nmos w=8u    l=1u   ng=4
+xm2nc  sn2   cm    sn3   vss   sg13_lv_nmos w=8u    l=1u   ng=4
+xm2nd  sn3   cm    vss   vss   sg13_lv_nmos w=8u    l=1u   ng=4
 
 * common-mode control, 1 uA each at vcmo
-xcmp   xp    cmc   vss   vss   sg13_lv_nmos w=1u    l=1u   ng=1   $ replicated in bias for vbc
-xcmn   xn    cmc   vss   vss   sg13_lv_nmos w=1u    l=1u   ng=1
+* Stacked 1u/1u units like the loads, and the replica in bias is the same
+* stack. A single 4u/4u device settles cmc 50 mV lower, below the level the
+* benches start it at, and the first cycles then recover slowly.
+xcmp   xp    cmc   cp1   vss   sg13_lv_nmos w=4u    l=1u   ng=4   $ 16x area for offset
+xcmpb  cp1   cmc   cp2   vss   sg13_lv_nmos w=4u    l=1u   ng=4
+xcmpc  cp2   cmc   cp3   vss   sg13_lv_nmos w=4u    l=1u   ng=4
+xcmpd  cp3   cmc   vss   vss   sg13_lv_nmos w=4u    l=1u   ng=4
+xcmn   xn    cmc   cn1   vss   sg13_lv_nmos w=4u    l=1u   ng=4
+xcmnb  cn1   cmc   cn2   vss   sg13_lv_nmos w=4u    l=1u   ng=4
+xcmnc  cn2   cmc   cn3   vss   sg13_lv_nmos w=4u    l=1u   ng=4
+xcmnd  cn3   cmc   vss   vss   sg13_lv_nmos w=4u    l=1u   ng=4
 
 * RCM, 70 kohm, and 420 kohm at speed 0 with the upper segment open
 xrcp   xp    rp    vss   rppd w=0.5u l=134u b=0
@@ -45,8 +63,8 @@ xsrn   rn    speed cm    vss   sg13_lv_nmos w=2u    l=0.13u ng=1
 * ---------------------------------------------------------------- second stage
 * No NMOS cascode: Y is only 0.12 V at fast_hot at speed 0, below two
 * saturation voltages.
-xm3p   yp    xp    vss   vss   sg13_lv_nmos w=2u    l=1u   ng=1   $ 1:1 with the load, 2 uA
-xm3n   yn    xn    vss   vss   sg13_lv_nmos w=2u    l=1u   ng=1
+xm3p   yp    xp    vss   vss   sg13_lv_nmos w=1.8u  l=1u   ng=1   $ 2 uA, narrowed for the body effect in the load stack
+xm3n   yn    xn    vss   vss   sg13_lv_nmos w=1.8u  l=1u   ng=1
 
 xm4p   ap    ibs   vdd   vdd   sg13_lv_pmos w=3.2u  l=0.8u ng=1   $ 2 uA
 xm4cp  yp    vbpc  ap    vdd   sg13_lv_pmos w=3.2u  l=0.8u ng=1

@@ -97,9 +97,182 @@ cause and the fix that was made. All runs are on the schematic.
 2 Attempts at missed limits
 ===========================
 
-ATTEMPTS
+Each attempt names its bench, corner and speed. All runs are on the
+schematic.
+
+2.1 Offset
+----------
+
+The offset row asks for |mean| + 3 sigma of at most 5 mV over 40 mismatch
+samples of int1_offset at typical.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 52 40
+
+   * - Attempt
+     - Change
+     - Figure
+   * - 1
+     - First cut: loads 2u/1u, common-mode devices 1u/1u, input pair
+       20u/1u with 4 fingers.
+     - 8.67 mV (mean 0.05 mV, sigma 2.87 mV)
+   * - 2
+     - Loads as a stack of two 4u/1u (4 times the area), common-mode
+       devices and their replica in bias 4u/4u.
+     - 5.31 mV (sigma 1.68 mV), and settling 239 ns at slow_cold because
+       the 4u/4u devices moved cmc 50 mV down, below its start level
+   * - 3
+     - Loads as four stacked rows of four 2u/1u fingers (16 times the
+       area), common-mode devices and replica as four stacked rows of 1u/1u
+       units, second-stage devices 2u to 1.8u for the body effect in the
+       stack (kept).
+     - 3.76 mV (mean -0.05 mV, sigma 1.24 mV), met
+
+A single long device of the same W/L does not replace the stack, because
+in this kit the gate voltage falls with length at the same current density
+(31 mV less for 4u/2u than for 2u/1u at 2 uA). The mirror from the loads to
+the second stage then breaks and Y goes to the rail (attempt 1 of this
+search, no operating point near vcmo).
+
+Attempt 3 costs 5.6 degrees of phase margin at slow_cold and 256 kS/s
+(58.7 degrees, 64.3 before) from the larger drain capacitance at X. The
+input-referred sigma of each pair, found by shifting one gate by 1 mV, is
+0.70 mV for the input pair, 0.51 mV for the loads, 0.46 mV for the
+common-mode devices, 0.94 mV for the second-stage devices and 0.37 mV for
+the second-stage PMOS, 1.40 mV in all.
+
+The switch network adds tens of uV, because the top-plate charge cancels
+between the sides.
+
+2.2 Run time of the whole circuit
+---------------------------------
+
+A whole-circuit run of 208 cycles after reset should take at most 6
+minutes on one core. The times below are for 213 cycles at typical and
+2.048 MS/s (256 kS/s where noted), with three other simulations running.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20 30
+
+   * - Setting
+     - Time (s)
+     - Result
+   * - reltol 1e-4 (the configuration's, kept)
+     - 856
+     - ones 0.625
+   * - reltol 1e-3
+     - 442
+     - ones 0.630
+   * - reltol 1e-3, step limit tclk/50
+     - 440
+     - ones 0.625
+   * - reltol 1e-3, chgtol 1e-13
+     - aborted
+     - timestep too small at inp
+   * - reltol 1e-3, trapezoidal method
+     - aborted
+     - timestep too small at inp
+   * - reltol 1e-3, gmin 1e-11, vntol 1e-7, 256 kS/s
+     - aborted
+     - timestep too small at inp after 162 cycles
+   * - reltol 5e-4, gmin 1e-11, 256 kS/s
+     - 549
+     - ones 0.630, 33.1 uA
+   * - reltol 5e-4, gmin 1e-11, the six rows' runs in one sign-off run
+     - aborted
+     - timestep too small at inp in 4 of 6 runs
+
+Device evaluation takes 90 % of the time, and the iterations sit at the
+clock edges, so the step limit hardly matters. Every relaxed tolerance
+failed in some run, so the deck keeps reltol 1e-4 and the 6-minute target
+is missed. The collapse at the input node was not traced to its cause.
+
+2.3 Op-amp bandwidth and phase margin
+-------------------------------------
+
+These attempts were made at fast_hot, 2.048 MS/s, unless noted, against
+the op-amp GBW target (16 MHz with 1.6 pF at ss and 85 C, about 20 MHz at
+fast_hot) and the 65 degree design target.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Change
+     - Figure
+   * - Loads and second stage 4u/2u, RCM 45 kohm, Cc 0.8 pF
+     - unity gain 13.3 MHz with 1.6 pF, gain 61.9 dB
+   * - Cc 0.54 pF, RCM 60 kohm
+     - loop 15.8 MHz, but 51 degrees at 256 kS/s (X pole 6.5 MHz)
+   * - Loads and second stage 2u/1u, Cc 0.54 pF
+     - at least 58.9 degrees, gain 62.1 dB
+   * - Cc 0.66 pF
+     - at least 66.5 degrees, unity gain 19.9 MHz, gain 62.2 dB
+   * - Output and bias mirror L 0.5u to 0.8u, RCM 70 kohm (kept)
+     - gain 64.6 dB, swing gain 63.5 dB, unity gain 21.6 MHz
+   * - Rc x5 at 256 kS/s (20 kohm), all corners
+     - 57.9 to 58.7 degrees
+   * - Rc x3 (12 kohm)
+     - 47.6 degrees at slow_cold
+   * - Rc x7 (28 kohm)
+     - 64.3 to 65.7 degrees
+   * - Rc x9 (36 kohm, kept)
+     - 64.3 to 70.7 degrees
+
+An NMOS cascode under Y was not built. Y sits at 0.12 V at fast_hot and
+256 kS/s, and lifting it to 0.25 V needs the output NMOS at about 30 uA per
+square at 2.048 MS/s, which puts its gate near 0.8 V at slow_cold and loses
+the 0.2 V end of the swing. The plan allows the cascode to be dropped.
 
 3 Runs outside CI
 =================
 
-CROSSINGS
+These runs were made by hand with the decks of the project and are not
+part of CI.
+
+3.1 Input common mode at VDD/2 - 0.05 V
+---------------------------------------
+
+R5_TEXT
+
+3.2 Virtual grounds during reset
+--------------------------------
+
+The int1_step deck was run at slow_cold with V(vgp) and V(vgn) saved, on
+the cells before the offset change of section 2.1. During reset both
+virtual grounds stayed between 0.260 and 0.347 V while the bias settled and
+ended at 0.273 V, equal to vcmi. The int1 outputs were 0.56 V at release.
+At fast_hot the virtual grounds stayed between 0.314 and 0.367 V and ended
+at vcmi (0.331 V). The PMOS input pair keeps its tail in both cases.
+
+3.3 Bias cell at the crossings
+------------------------------
+
+The bias cell alone was checked with an operating-point deck at ss and
+85 C, ff and -40 C, and ff and 85 C. Its four output currents stayed within
+-1 % and +2.5 % of 2.0 uA and 0.333 uA. A power-up from 0 V at slow_cold
+brings vcmo to 99 % by 10.5 us.
+
+4 Departures from the plan
+==========================
+
+- The reset does not preset cmc to vbc. With cmc forced, the output common
+  mode of the op-amp is open loop, and its outputs push tens of uA into any
+  level they are tied to (section 1.3). The reset holds the virtual grounds
+  at vcmi, shorts the outputs together and leaves the CMFB running.
+- cmc is held only by capacitors, so a DC operating point of a bench that
+  holds an integrator needs an initial condition on cmc a little below the
+  level that the CMFB settles to. Every bench sets it.
+- int2 uses the same op-amp as int1 at the same bias, so its share of the
+  supply is about 65 uA at 2.048 MS/s against the 50 uA of the budget.
+- The second stage has no NMOS cascode (section 2.3), and Rc steps by 9 at
+  256 kS/s, not by 6.
+- The differential loop gain of int1 is measured on a separate op-amp that
+  drives the same capacitors, because int1_core joins the virtual ground
+  and the op-amp gate in one net. int2_loop loads int2 with a copy of the
+  comparator's input transistor on each output, because the operating point
+  with the whole comparator did not converge.
+- A whole-circuit run takes about 14 minutes, against the 6 minutes of the
+  plan (section 2.2).
