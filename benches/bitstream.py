@@ -51,8 +51,12 @@ def load(path):
         raise BitstreamError(f"{path}: non-finite value")
 
     data = {name: table[:, names.index(name)] for name in COLUMNS}
-    if np.any(np.diff(data["time"]) <= 0):
-        raise BitstreamError(f"{path}: time does not increase")
+    # ngspice writes a point twice at some breakpoints, so a repeated time
+    # is dropped and only a step back in time is an error.
+    if np.any(np.diff(data["time"]) < 0):
+        raise BitstreamError(f"{path}: time steps back")
+    keep = np.append(np.diff(data["time"]) > 0, True)
+    data = {name: values[keep] for name, values in data.items()}
     return data
 
 

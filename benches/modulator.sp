@@ -54,14 +54,15 @@ xdut     vdd 0 clk speed rst_n inp inn vrefp vrefn ibias dout dsm
 cdout    dout 0 50f
 
 * ---------------------------------------------------------------- operating point
-* The latches of clkgen and the comparator stall the operating point, so
-* every node gets 100 Gohm to ground.
-.option rshunt=1e11
-
-* The step collapsed now and then at the input switches (timestep too
-* small at inp) when reltol was relaxed to 5e-4 or 1e-3, so the whole-circuit
-* runs keep the configuration's 1e-4. gmin at 1e-11 (10 pA at 1 V across
-* each junction) is kept from the same search.
+* The latches of clkgen and the comparator stall the operating point, and
+* at 256 kS/s a clock edge now and then collapsed the time step (timestep
+* too small, first reported at the bench node inp) with 100 Gohm on every
+* node. 1 Gohm on every node stopped it in the run that failed. It leaks at
+* most 0.3 nA from a virtual ground, 0.1 mV per cycle at 256 kS/s and common
+* to both sides, but it also pulls the class-AB node Z against RLarge
+* (50 Mohm), so idd_ua reads high: 52.9 uA against 33.1 uA with 100 Gohm at
+* 256 kS/s. gmin at 1e-11 is kept from the same search.
+.option rshunt=1e9
 .option gmin=1e-11
 
 * cmc is held only by the CMFB capacitors, so its operating point is given

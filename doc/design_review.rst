@@ -27,7 +27,7 @@ sign-off run named in the README (schematic, typical corner unless stated).
      - high
      - GBW and settling are sized at 85 C with wcs capacitors. Phase margin
        is sized at slow_cold. RCM is rppd (+-10 %).
-     - settling row at every corner: STATUS_R1
+     - settling row at every corner: met at every corner
    * - R2
      - A loop at the 55 degree limit rings and needs 11.7 time constants to
        reach 0.1 %, not 6.9, which is 229 ns at the budgeted GBW.
@@ -35,7 +35,7 @@ sign-off run named in the README (schematic, typical corner unless stated).
      - The op-amp is designed for 65 degrees at the settling corner, with a
        loop unity-gain frequency of at least 9.8 MHz at 85 C. The row limit
        stays 55 degrees.
-     - settling and phase_margin rows: STATUS_R2
+     - settling and phase_margin rows: both met
    * - R3
      - With 2 uA in the first stage, gm1 is 25 uS at 85 C and the sampled
        op-amp noise is 15 to 18 uV, so the 80 dB stretch row fails.
@@ -49,7 +49,7 @@ sign-off run named in the README (schematic, typical corner unless stated).
      - high
      - Both bias inputs of the op-amp scale by 1/6 with SPEED, RCM is
        switched up by 6 and Rc is switched with SPEED.
-     - opamp_gain and phase_margin rows at speed 0 and 1: STATUS_R4
+     - opamp_gain and phase_margin rows at speed 0 and 1: met at both speeds
    * - R5
      - vcmi made from IBIAS and a resistor sits 0.33 to 0.375 V at wcs. An
        input common mode 0.1 V below the reference common mode then leaves
@@ -58,22 +58,25 @@ sign-off run named in the README (schematic, typical corner unless stated).
      - vcmi is VDD/4 from a kit-resistor divider (Thevenin at most 100 kohm,
        at least 2 pF). The input common mode is VDD/2 +- 0.05 V.
      - modulator at slow_cold with the input common mode at VDD/2 - 0.05 V,
-       run by hand outside CI: STATUS_R5
+       run by hand outside CI: met (design notes, section 3.1)
    * - R6
      - A reset that shorts Ci puts each op-amp input at vcmo, where the PMOS
        tail at slow_cold keeps 0.09 V, and the first p2 after release then
        times a starved stage.
      - high
-     - The reset ties the Ci plates to vcmi and vcmo and presets cmc to vbc.
-       int1_step runs 8 cycles with equal references before the timed step.
-     - int1_step, startup row, V(vgp) during reset at slow_cold: STATUS_R6
+     - The reset holds the virtual grounds at vcmi and shorts the outputs
+       together while the CMFB runs, so the Ci plates sit at vcmi and at
+       the output common mode. cmc is not preset to vbc, because that opens
+       the common-mode loop in reset. int1_step runs 8 cycles with equal
+       references before the timed step.
+     - int1_step, startup row, V(vgp) during reset at slow_cold: met
    * - R7
      - Holding the op-amp inputs and cmc through 1 Tohm leaves the DC loops
        open, so microvolts of error put the outputs at a rail.
      - high
      - The AC benches close both DC loops through the bench and fail when
        the operating-point output common mode is more than 20 mV from vcmo.
-     - opamp_ac, int1_loop, int2_loop: STATUS_R7
+     - opamp_ac, int1_loop, int2_loop: met
    * - R8
      - Y sits at the VGS of the NMOS output device, 0.12 to 0.21 V at
        fast_hot and lower at speed 0, so a cascoded stage under it leaves
@@ -81,21 +84,21 @@ sign-off run named in the README (schematic, typical corner unless stated).
      - medium
      - Y must exceed the two saturation voltages under it by 50 mV at
        fast_hot in both modes, or the cascode is dropped.
-     - opamp_gain at fast_hot, speed 0: STATUS_R8
+     - opamp_gain at fast_hot, speed 0: met without the cascode
    * - R9
      - The switched-capacitor CMFB leaves Vocm - vcmo = cmc_needed - vbc
        with no loop gain on it, so a resistor-made vbc is 0.11 V off.
      - medium
      - vbc is a replica of the common-mode devices at their designed
        current, switched with SPEED.
-     - startup row at both speeds: STATUS_R9
+     - startup row at both speeds: met
    * - R10
      - The rows needed 8 modulator runs and 6 start-up runs, 232 of the
        240 core-minutes of a 30-minute CI.
      - medium
      - transfer_typical shares its +0.25 points with ones_density and
        supply_slow, whole-circuit runs have their step tied to the clock.
-     - run times and CI wall time in the README: STATUS_R10
+     - run times and CI wall time in the README: met at every corner0
    * - R11
      - The model takes one op-amp gain, and opamp_ac measured the gain only
        at vcmo. An output stage whose gain collapses at the swing ends
@@ -105,7 +108,7 @@ sign-off run named in the README (schematic, typical corner unless stated).
      - opamp_ac also prints the lowest gain over the whole output swing,
        judged by the project's own opamp_gain_swing row. The model must
        take the gain as a function of output voltage.
-     - opamp_gain_swing row: STATUS_R11; model: not built yet
+     - opamp_gain_swing row: met at every corner1; model: not built yet
    * - R12
      - Phase margin was checked in p2 only. In p1 Cs1 leaves the virtual
        ground, the feedback factor rises from 0.63 to 0.91 and the loop
@@ -113,4 +116,4 @@ sign-off run named in the README (schematic, typical corner unless stated).
      - medium
      - int1_loop and int2_loop run both phases with their own capacitors,
        load and CMFB connection and print the lower margin.
-     - phase_margin, phase_margin_int2 and cm_margin rows: STATUS_R12
+     - phase_margin, phase_margin_int2 and cm_margin rows: met at every corner2

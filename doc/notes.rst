@@ -235,7 +235,14 @@ part of CI.
 3.1 Input common mode at VDD/2 - 0.05 V
 ---------------------------------------
 
-R5_TEXT
+The modulator deck was run at slow_cold, +0.25 full scale and 2.048 MS/s
+with the input common mode moved to VDD/2 - 0.05 V (deck parameter
+cm_shift = -0.05), on the cells of section 2.1 with reltol 1e-4 and
+100 Gohm on every node. The ones-density was 0.620 (0.625 expected, so an
+error of 0.005 against the 0.02 of the ones_density row) and the supply
+current 128.7 uA. The virtual ground of int1 averaged 0.319 V, 0.05 V above
+vcmi (0.27 V) as charge balance predicts, with edge spikes from 0.08 to
+0.41 V at the switching instants. The run took 15.6 minutes.
 
 3.2 Virtual grounds during reset
 --------------------------------

@@ -175,3 +175,27 @@ def test_reset_never_released_fails(tmp_path, monkeypatch, capsys):
     path = write_dat(tmp_path / "modulator.dat", release=None)
     code, figures, error = run_main(path, monkeypatch, capsys)
     assert code != 0 and not figures and "rst_n never rises" in error
+
+
+# ---------------------------------------------------------------- repeated time points
+
+def edit_rows(path, edit):
+    lines = path.read_text().splitlines()
+    lines = lines[:1] + edit(lines[1:])
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_repeated_time_point_is_dropped(tmp_path, monkeypatch, capsys):
+    path = write_dat(tmp_path / "modulator.dat")
+    edit_rows(path, lambda rows: rows[:500] + [rows[500]] + rows[500:])
+    code, figures, _ = run_main(path, monkeypatch, capsys)
+    assert code == 0
+    assert figures["ones"] == pytest.approx(0.625, abs=1e-9)
+    assert figures["idd_ua"] == pytest.approx(100.0, rel=1e-3)
+
+
+def test_time_stepping_back_fails(tmp_path, monkeypatch, capsys):
+    path = write_dat(tmp_path / "modulator.dat")
+    edit_rows(path, lambda rows: rows[:500] + [rows[501], rows[500]] + rows[502:])
+    code, figures, error = run_main(path, monkeypatch, capsys)
+    assert code != 0 and not figures and "steps back" in error

@@ -132,3 +132,25 @@ def test_too_short_fails(tmp_path, capsys):
 def test_no_ramp_fails(tmp_path, capsys):
     code, figures, error = run_main(write_dat(tmp_path / "startup.dat", ramp=False), capsys)
     assert code != 0 and not figures and "ramp" in error
+
+
+# ---------------------------------------------------------------- repeated time points
+
+def edit_rows(path, edit):
+    lines = path.read_text().splitlines()
+    lines = lines[:1] + edit(lines[1:])
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_repeated_time_point_is_dropped(tmp_path, capsys):
+    path = write_dat(tmp_path / "startup.dat")
+    reference = run_main(path, capsys)
+    edit_rows(path, lambda rows: rows[:300] + [rows[300]] + rows[300:])
+    assert run_main(path, capsys) == reference
+
+
+def test_time_stepping_back_fails(tmp_path, capsys):
+    path = write_dat(tmp_path / "startup.dat")
+    edit_rows(path, lambda rows: rows[:300] + [rows[301], rows[300]] + rows[302:])
+    code, figures, error = run_main(path, capsys)
+    assert code != 0 and not figures and "steps back" in error
