@@ -48,7 +48,42 @@ The top cell `dsm` (`cells/dsm.spice`) has the pins below.
 
 ## 3 Results
 
-RESULTS
+Every figure below comes from the schematic, with junction areas and
+estimated wire loads, in the sign-off run of CI (`.ci/run` on a clean clone,
+`signoff run signoff/dsm.toml`, fixed seeds). No layout is drawn yet and the
+real-number model is not built, so no figure comes from an extracted layout
+or from the model. The table gives the worst value over the corners and
+speeds that each row names.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| opamp_gain | >= 60 dB | 64.98 dB | fast_hot, 256 kS/s | met |
+| opamp_gain_swing (own row) | >= 60 dB | 64.29 dB | fast_hot, 2.048 MS/s | met |
+| phase_margin (int1, p1 and p2) | >= 55 deg | 58.71 deg | slow_cold, 256 kS/s | met |
+| cm_margin_int1 | >= 45 deg | 116.5 deg | slow_cold, 256 kS/s | met |
+| phase_margin_int2 | >= 55 deg | 72.82 deg | fast_hot, 2.048 MS/s | met |
+| cm_margin_int2 | >= 45 deg | 125.0 deg | slow_cold, 256 kS/s | met |
+| settling | <= 150 ns | 69.1 ns | slow_cold | met |
+| offset, 40 samples | +-5 mV | -3.76 mV | typical | met |
+| ones_density at +0.25 | 0.605 to 0.645 | 0.625 | all three corners | met |
+| transfer_typical | <= 0.02 | 0 | typical, -0.5 and +0.25, both speeds | met |
+| supply_fast | <= 300 uA | 151.6 uA | typical | met |
+| supply_slow | <= 60 uA | 52.9 uA | typical | met |
+| startup | <= 50 mV | 29.7 mV | slow_cold, 2.048 MS/s | met |
+| sndr, sndr_stretch | >= 72 dB, >= 80 dB | none | model not built | unmet, pending |
+| model_agreement | <= 0.015 | none | model not built | unmet, pending |
+| logic_bench, logic_reset | 0 | none | dsm_ctrl not built | unmet, pending |
+| logic_route, logic_slack_slow, logic_slack_fast | 0, >= 0 ns | none | flow not built | unmet, pending |
+
+The whole-circuit deck puts 1 Gohm from every node to ground so that its
+runs converge, and that shunt pulls the class-AB output node against
+RLarge, so the supply figures read high. With 100 Gohm the same deck gave
+33.1 uA at 256 kS/s (design notes, section 1.4).
+
+The planted fault `tests/faults/ota_rcm_midpoint.patch` (the first-stage
+loads taking their gates from their own drains) is caught by the
+opamp_gain row in the same run. The run ends SIGNOFF OPEN: every failing
+item is one of the unbuilt parts in `signoff/pending`.
 
 ## 4 Running
 
@@ -71,7 +106,21 @@ The tests of the measurement scripts run with:
 CI runs `.ci/run`, which installs pytest and numpy, runs `make test`, and
 then runs `signoff run` on every configuration in `signoff/`.
 
-RUNTIMES
+The times below were measured in that CI run on 8 cores, each simulation
+on one core with the others busy.
+
+| Job | Time |
+|---|---|
+| one whole-circuit run, 213 cycles | 820 to 936 s |
+| one start-up run | 260 to 309 s |
+| one offset sample | 18 to 21 s |
+| `.ci/run`, wall time | 17 min 57 s |
+
+A whole-circuit run misses the 6-minute target of the plan by a factor of
+about 2.5. Relaxed tolerances halved the time but made some runs abort
+(design notes, section 2.2). `make modulator` runs the four typical-corner
+points on as many cores as the machine has, so it takes about as long as
+one run.
 
 ## 5 Files
 
