@@ -12,6 +12,8 @@ import sys
 
 import numpy as np
 
+import wrdata
+
 SKIP_CYCLES = 8
 COUNT_CYCLES = 200
 COLUMNS = ("time", "v(clk)", "v(rst_n)", "v(dout)", "i(vdd)")
@@ -24,40 +26,7 @@ class BitstreamError(Exception):
 # ---------------------------------------------------------------- reading
 
 def load(path):
-    """Return a dict of column name to array from an ngspice wrdata file."""
-    if not os.path.isfile(path):
-        raise BitstreamError(f"{path}: no such file")
-    with open(path) as handle:
-        lines = [line for line in handle.read().splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise BitstreamError(f"{path}: fewer than two data rows")
-
-    names = [name.lower() for name in lines[0].split()]
-    missing = [name for name in COLUMNS if name not in names]
-    if missing:
-        raise BitstreamError(f"{path}: header lacks {' '.join(missing)}")
-
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(names):
-            raise BitstreamError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise BitstreamError(f"{path}:{number}: not a number") from None
-    table = np.array(rows)
-    if not np.all(np.isfinite(table)):
-        raise BitstreamError(f"{path}: non-finite value")
-
-    data = {name: table[:, names.index(name)] for name in COLUMNS}
-    # ngspice writes a point twice at some breakpoints, so a repeated time
-    # is dropped and only a step back in time is an error.
-    if np.any(np.diff(data["time"]) < 0):
-        raise BitstreamError(f"{path}: time steps back")
-    keep = np.append(np.diff(data["time"]) > 0, True)
-    data = {name: values[keep] for name, values in data.items()}
-    return data
+    return wrdata.load(path, COLUMNS)
 
 
 # ---------------------------------------------------------------- waveform helpers
@@ -140,7 +109,7 @@ def main(argv):
     try:
         dc_fs = float(os.environ.get("SIGNOFF_DC_FS", "0.25"))
         figures = measure(load(path), dc_fs)
-    except (BitstreamError, ValueError) as error:
+    except (BitstreamError, wrdata.WrdataError, ValueError) as error:
         print(f"bitstream.py: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

@@ -12,6 +12,8 @@ import sys
 
 import numpy as np
 
+import wrdata
+
 SETTLE_CYCLES = 64
 RAMP_DONE = 0.99
 COLUMNS = ("time", "v(vdd)", "v(clk)", "v(xdut.int1p)", "v(xdut.int1n)",
@@ -27,40 +29,7 @@ class StartupError(Exception):
 # ---------------------------------------------------------------- reading
 
 def load(path):
-    """Return a dict of column name to array from an ngspice wrdata file."""
-    if not os.path.isfile(path):
-        raise StartupError(f"{path}: no such file")
-    with open(path) as handle:
-        lines = [line for line in handle.read().splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise StartupError(f"{path}: fewer than two data rows")
-
-    names = [name.lower() for name in lines[0].split()]
-    missing = [name for name in COLUMNS if name not in names]
-    if missing:
-        raise StartupError(f"{path}: header lacks {' '.join(missing)}")
-
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(names):
-            raise StartupError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise StartupError(f"{path}:{number}: not a number") from None
-    table = np.array(rows)
-    if not np.all(np.isfinite(table)):
-        raise StartupError(f"{path}: non-finite value")
-
-    data = {name: table[:, names.index(name)] for name in COLUMNS}
-    # ngspice writes a point twice at some breakpoints, so a repeated time
-    # is dropped and only a step back in time is an error.
-    if np.any(np.diff(data["time"]) < 0):
-        raise StartupError(f"{path}: time steps back")
-    keep = np.append(np.diff(data["time"]) > 0, True)
-    data = {name: values[keep] for name, values in data.items()}
-    return data
+    return wrdata.load(path, COLUMNS)
 
 
 def rising_crossings(time, value, level):
@@ -111,7 +80,7 @@ def main(argv):
         path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "startup.dat")
     try:
         errors = measure(load(path))
-    except StartupError as error:
+    except (StartupError, wrdata.WrdataError) as error:
         print(f"startup_cm.py: {error}", file=sys.stderr)
         return 1
     print(f"int1_cm_error_mv = {errors['int1']:.4g}")

@@ -13,6 +13,7 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "startup_cm.py"
 CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "benches"))
 
 spec = importlib.util.spec_from_file_location("startup_cm", SCRIPT)
 startup_cm = importlib.util.module_from_spec(spec)
