@@ -114,7 +114,7 @@ on one core with the others busy.
 | one whole-circuit run, 213 cycles | 820 to 936 s |
 | one start-up run | 260 to 309 s |
 | one offset sample | 18 to 21 s |
-| `.ci/run`, wall time | 17 min 57 s |
+| `.ci/run`, wall time | 17 min 57 s and 19 min 11 s (two runs) |
 
 A whole-circuit run misses the 6-minute target of the plan by a factor of
 about 2.5. Relaxed tolerances halved the time but made some runs abort
