@@ -60,14 +60,14 @@ rbias    ibias 0 10meg
 xdut     vdd 0 clk speed rst_n inp inn vrefp vrefn ibias dout dsm
 cdout    dout 0 50f
 
-.save v(vdd) v(clk) v(xdut.int1p) v(xdut.int1n) v(xdut.int2p) v(xdut.int2n) v(xdut.vcmo)
+.save v(vdd) v(clk) v(xdut.int1p) v(xdut.int1n) v(xdut.int2p) v(xdut.int2n) v(xdut.vcmo) i(vdd)
 .tran {tclk/100} {tstop} 0 {tclk/100} uic
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata startup.dat v(vdd) v(clk) v(xdut.int1p) v(xdut.int1n) v(xdut.int2p) v(xdut.int2n) v(xdut.vcmo)
+wrdata startup.dat v(vdd) v(clk) v(xdut.int1p) v(xdut.int1n) v(xdut.int2p) v(xdut.int2n) v(xdut.vcmo) i(vdd)
 .endc
 
 .end

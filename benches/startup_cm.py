@@ -2,7 +2,7 @@
 # ============================================================================
 # startup_cm.py  integrator common-mode error after power-up
 # ============================================================================
-"""Read startup.dat from the run folder and print cm_error_mv.
+"""Read startup.dat from the run folder and print cm_error_mv and idd_ua.
 
 Usage: startup_cm.py [FILE]   (default $SIGNOFF_DIR/startup.dat)
 """
@@ -15,9 +15,10 @@ import numpy as np
 import wrdata
 
 SETTLE_CYCLES = 64
+SUPPLY_CYCLES = 8
 RAMP_DONE = 0.99
 COLUMNS = ("time", "v(vdd)", "v(clk)", "v(xdut.int1p)", "v(xdut.int1n)",
-           "v(xdut.int2p)", "v(xdut.int2n)", "v(xdut.vcmo)")
+           "v(xdut.int2p)", "v(xdut.int2n)", "v(xdut.vcmo)", "i(vdd)")
 INTEGRATORS = {"int1": ("v(xdut.int1p)", "v(xdut.int1n)"),
                "int2": ("v(xdut.int2p)", "v(xdut.int2n)")}
 
@@ -39,11 +40,21 @@ def rising_crossings(time, value, level):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
+def average(time, value, start, stop):
+    """Time average of a piecewise-linear waveform over [start, stop]."""
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    samples = np.interp(points, time, value)
+    area = np.sum(np.diff(points) * (samples[1:] + samples[:-1]) / 2)
+    return area / (stop - start)
+
+
 # ---------------------------------------------------------------- measurement
 
 def measure(data):
     """Worst |Vocm - vcmo| in mV of each integrator, mid-p1 and mid-p2 of
-    the cycle that starts 64 clock cycles after the supply ramp ends."""
+    the cycle that starts 64 clock cycles after the supply ramp ends, and
+    the supply current in uA over the last 8 whole clock cycles."""
     time = data["time"]
     supply = data["v(vdd)"]
     clk = data["v(clk)"]
@@ -70,7 +81,12 @@ def measure(data):
         common = 0.5 * (np.interp(samples, time, data[positive])
                         + np.interp(samples, time, data[negative]))
         errors[name] = float(np.max(np.abs(common - vcmo))) * 1e3
-    return errors
+
+    # ngspice gives the current that a supply delivers as negative
+    idd = -average(time, data["i(vdd)"], rises[-SUPPLY_CYCLES - 1], rises[-1]) * 1e6
+    if idd <= 0:
+        raise StartupError(f"supply current {idd:.4g} uA, the supply must deliver current")
+    return errors, idd
 
 
 def main(argv):
@@ -79,13 +95,14 @@ def main(argv):
     else:
         path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "startup.dat")
     try:
-        errors = measure(load(path))
+        errors, idd = measure(load(path))
     except (StartupError, wrdata.WrdataError) as error:
         print(f"startup_cm.py: {error}", file=sys.stderr)
         return 1
     print(f"int1_cm_error_mv = {errors['int1']:.4g}")
     print(f"int2_cm_error_mv = {errors['int2']:.4g}")
     print(f"cm_error_mv = {max(errors.values()):.4g}")
+    print(f"idd_ua = {idd:.4g}")
     return 0
 
 

@@ -24,17 +24,25 @@ EDGE = 1e-9
 VDD = 1.2
 RAMP = 10e-6
 HEADER = (" time            v(vdd)          v(clk)          v(xdut.int1p)   v(xdut.int1n)"
-          "   v(xdut.int2p)   v(xdut.int2n)   v(xdut.vcmo)\n")
+          "   v(xdut.int2p)   v(xdut.int2n)   v(xdut.vcmo)    i(vdd)\n")
+
+# supply current in the last 8 cycles (clk high, clk low) and before them
+SUPPLY_HIGH = 100e-6
+SUPPLY_LOW = 260e-6
+SUPPLY_EARLY = 900e-6
 
 
 # ---------------------------------------------------------------- waveform writer
 
-def write_dat(path, cycles=70, int1=(0.012, -0.020), int2=(0.007, 0.004), ramp=True):
+def write_dat(path, cycles=70, int1=(0.012, -0.020), int2=(0.007, 0.004), ramp=True,
+              sign=-1):
     """Write an ngspice-style wrdata file.
 
     The clock starts at the end of the supply ramp. Each integrator's output
     common mode sits (p1, p2) volts off vcmo in cycle 64 after the ramp, and
-    0.3 V off in every other cycle, so a miscounted cycle shows.
+    0.3 V off in every other cycle, so a miscounted cycle shows. The supply
+    current differs between clock phases in the last 8 cycles and is far
+    higher before them, so a misplaced or short window shows.
     """
     vcmo = VDD / 2
     rows = []
@@ -46,14 +54,19 @@ def write_dat(path, cycles=70, int1=(0.012, -0.020), int2=(0.007, 0.004), ramp=T
             if cycle == 64:
                 shift = [(int1[phase], 0), (int2[phase], 0)]
             time = start + offset
+            supply = SUPPLY_EARLY
+            if cycle >= cycles - 9:
+                supply = SUPPLY_HIGH if clk else SUPPLY_LOW
             rows.append([time, VDD, clk,
                          vcmo + shift[0][0] + 0.15, vcmo + shift[0][0] - 0.15,
-                         vcmo + shift[1][0] - 0.1, vcmo + shift[1][0] + 0.1, vcmo])
+                         vcmo + shift[1][0] - 0.1, vcmo + shift[1][0] + 0.1, vcmo,
+                         sign * supply])
     table = np.array(rows)
     ramp_rows = []
     for time in np.linspace(0, RAMP, 11):
         level = VDD * time / RAMP if ramp else VDD
-        ramp_rows.append([time, level, 0, level / 2, level / 2, level / 2, level / 2, level / 2])
+        ramp_rows.append([time, level, 0, level / 2, level / 2, level / 2, level / 2, level / 2,
+                          sign * SUPPLY_EARLY])
     table = np.vstack((ramp_rows, table))
     with open(path, "w") as handle:
         handle.write(HEADER)
@@ -80,6 +93,18 @@ def test_known_error(tmp_path, capsys):
     assert figures["int1_cm_error_mv"] == pytest.approx(20.0, abs=0.01)
     assert figures["int2_cm_error_mv"] == pytest.approx(7.0, abs=0.01)
     assert figures["cm_error_mv"] == pytest.approx(20.0, abs=0.01)
+
+
+def test_known_supply_current(tmp_path, capsys):
+    code, figures, _ = run_main(write_dat(tmp_path / "startup.dat"), capsys)
+    assert code == 0
+    assert figures["idd_ua"] == pytest.approx(180.0, abs=0.5)
+
+
+def test_supply_current_window_follows_run_length(tmp_path, capsys):
+    code, figures, _ = run_main(write_dat(tmp_path / "startup.dat", cycles=75), capsys)
+    assert code == 0
+    assert figures["idd_ua"] == pytest.approx(180.0, abs=0.5)
 
 
 def test_worst_integrator_first_order(tmp_path, capsys):
@@ -123,6 +148,16 @@ def test_missing_file_fails(tmp_path, capsys):
 def test_garbled_file_fails(name, capsys):
     code, figures, error = run_main(CASES / name, capsys)
     assert code != 0 and not figures and error
+
+
+def test_missing_supply_current_fails(capsys):
+    code, figures, error = run_main(CASES / "startup_no_idd.dat", capsys)
+    assert code != 0 and not figures and "i(vdd)" in error
+
+
+def test_supply_sourcing_current_fails(tmp_path, capsys):
+    code, figures, error = run_main(write_dat(tmp_path / "startup.dat", sign=1), capsys)
+    assert code != 0 and not figures and "supply" in error
 
 
 def test_too_short_fails(tmp_path, capsys):
