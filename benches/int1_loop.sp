@@ -101,7 +101,7 @@ lcm    dccm  cmc   1e12
 * grounds as the op-amp input does.
 .subckt dm1 botp botn topp topn vgp vgn outp outn cmc ibf ibs ibfn ibsn
 + speed vcmi vcmo vbc vdd vss injp injn ap an
-xota   ap    an    outp  outn  cmc   ibf   ibs   speed vdd   vss   ota
+xota   ap    an    outp  outn  cmc   ibf   ibs   speed vdd   vdd   vss   ota
 
 xcsp1   topp  botp  cap_cmim w=12.9u l=12.9u
 xcsp2   topp  botp  cap_cmim w=12.9u l=12.9u
@@ -156,7 +156,7 @@ cap    injp  ap    1
 can    injn  an    1
 
 * virtual-ground load
-xload  vgn   vgp   lop   lon   lcmc  ibfn  ibsn  speed vdd   vss   ota
+xload  vgn   vgp   lop   lon   lcmc  ibfn  ibsn  speed vdd   vdd   vss   ota
 elp    dlp   vss   vol='v(lop) + v(vcmi) - v(vcmo)'
 eln    dln   vss   vol='v(lon) + v(vcmi) - v(vcmo)'
 llp    dlp   vgp   1e12
@@ -214,14 +214,14 @@ vcm2   cmco2 cmcf2 dc 0 ac 0
 * ============================================================================
 * Common-mode loops on int1_core, cut at cmc
 * ============================================================================
-xc1    bp1 bn1 tp1 tn1 vp1 vn1 op1 on1 cmco1 ibf1 ibs1 speed vdd 0 int1_core
+xc1    bp1 bn1 tp1 tn1 vp1 vn1 op1 on1 cmco1 ibf1 ibs1 speed vdd vdd 0 int1_core
 xr1    bp1 bn1 tp1 tn1 vp1 vn1 op1 on1 cmcf1 inp inn refp refn vcmi vcmo vbc vdd 0 ring1 ph1=1
 ev1p   dv1p  0     vol='v(op1) + v(vcmi) - v(vcmo)'
 ev1n   dv1n  0     vol='v(on1) + v(vcmi) - v(vcmo)'
 lv1p   dv1p  vp1   1e12
 lv1n   dv1n  vn1   1e12
 
-xc2    bp2 bn2 tp2 tn2 vp2 vn2 op2 on2 cmco2 ibf2 ibs2 speed vdd 0 int1_core
+xc2    bp2 bn2 tp2 tn2 vp2 vn2 op2 on2 cmco2 ibf2 ibs2 speed vdd vdd 0 int1_core
 xr2    bp2 bn2 tp2 tn2 vp2 vn2 op2 on2 cmcf2 inp inn refp refn vcmi vcmo vbc vdd 0 ring1 ph1=0
 ev2p   dv2p  0     vol='v(op2) + v(vcmi) - v(vcmo)'
 ev2n   dv2n  0     vol='v(on2) + v(vcmi) - v(vcmo)'

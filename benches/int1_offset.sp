@@ -7,10 +7,10 @@ int1_offset  first integrator input-referred offset
 .param dc_fs  = 0.25
 .param tclk   = {speed > 0.5 ? 488.28125n : 3.90625u}
 .param tstart = 10n
-.param trel   = {tstart + 50n}
-.param tfirst = {tstart + tclk - 5n}
-.param tlast  = {tstart + 9*tclk - 5n}
-.param tstop  = {tstart + 9*tclk}
+.param trel   = {tstart + 10*tclk + 50n}
+.param tfirst = {tstart + 11*tclk - 5n}
+.param tlast  = {tstart + 19*tclk - 5n}
+.param tstop  = {tstart + 19*tclk}
 
 .include cells/int1.spice
 .include cells/int1_core.spice
@@ -34,8 +34,9 @@ rrefp    refp_src vrefp 100
 rrefn    refn_src vrefn 100
 
 * ---------------------------------------------------------------- digital inputs
-* The reset is released 50 ns into the first p1, to keep each mismatch
-* sample short.
+* The reset lasts ten cycles, so that the CMFB brings cmc up from 0 V and
+* CBAT is restored at the settled output common mode. It is released 50 ns
+* into the eleventh p1.
 vclk     clk_src 0 pulse(0 {vdd} {tstart} 1n 1n {tclk/2 - 1n} {tclk})
 vspeed   speed_src 0 {speed*vdd}
 vrst     rst_src 0 pwl(0 {vdd} {trel} {vdd} {trel + 1n} 0)
@@ -79,13 +80,10 @@ xwi1n    int1n 0 cparasitic c=15f
 * gets 100 Gohm to ground.
 .option rshunt=1e11
 
-* cmc is held only by the CMFB capacitors, so its operating point is set
-* here, a little below the level the CMFB settles to at each corner. Started
-* above it, the output stage leaves the operating point at mA and takes tens
-* of us to recover.
-.param cmc0 = {0.38 - 0.625*(vdd - 1.08)}
-.ic v(xint1.cmc)={cmc0}
-.ic v(int1p)={vdd/2} v(int1n)={vdd/2}
+* cmc is held only by the CMFB capacitors and has no operating point of its
+* own. It starts discharged, as after power-up, and the reset brings it and
+* the class-AB stores to their levels.
+.ic v(xint1.cmc)=0
 
 .csparam tfirst = {tfirst}
 .csparam tlast  = {tlast}

@@ -7,9 +7,9 @@ int1_step  first integrator settling after a full-scale reference step
 .param dc_fs  = 0.25
 .param tclk   = {speed > 0.5 ? 488.28125n : 3.90625u}
 .param tstart = 10n
-.param trel   = {tstart + 2*tclk + 50n}
-.param tstep  = {tstart + 10*tclk + 50n}
-.param tstop  = {tstart + 11*tclk + 20n}
+.param trel   = {tstart + 10*tclk + 50n}
+.param tstep  = {tstart + 18*tclk + 50n}
+.param tstop  = {tstart + 19*tclk + 20n}
 
 .include cells/int1.spice
 .include cells/int2.spice
@@ -31,15 +31,17 @@ rinp     inp_src inp 1k
 rinn     inn_src inn 1k
 
 * ---------------------------------------------------------------- references
-* Equal until tstep, during p1 of the eleventh cycle, then full scale.
+* Equal until tstep, during p1 of the nineteenth cycle, then full scale.
 vrefp    refp_src 0 pwl(0 {vdd/2} {tstep} {vdd/2} {tstep + 1n} {vdd/2 + 0.25})
 vrefn    refn_src 0 pwl(0 {vdd/2} {tstep} {vdd/2} {tstep + 1n} {vdd/2 - 0.25})
 rrefp    refp_src vrefp 100
 rrefn    refn_src vrefn 100
 
 * ---------------------------------------------------------------- digital inputs
-* The reset is released in p1 of the third cycle, eight cycles before the
-* step. d is held at 1, so every p2 connects botp to vrefp.
+* The reset lasts ten cycles, so that the CMFB brings cmc up from 0 V and
+* CBAT is restored at the settled output common mode. It is released in p1
+* of the eleventh cycle, eight cycles before the step. d is held at 1, so
+* every p2 connects botp to vrefp.
 vclk     clk_src 0 pulse(0 {vdd} {tstart} 1n 1n {tclk/2 - 1n} {tclk})
 vspeed   speed_src 0 {speed*vdd}
 vrst     rst_src 0 pwl(0 {vdd} {trel} {vdd} {trel + 1n} 0)
@@ -79,13 +81,10 @@ xwi1n    int1n 0 cparasitic c=15f
 * slow_cold, so every node gets 100 Gohm to ground.
 .option rshunt=1e11
 
-* cmc is held only by the CMFB capacitors, so its operating point is set
-* here, a little below the level the CMFB settles to at each corner. Started
-* above it, the output stage leaves the operating point at mA and takes tens
-* of us to recover.
-.param cmc0 = {0.38 - 0.625*(vdd - 1.08)}
-.ic v(xint1.cmc)={cmc0} v(xint2.cmc)={cmc0}
-.ic v(int1p)={vdd/2} v(int1n)={vdd/2} v(int2p)={vdd/2} v(int2n)={vdd/2}
+* cmc is held only by the CMFB capacitors and has no operating point of its
+* own. It starts discharged, as after power-up, and the reset brings it and
+* the class-AB stores to their levels.
+.ic v(xint1.cmc)=0 v(xint2.cmc)=0
 
 .tran 0.1n {tstop} 0 0.5n
 

@@ -89,7 +89,7 @@ lcm    dccm  cmc   1e12
 * Op-amp and capacitors of the second integrator
 * ============================================================================
 .subckt core2 botp botn topp topn vgp vgn outp outn cmc ibf ibs speed vdd vss
-xota   vgn   vgp   outp  outn  cmc   ibf   ibs   speed vdd   vss   ota
+xota   vgn   vgp   outp  outn  cmc   ibf   ibs   speed vdd   vdd   vss   ota
 xcsp1   topp  botp  cap_cmim w=12.9u l=12.9u
 xcsn1   topn  botn  cap_cmim w=12.9u l=12.9u
 xcip1   vgp   outp  cap_cmim w=12.9u l=12.9u
@@ -97,7 +97,7 @@ xcip2   vgp   outp  cap_cmim w=12.9u l=12.9u
 xcin1   vgn   outn  cap_cmim w=12.9u l=12.9u
 xcin2   vgn   outn  cap_cmim w=12.9u l=12.9u
 .nodeset v(xota.tail)={vdd/4 + 0.42} v(xota.xp)=0.3 v(xota.xn)=0.3 v(xota.cm)=0.3
-.nodeset v(xota.yp)=0.35 v(xota.yn)=0.35 v(xota.zp)={vdd - 0.45} v(xota.zn)={vdd - 0.45}
+.nodeset v(xota.yp)=0.35 v(xota.yn)=0.35 v(xota.zp)={vdd - 0.5} v(xota.zn)={vdd - 0.5}
 .nodeset v(xota.ap)={vdd - 0.2} v(xota.an)={vdd - 0.2} v(xota.vbpc)={vdd - 0.65}
 .nodeset v(xota.vbn)=0.35 v(xota.vrl)={vdd - 0.8}
 .ends core2
@@ -109,7 +109,7 @@ xcin2   vgn   outn  cap_cmim w=12.9u l=12.9u
 * loop loads the virtual grounds as the op-amp input does.
 .subckt dm2 botp botn topp topn vgp vgn outp outn cmc ibf ibs ibfn ibsn
 + speed vcmi vcmo vbc vdd vss injp injn ap an
-xota   ap    an    outp  outn  cmc   ibf   ibs   speed vdd   vss   ota
+xota   ap    an    outp  outn  cmc   ibf   ibs   speed vdd   vdd   vss   ota
 xcsp1   topp  botp  cap_cmim w=12.9u l=12.9u
 xcsn1   topn  botn  cap_cmim w=12.9u l=12.9u
 xcip1   vgp   outp  cap_cmim w=12.9u l=12.9u
@@ -126,7 +126,7 @@ cap    injp  ap    1
 can    injn  an    1
 
 * virtual-ground load
-xload  vgn   vgp   lop   lon   lcmc  ibfn  ibsn  speed vdd   vss   ota
+xload  vgn   vgp   lop   lon   lcmc  ibfn  ibsn  speed vdd   vdd   vss   ota
 elp    dlp   vss   vol='v(lop) + v(vcmi) - v(vcmo)'
 eln    dln   vss   vol='v(lon) + v(vcmi) - v(vcmo)'
 llp    dlp   vgp   1e12
@@ -138,11 +138,11 @@ llcm   dlcm  lcmc  1e12
 .nodeset v(ap)={vdd/4} v(an)={vdd/4} v(vgp)={vdd/4} v(vgn)={vdd/4}
 .nodeset v(cmc)={vdd/4} v(lcmc)={vdd/4}
 .nodeset v(xota.tail)={vdd/4 + 0.42} v(xota.xp)=0.3 v(xota.xn)=0.3 v(xota.cm)=0.3
-.nodeset v(xota.yp)=0.35 v(xota.yn)=0.35 v(xota.zp)={vdd - 0.45} v(xota.zn)={vdd - 0.45}
+.nodeset v(xota.yp)=0.35 v(xota.yn)=0.35 v(xota.zp)={vdd - 0.5} v(xota.zn)={vdd - 0.5}
 .nodeset v(xota.ap)={vdd - 0.2} v(xota.an)={vdd - 0.2} v(xota.vbpc)={vdd - 0.65}
 .nodeset v(xota.vbn)=0.35 v(xota.vrl)={vdd - 0.8}
 .nodeset v(xload.tail)={vdd/4 + 0.42} v(xload.xp)=0.3 v(xload.xn)=0.3 v(xload.cm)=0.3
-.nodeset v(xload.yp)=0.35 v(xload.yn)=0.35 v(xload.zp)={vdd - 0.45} v(xload.zn)={vdd - 0.45}
+.nodeset v(xload.yp)=0.35 v(xload.yn)=0.35 v(xload.zp)={vdd - 0.5} v(xload.zn)={vdd - 0.5}
 .nodeset v(xload.ap)={vdd - 0.2} v(xload.an)={vdd - 0.2} v(xload.vbpc)={vdd - 0.65}
 .nodeset v(xload.vbn)=0.35 v(xload.vrl)={vdd - 0.8}
 .ends dm2

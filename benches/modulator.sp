@@ -65,13 +65,10 @@ cdout    dout 0 50f
 .option rshunt=1e9
 .option gmin=1e-11
 
-* cmc is held only by the CMFB capacitors, so its operating point is given
-* here, about 10 mV below the level the CMFB settles to at each corner and
-* speed. Started above it, the class-AB output stage sits at mA and takes
-* RLarge times CBAT (tens of us) to recover, which shows in idd_ua.
-.param cmc0 = {speed > 0.5 ? 0.38 - 0.625*(vdd - 1.08) : 0.32 - 0.80*(vdd - 1.08)}
-.ic v(xdut.xint1.cmc)={cmc0} v(xdut.xint2.cmc)={cmc0}
-.ic v(xdut.int1p)={vdd/2} v(xdut.int1n)={vdd/2} v(xdut.int2p)={vdd/2} v(xdut.int2n)={vdd/2}
+* cmc is held only by the CMFB capacitors and has no operating point of its
+* own. It starts discharged, as after power-up, and the reset brings it and
+* the class-AB stores to their levels before the counted window.
+.ic v(xdut.xint1.cmc)=0 v(xdut.xint2.cmc)=0
 
 .save v(clk) v(rst_n) v(dout) i(vdd)
 .tran {tclk/100} {tstop} 0 {tclk/100}

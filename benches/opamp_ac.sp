@@ -26,7 +26,7 @@ xdums  ibs2  ibs2  vdd   vdd   sg13_lv_pmos w=3.2u l=0.8u ng=1
 * ---------------------------------------------------------------- op-amp and CMFB
 * The CMFB is held in p2, its sense capacitors on the outputs. The 1.6 pF
 * per side is the load that the op-amp bandwidth is specified with.
-xota   inp   inn   outp  outn  cmc   ibf1  ibs1  speed vdd   0     ota
+xota   inp   inn   outp  outn  cmc   ibf1  ibs1  speed vdd   vdd   0     ota
 xcmfb  outp  outn  cmc   vcmo  vbc   0     vdd   vdd   0     vdd   0     cmfb
 clp    outp  0     1.6p
 cln    outn  0     1.6p

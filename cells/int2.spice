@@ -42,7 +42,7 @@ xrsn    outp  rst   outn  vss  sg13_lv_nmos w=4u   l=0.13u ng=1   $ half of int1
 xrsp    outp  rstb  outn  vdd  sg13_lv_pmos w=8u  l=0.13u ng=2   $ half of int1 for the smaller Ci2
 
 * ---------------------------------------------------------------- op-amp and CMFB
-xota    vgn   vgp   outp  outn  cmc  ibf  ibs  speed  vdd  vss  ota
+xota    vgn   vgp   outp  outn  cmc  ibf  ibs  speed  rstb  vdd  vss  ota
 xcmfb   outp  outn  cmc   vcmo  vbc  p1   p1b  p2     p2b  vdd  vss  cmfb
 
 * ---------------------------------------------------------------- Cs2 and Ci2

@@ -3,7 +3,7 @@
 * ============================================================================
 * The kit subcircuits compute junction areas and perimeters from w and ng.
 
-.subckt ota inp inn outp outn cmc ibf ibs speed vdd vss
+.subckt ota inp inn outp outn cmc ibf ibs speed rstb vdd vss
 
 * ---------------------------------------------------------------- bias
 * first-stage reference
@@ -41,8 +41,8 @@ xm2nd  sn3   cm    vss   vss   sg13_lv_nmos w=8u    l=1u   ng=4
 
 * common-mode control, 1 uA each at vcmo
 * Stacked 1u/1u units like the loads, and the replica in bias is the same
-* stack. A single 4u/4u device settles cmc 50 mV lower, below the level the
-* benches start it at, and the first cycles then recover slowly.
+* stack. A single 4u/4u device settles cmc 50 mV lower and no longer
+* matches the replica.
 xcmp   xp    cmc   cp1   vss   sg13_lv_nmos w=4u    l=1u   ng=4   $ 16x area for offset
 xcmpb  cp1   cmc   cp2   vss   sg13_lv_nmos w=4u    l=1u   ng=4
 xcmpc  cp2   cmc   cp3   vss   sg13_lv_nmos w=4u    l=1u   ng=4
@@ -89,6 +89,14 @@ xrln   zn    vrl   ibs   vdd   sg13_lv_pmos w=0.2u  l=2u   ng=1
 * RLarge gate
 xprl   vrl   vrl   ibs   vdd   sg13_lv_pmos w=1.5u  l=1u   ng=1   $ 15x the RLarge current density
 xnrl   vrl   vbn   vss   vss   sg13_lv_nmos w=0.15u l=10u  ng=1   $ about 7 nA
+
+* CBAT restore
+* Every integrator reset ties Z to its bias, so CBAT holds the quiescent Y to
+* Z drop when the reset ends. RLarge alone takes tens of us to bring Z back
+* after power-up or a SPEED change, and it is slowest when Z is low, where
+* the output PMOS draws the most.
+xrzp   zp    rstb  ibs   vdd   sg13_lv_pmos w=0.5u  l=0.5u ng=1   $ the ibs diode, not this switch, sets the restore time
+xrzn   zn    rstb  ibs   vdd   sg13_lv_pmos w=0.5u  l=0.5u ng=1
 
 * ---------------------------------------------------------------- compensation
 * Rc, 4 kohm, and 36 kohm at speed 0 with the upper segment open. The x9 step
