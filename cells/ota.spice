@@ -66,6 +66,13 @@ xsrn   rn    speed cm    vss   sg13_lv_nmos w=2u    l=0.13u ng=1
 xm3p   yp    xp    vss   vss   sg13_lv_nmos w=1.8u  l=1u   ng=1   $ 2 uA, narrowed for the body effect in the load stack
 xm3n   yn    xn    vss   vss   sg13_lv_nmos w=1.8u  l=1u   ng=1
 
+* Y's pull-up stays a fixed source, so a falling output slews on 2 uA into
+* Cc. In a full-scale step of int1 that is 1.0 V/us at slow_cold and
+* 0.83 V/us at ss, 85 C, 1.08 V (0.26 and 0.17 V/us at 256 kS/s), against
+* 7.2 and 4.3 V/us rising. The loop overdrives the rising side instead, and
+* the differential output still settles in 61 and 72 ns there, so the slow
+* edge costs only a common-mode excursion that the CMFB removes. A class-AB
+* pull-up mirrored from the opposite X would cancel the cmc path into Y.
 xm4p   ap    ibs   vdd   vdd   sg13_lv_pmos w=3.2u  l=0.8u ng=1   $ 2 uA
 xm4cp  yp    vbpc  ap    vdd   sg13_lv_pmos w=3.2u  l=0.8u ng=1
 xm4n   an    ibs   vdd   vdd   sg13_lv_pmos w=3.2u  l=0.8u ng=1
