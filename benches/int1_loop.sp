@@ -93,67 +93,21 @@ lcm    dccm  cmc   1e12
 .ends ring1
 
 * ============================================================================
-* Differential loop, cut at the op-amp gate
+* Differential loop, cut between the gate and plate ports
 * ============================================================================
-* int1_core keeps its virtual ground and its op-amp input on one net, so the
-* differential loop is cut on a copy: the cell op-amp driving the Cs1 and Ci1
-* units of int1_core. A second op-amp with its own DC loop loads the virtual
-* grounds as the op-amp input does.
-.subckt dm1 botp botn topp topn vgp vgn outp outn cmc ibf ibs ibfn ibsn
-+ speed vcmi vcmo vbc vdd vss injp injn ap an
-xota   ap    an    outp  outn  cmc   ibf   ibs   speed vdd   vss   ota
+* The op-amp gate ports of int1_core take their DC level from the outputs
+* and their AC drive through 1 F. A second op-amp with its own DC loop loads
+* the plate ports as the op-amp input does.
+.subckt cut1 vgp vgn gp gn outp outn ibfn ibsn speed vcmi vcmo vbc vdd vss
++ injp injn
 
-xcsp1   topp  botp  cap_cmim w=12.9u l=12.9u
-xcsp2   topp  botp  cap_cmim w=12.9u l=12.9u
-xcsp3   topp  botp  cap_cmim w=12.9u l=12.9u
-xcsp4   topp  botp  cap_cmim w=12.9u l=12.9u
-xcsp5   topp  botp  cap_cmim w=12.9u l=12.9u
-xcsp6   topp  botp  cap_cmim w=12.9u l=12.9u
-xcsn1   topn  botn  cap_cmim w=12.9u l=12.9u
-xcsn2   topn  botn  cap_cmim w=12.9u l=12.9u
-xcsn3   topn  botn  cap_cmim w=12.9u l=12.9u
-xcsn4   topn  botn  cap_cmim w=12.9u l=12.9u
-xcsn5   topn  botn  cap_cmim w=12.9u l=12.9u
-xcsn6   topn  botn  cap_cmim w=12.9u l=12.9u
-xcip1   vgp   outp  cap_cmim w=12.9u l=12.9u
-xcip2   vgp   outp  cap_cmim w=12.9u l=12.9u
-xcip3   vgp   outp  cap_cmim w=12.9u l=12.9u
-xcip4   vgp   outp  cap_cmim w=12.9u l=12.9u
-xcip5   vgp   outp  cap_cmim w=12.9u l=12.9u
-xcip6   vgp   outp  cap_cmim w=12.9u l=12.9u
-xcip7   vgp   outp  cap_cmim w=12.9u l=12.9u
-xcip8   vgp   outp  cap_cmim w=12.9u l=12.9u
-xcip9   vgp   outp  cap_cmim w=12.9u l=12.9u
-xcip10  vgp   outp  cap_cmim w=12.9u l=12.9u
-xcip11  vgp   outp  cap_cmim w=12.9u l=12.9u
-xcip12  vgp   outp  cap_cmim w=12.9u l=12.9u
-xcin1   vgn   outn  cap_cmim w=12.9u l=12.9u
-xcin2   vgn   outn  cap_cmim w=12.9u l=12.9u
-xcin3   vgn   outn  cap_cmim w=12.9u l=12.9u
-xcin4   vgn   outn  cap_cmim w=12.9u l=12.9u
-xcin5   vgn   outn  cap_cmim w=12.9u l=12.9u
-xcin6   vgn   outn  cap_cmim w=12.9u l=12.9u
-xcin7   vgn   outn  cap_cmim w=12.9u l=12.9u
-xcin8   vgn   outn  cap_cmim w=12.9u l=12.9u
-xcin9   vgn   outn  cap_cmim w=12.9u l=12.9u
-xcin10  vgn   outn  cap_cmim w=12.9u l=12.9u
-xcin11  vgn   outn  cap_cmim w=12.9u l=12.9u
-xcin12  vgn   outn  cap_cmim w=12.9u l=12.9u
-* estimated wire loads, as in int1_core
-xwvgp  vgp   vss   cparasitic c=20f
-xwvgn  vgn   vss   cparasitic c=20f
-xwtop  topp  vss   cparasitic c=15f
-xwton  topn  vss   cparasitic c=15f
-xwoup  outp  vss   cparasitic c=20f
-xwoun  outn  vss   cparasitic c=20f
-
-* gate drive: DC from the outputs, AC through 1 F
+* gate drive
 ebp    dcp   vss   vol='v(outn) + v(vcmi) - v(vcmo)'
 ebn    dcn   vss   vol='v(outp) + v(vcmi) - v(vcmo)'
-lbp    dcp   ap    1e12
-lbn    dcn   an    1e12
-cap    injp  ap    1
-can    injn  an    1
+lbp    dcp   gn    1e12
+lbn    dcn   gp    1e12
+cap    injp  gn    1
+can    injn  gp    1
 
 * virtual-ground load
 xload  vgn   vgp   lop   lon   lcmc  ibfn  ibsn  speed vdd   vss   ota
@@ -164,18 +118,12 @@ lln    dln   vgn   1e12
 elcm   dlcm  vss   vol='(v(lop) + v(lon))/2 + v(vbc) - v(vcmo)'
 llcm   dlcm  lcmc  1e12
 
-.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(lop)={vdd/2} v(lon)={vdd/2}
-.nodeset v(ap)={vdd/4} v(an)={vdd/4} v(vgp)={vdd/4} v(vgn)={vdd/4}
-.nodeset v(cmc)={vdd/4} v(lcmc)={vdd/4}
-.nodeset v(xota.tail)={vdd/4 + 0.42} v(xota.xp)=0.3 v(xota.xn)=0.3 v(xota.cm)=0.3
-.nodeset v(xota.yp)=0.35 v(xota.yn)=0.35 v(xota.zp)={vdd - 0.45} v(xota.zn)={vdd - 0.45}
-.nodeset v(xota.ap)={vdd - 0.2} v(xota.an)={vdd - 0.2} v(xota.vbpc)={vdd - 0.65}
-.nodeset v(xota.vbn)=0.35 v(xota.vrl)={vdd - 0.8}
+.nodeset v(gn)={vdd/4} v(gp)={vdd/4} v(lop)={vdd/2} v(lon)={vdd/2} v(lcmc)={vdd/4}
 .nodeset v(xload.tail)={vdd/4 + 0.42} v(xload.xp)=0.3 v(xload.xn)=0.3 v(xload.cm)=0.3
 .nodeset v(xload.yp)=0.35 v(xload.yn)=0.35 v(xload.zp)={vdd - 0.45} v(xload.zn)={vdd - 0.45}
 .nodeset v(xload.ap)={vdd - 0.2} v(xload.an)={vdd - 0.2} v(xload.vbpc)={vdd - 0.65}
 .nodeset v(xload.vbn)=0.35 v(xload.vrl)={vdd - 0.8}
-.ends dm1
+.ends cut1
 
 * ============================================================================
 * Supply, bias and sources
@@ -184,8 +132,9 @@ vdd    vdd   0     {vdd}
 vspeed spd   0     {speed*vdd}
 rspeed spd   speed 50
 
-* one bias cell for the integrators and one for the copies; the op-amps that
-* only load the virtual grounds take ideal sinks, because a third bias cell
+* one bias cell for the integrators of the common-mode loops and one for
+* those of the differential loops; the op-amps that only load the virtual
+* grounds take ideal sinks, because a third bias cell
 * stops the operating point from converging at slow_cold at speed 0
 ibias1 ib1   0     5u
 rbias1 ib1   0     10meg
@@ -214,14 +163,15 @@ vcm2   cmco2 cmcf2 dc 0 ac 0
 * ============================================================================
 * Common-mode loops on int1_core, cut at cmc
 * ============================================================================
-xc1    bp1 bn1 tp1 tn1 vp1 vn1 op1 on1 cmco1 ibf1 ibs1 speed vdd 0 int1_core
+* The gate and plate ports are joined here, as in int1.
+xc1    bp1 bn1 tp1 tn1 vp1 vn1 vp1 vn1 op1 on1 cmco1 ibf1 ibs1 speed vdd 0 int1_core
 xr1    bp1 bn1 tp1 tn1 vp1 vn1 op1 on1 cmcf1 inp inn refp refn vcmi vcmo vbc vdd 0 ring1 ph1=1
 ev1p   dv1p  0     vol='v(op1) + v(vcmi) - v(vcmo)'
 ev1n   dv1n  0     vol='v(on1) + v(vcmi) - v(vcmo)'
 lv1p   dv1p  vp1   1e12
 lv1n   dv1n  vn1   1e12
 
-xc2    bp2 bn2 tp2 tn2 vp2 vn2 op2 on2 cmco2 ibf2 ibs2 speed vdd 0 int1_core
+xc2    bp2 bn2 tp2 tn2 vp2 vn2 vp2 vn2 op2 on2 cmco2 ibf2 ibs2 speed vdd 0 int1_core
 xr2    bp2 bn2 tp2 tn2 vp2 vn2 op2 on2 cmcf2 inp inn refp refn vcmi vcmo vbc vdd 0 ring1 ph1=0
 ev2p   dv2p  0     vol='v(op2) + v(vcmi) - v(vcmo)'
 ev2n   dv2n  0     vol='v(on2) + v(vcmi) - v(vcmo)'
@@ -244,13 +194,26 @@ lv2n   dv2n  vn2   1e12
 * ============================================================================
 * Differential loops
 * ============================================================================
-xd1    db1 dn1 dt1 du1 dp1 dq1 do1 dr1 dc1 ibf3 ibs3 ibf5 ibs5 speed vcmi vcmo vbc vdd 0
-+      injp injn da1 dz1 dm1
+* da1 and dz1 are the gate ports gn and gp, dp1 and dq1 the plate ports vgp
+* and vgn.
+xd1    db1 dn1 dt1 du1 dp1 dq1 dz1 da1 do1 dr1 dc1 ibf3 ibs3 speed vdd 0 int1_core
+xu1    dp1 dq1 dz1 da1 do1 dr1 ibf5 ibs5 speed vcmi vcmo vbc vdd 0 injp injn cut1
 xq1    db1 dn1 dt1 du1 dp1 dq1 do1 dr1 dc1 inp inn refp refn vcmi vcmo vbc vdd 0 ring1 ph1=1
 
-xd2    db2 dn2 dt2 du2 dp2 dq2 do2 dr2 dc2 ibf4 ibs4 ibf6 ibs6 speed vcmi vcmo vbc vdd 0
-+      injp injn da2 dz2 dm1
+xd2    db2 dn2 dt2 du2 dp2 dq2 dz2 da2 do2 dr2 dc2 ibf4 ibs4 speed vdd 0 int1_core
+xu2    dp2 dq2 dz2 da2 do2 dr2 ibf6 ibs6 speed vcmi vcmo vbc vdd 0 injp injn cut1
 xq2    db2 dn2 dt2 du2 dp2 dq2 do2 dr2 dc2 inp inn refp refn vcmi vcmo vbc vdd 0 ring1 ph1=0
+
+.nodeset v(do1)={vdd/2} v(dr1)={vdd/2} v(dp1)={vdd/4} v(dq1)={vdd/4} v(dc1)={vdd/4}
+.nodeset v(do2)={vdd/2} v(dr2)={vdd/2} v(dp2)={vdd/4} v(dq2)={vdd/4} v(dc2)={vdd/4}
+.nodeset v(xd1.xota.tail)={vdd/4 + 0.42} v(xd1.xota.xp)=0.3 v(xd1.xota.xn)=0.3 v(xd1.xota.cm)=0.3
+.nodeset v(xd1.xota.yp)=0.35 v(xd1.xota.yn)=0.35 v(xd1.xota.zp)={vdd - 0.45} v(xd1.xota.zn)={vdd - 0.45}
+.nodeset v(xd1.xota.ap)={vdd - 0.2} v(xd1.xota.an)={vdd - 0.2} v(xd1.xota.vbpc)={vdd - 0.65}
+.nodeset v(xd1.xota.vbn)=0.35 v(xd1.xota.vrl)={vdd - 0.8}
+.nodeset v(xd2.xota.tail)={vdd/4 + 0.42} v(xd2.xota.xp)=0.3 v(xd2.xota.xn)=0.3 v(xd2.xota.cm)=0.3
+.nodeset v(xd2.xota.yp)=0.35 v(xd2.xota.yn)=0.35 v(xd2.xota.zp)={vdd - 0.45} v(xd2.xota.zn)={vdd - 0.45}
+.nodeset v(xd2.xota.ap)={vdd - 0.2} v(xd2.xota.an)={vdd - 0.2} v(xd2.xota.vbpc)={vdd - 0.65}
+.nodeset v(xd2.xota.vbn)=0.35 v(xd2.xota.vrl)={vdd - 0.8}
 
 .control
 set wr_singlescale

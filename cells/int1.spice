@@ -47,7 +47,8 @@ xrsn    outp  rst   outn  vss  sg13_lv_nmos w=8u   l=0.13u ng=2   $ 0.5 kohm typ
 xrsp    outp  rstb  outn  vdd  sg13_lv_pmos w=16u  l=0.13u ng=4   $ 0.5 kohm typical, 6.6 kohm at slow_cold
 
 * ---------------------------------------------------------------- core and CMFB
-xcore   botp  botn  topp  topn  vgp  vgn  outp  outn  cmc  ibf  ibs  speed  vdd  vss  int1_core
+* The op-amp gate ports take the plate nets vgp and vgn directly.
+xcore   botp  botn  topp  topn  vgp  vgn  vgp  vgn  outp  outn  cmc  ibf  ibs  speed  vdd  vss  int1_core
 xcmfb   outp  outn  cmc   vcmo  vbc  p1   p1b   p2    p2b  vdd  vss  cmfb
 
 * ---------------------------------------------------------------- wire loads

@@ -2,10 +2,10 @@
 * int1_core.spice  first integrator op-amp and capacitor array
 * ============================================================================
 
-.subckt int1_core botp botn topp topn vgp vgn outp outn cmc ibf ibs speed vdd vss
+.subckt int1_core botp botn topp topn vgp vgn gp gn outp outn cmc ibf ibs speed vdd vss
 
 * ---------------------------------------------------------------- op-amp
-xota   vgn   vgp   outp  outn  cmc   ibf   ibs   speed vdd   vss   ota
+xota   gn    gp    outp  outn  cmc   ibf   ibs   speed vdd   vss   ota
 
 * ---------------------------------------------------------------- Cs1
 * Unit cap_cmim of 250 fF, top plates on the virtual-ground side.
