@@ -4,11 +4,21 @@
 
 CORES ?= $(shell nproc)
 
-.PHONY: test modulator signoff clean
+.PHONY: test gds rules modulator signoff clean
 
 # ---------------------------------------------------------------- tests
 test:
 	python3 -m pytest -q tests
+
+# ---------------------------------------------------------------- layout
+# The drawn core and the own checks of two kit rules on it.
+PYTHON_EXE ?= python3
+
+gds:
+	$(PYTHON_EXE) layout/int1_core.py
+
+rules: gds
+	$(PYTHON_EXE) layout/rules.py build/gds/int1_core.gds
 
 # ---------------------------------------------------------------- main job
 # Whole modulator at the typical corner: every input and speed that the
@@ -19,8 +29,9 @@ modulator:
 	echo "run time = $$(( $$(date +%s) - start )) s"
 
 # ---------------------------------------------------------------- sign-off
-signoff:
+signoff: gds
 	signoff run signoff/dsm.toml -j $(CORES)
+	signoff run signoff/int1.toml -j $(CORES)
 
 clean:
 	rm -rf build

@@ -50,13 +50,4 @@ xcin10 vgn   outn cap_cmim w=12.9u l=12.9u
 xcin11 vgn   outn cap_cmim w=12.9u l=12.9u
 xcin12 vgn   outn cap_cmim w=12.9u l=12.9u
 
-* ---------------------------------------------------------------- wire loads
-* estimated wire loads across the array
-xwvgp  vgp   vss   cparasitic c=20f
-xwvgn  vgn   vss   cparasitic c=20f
-xwtop  topp  vss   cparasitic c=15f
-xwton  topn  vss   cparasitic c=15f
-xwoup  outp  vss   cparasitic c=20f
-xwoun  outn  vss   cparasitic c=20f
-
 .ends int1_core
