@@ -35,10 +35,10 @@ TEXT = {"Metal4": layout.layer(50, 25), "Metal5": layout.layer(67, 25),
 
 # ---------------------------------------------------------------- routing grid
 TRACK_WIDTH  = 0.30    # Metal3 channel tracks
-TRACK_PITCH  = 0.62
+TRACK_PITCH  = 0.90
 STUB_WIDTH   = 0.20    # Metal2 stubs up to the tracks
 SPINE_WIDTH  = 0.30    # Metal4 spines on the left
-SPINE_PITCH  = 0.70
+SPINE_PITCH  = 1.00
 DEVICE_GAP   = 0.90
 ROW_GAP      = 1.20
 UNIT         = 12.9    # capacitor array unit, um square
@@ -167,9 +167,23 @@ def gap(width):
 # ---------------------------------------------------------------- channel routing
 # Every stub climbs in Metal2 (Metal5 or TopMetal1 for capacitors) to its
 # net's Metal3 track in the channel above its row. Nets that leave a channel
-# run to a Metal4 spine on the left.
-channels = []          # (nets in track order, base y)
-tracks = {}            # net -> list of (y, x_right)
+# run to a Metal4 spine on the left. Tracks and spines are grouped by
+# signal side and stage, with shared nets and vss shield tracks between the
+# groups: coupling from X to Y of one side acts as a Miller capacitance
+# across the second stage, and from one side to the other as positive
+# feedback.
+tracks = {}            # net -> list of (y, x_left, x_right)
+SHARED = {"vbn"}
+FIRST_STAGE = {"g", "x", "s", "c", "r", "rc", "rx"}
+
+
+def group(net):
+    """0 and 1: second and first stage of the p side; 2: shared; 3 and 4: n side."""
+    match = re.fullmatch(r"([a-z0-9]*?)([pn])[0-9]?(_mid)?", net)
+    if net in SHARED or not match:
+        return 2
+    first = match.group(1) in FIRST_STAGE
+    return (1 if first else 0) if match.group(2) == "p" else (3 if first else 4)
 
 
 def route(stubs, base):
@@ -177,7 +191,18 @@ def route(stubs, base):
     for net, *_ in stubs:
         if net not in nets:
             nets.append(net)
-    heights = {net: base + index * TRACK_PITCH for index, net in enumerate(nets)}
+    nets.sort(key=group)
+    order = []
+    for index, net in enumerate(nets):
+        if index and {group(nets[index - 1]), group(net)} in ({0, 1}, {3, 4}, {0, 2}, {2, 4}):
+            order.append(None)
+        order.append(net)
+    left = min(stub_x for _, stub_x, *_ in stubs)
+    right = max(stub_x for _, stub_x, *_ in stubs)
+    for index, net in enumerate(order):
+        if net is None:
+            tracks.setdefault("vss", []).append((base + index * TRACK_PITCH, left, right))
+    heights = {net: base + index * TRACK_PITCH for index, net in enumerate(order) if net}
     for net, x, y, layer in stubs:
         track_y = heights[net]
         if layer == "Metal1":
@@ -197,7 +222,7 @@ def route(stubs, base):
     for net in nets:
         xs = [stub_x for stub_net, stub_x, *_ in stubs if stub_net == net]
         tracks.setdefault(net, []).append((heights[net], min(xs), max(xs)))
-    return base + len(nets) * TRACK_PITCH
+    return base + len(order) * TRACK_PITCH
 
 
 def row(items, y, well=False, clearance=0.0, extra=()):
@@ -391,6 +416,10 @@ for row_index, pattern in enumerate(PATTERN):
 PORTS = ["vdd", "vss", "gp", "gn", "outp", "outn", "cmc", "ibf", "ibs", "speed"]
 spined = [net for net in PORTS if net in tracks]
 spined += sorted(net for net, runs in tracks.items() if len(runs) > 1 and net not in spined)
+shared = [net for net in spined if group(net) == 2]
+spined = ([net for net in spined if group(net) == 0] + shared[::2]
+          + [net for net in spined if group(net) in (1, 3)] + shared[1::2]
+          + [net for net in spined if group(net) == 4])
 spine_x = {net: -4.0 - index * SPINE_PITCH for index, net in enumerate(spined)}
 bus_x.update({net: spine_x[net] for net in ("outp", "outn")})
 
