@@ -32,5 +32,8 @@ SHOWN = {(1, 0), (5, 0), (31, 0), (128, 0), (8, 0), (10, 0), (30, 0), (50, 0), (
 for node in view.each_layer():
     node.visible = (node.source_layer, node.source_datatype) in SHOWN
 
-view.save_image(str(PICTURE), 700, 1280)
+# longer side 1280 pixels, the other by the cell's aspect
+extent = view.cellview(0).cell.dbbox()
+scale = 1280 / max(extent.width(), extent.height())
+view.save_image(str(PICTURE), round(extent.width() * scale) + 10, round(extent.height() * scale) + 10)
 print(f"{PICTURE.relative_to(ROOT)}: {PICTURE.stat().st_size // 1024} kB")
