@@ -2,10 +2,10 @@
 * int1_core.spice  first integrator op-amp and capacitor array
 * ============================================================================
 
-.subckt int1_core botp botn topp topn vgp vgn outp outn cmc ibf ibs speed rstb vdd vss
+.subckt int1_core botp botn topp topn vgp vgn gp gn outp outn cmc ibf ibs speed rstb vdd vss
 
 * ---------------------------------------------------------------- op-amp
-xota   vgn   vgp   outp  outn  cmc   ibf   ibs   speed rstb  vdd   vss   ota
+xota   gn    gp    outp  outn  cmc   ibf   ibs   speed rstb  vdd   vss   ota
 
 * ---------------------------------------------------------------- Cs1
 * Unit cap_cmim of 250 fF, top plates on the virtual-ground side.
@@ -49,14 +49,5 @@ xcin9  vgn   outn cap_cmim w=12.9u l=12.9u
 xcin10 vgn   outn cap_cmim w=12.9u l=12.9u
 xcin11 vgn   outn cap_cmim w=12.9u l=12.9u
 xcin12 vgn   outn cap_cmim w=12.9u l=12.9u
-
-* ---------------------------------------------------------------- wire loads
-* estimated wire loads across the array
-xwvgp  vgp   vss   cparasitic c=20f
-xwvgn  vgn   vss   cparasitic c=20f
-xwtop  topp  vss   cparasitic c=15f
-xwton  topn  vss   cparasitic c=15f
-xwoup  outp  vss   cparasitic c=20f
-xwoun  outn  vss   cparasitic c=20f
 
 .ends int1_core
