@@ -8,13 +8,13 @@
 xclk CLK p1 p1b p1d p1db p2 p2b p2d p2db VDD VSS clkgen
 
 * ---------------------------------------------------------------- bias and references
-xbias IBIAS speed ibf1 ibs1 ibf2 ibs2 vcmi vcmo vbc VDD VSS bias
+xbias IBIAS speed_buffered ibf1 ibs1 ibf2 ibs2 vcmi vcmo vbc VDD VSS bias
 
 * ---------------------------------------------------------------- integrators
 xint1 INP INN VREFP VREFN dp dpb dn dnb int1p int1n
-+     p1 p1b p1d p1db p2 p2b p2d p2db rst rstb vcmi vcmo vbc ibf1 ibs1 speed VDD VSS int1
++     p1 p1b p1d p1db p2 p2b p2d p2db rst rstb vcmi vcmo vbc ibf1 ibs1 speed_buffered VDD VSS int1
 xint2 int1p int1n VREFP VREFN dp dpb dn dnb int2p int2n
-+     p1 p1b p1d p1db p2 p2b p2d p2db rst rstb vcmi vcmo vbc ibf2 ibs2 speed VDD VSS int2
++     p1 p1b p1d p1db p2 p2b p2d p2db rst rstb vcmi vcmo vbc ibf2 ibs2 speed_buffered VDD VSS int2
 
 * ---------------------------------------------------------------- quantizer and DAC
 xcmp int2p int2n p1 d db VDD VSS comparator
@@ -22,11 +22,13 @@ xdac d db p2d dp dpb dn dnb VDD VSS dacgate
 
 * ---------------------------------------------------------------- SPEED buffer
 * Two inverters, so the pad edge never reaches the RCM and Rc switches
-* of both op-amps and the bias fingers directly.
+* of both op-amps and the bias fingers directly. SPICE names are not case
+* sensitive, and a net called speed is the SPEED pin, so the buffered net
+* has a name of its own or the second inverter drives its own input.
 xspn1  speedb SPEED VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1   $ minimum logic device
 xspp1  speedb SPEED VDD VDD sg13_lv_pmos w=1u   l=0.13u ng=1   $ twice the NMOS for mobility
-xspn2  speed  speedb VSS VSS sg13_lv_nmos w=1u  l=0.13u ng=1   $ drives two ota and the bias
-xspp2  speed  speedb VDD VDD sg13_lv_pmos w=2u  l=0.13u ng=1
+xspn2  speed_buffered  speedb VSS VSS sg13_lv_nmos w=1u  l=0.13u ng=1   $ drives two ota and the bias
+xspp2  speed_buffered  speedb VDD VDD sg13_lv_pmos w=2u  l=0.13u ng=1
 
 * ---------------------------------------------------------------- reset buffer
 * rst drives every reset switch gate of both integrators and cmfbs, about
