@@ -53,18 +53,6 @@ rbias    ibias 0 10meg
 xdut     vdd 0 clk speed rst_n inp inn vrefp vrefn ibias dout dsm
 cdout    dout 0 50f
 
-* ---------------------------------------------------------------- operating point
-* The latches of clkgen and the comparator stall the operating point, and
-* at 256 kS/s a clock edge now and then collapsed the time step (timestep
-* too small, first reported at the bench node inp) with 100 Gohm on every
-* node. 1 Gohm on every node stopped it in the run that failed. It leaks at
-* most 0.3 nA from a virtual ground, 0.1 mV per cycle at 256 kS/s and common
-* to both sides, but it also pulls the class-AB node Z against RLarge
-* (50 Mohm), so idd_ua reads high: 52.9 uA against 33.1 uA with 100 Gohm at
-* 256 kS/s. gmin at 1e-11 is kept from the same search.
-.option rshunt=1e9
-.option gmin=1e-11
-
 * cmc is held only by the CMFB capacitors and has no operating point of its
 * own. It starts discharged, as after power-up, and the reset brings it and
 * the class-AB stores to their levels before the counted window.
