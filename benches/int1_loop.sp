@@ -86,12 +86,6 @@ xwbn   botn  vss   cparasitic c=15f
 xwcm   cmc   vss   cparasitic c=5f
 xwop   outp  vss   cparasitic c=15f
 xwon   outn  vss   cparasitic c=15f
-xwvgp  vgp   vss   cparasitic c=20f
-xwvgn  vgn   vss   cparasitic c=20f
-xwtop  topp  vss   cparasitic c=15f
-xwton  topn  vss   cparasitic c=15f
-xwoup  outp  vss   cparasitic c=20f
-xwoun  outn  vss   cparasitic c=20f
 
 * common-mode DC loop, open above a fraction of a hertz
 ecm    dccm  vss   vol='(v(outp) + v(outn))/2 + v(vbc) - v(vcmo)'

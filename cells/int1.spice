@@ -56,13 +56,5 @@ xcmfb   outp  outn  cmc   vcmo  vbc  p1   p1b   p2    p2b  vdd  vss  cmfb
 xwbp    botp  vss   cparasitic c=15f
 xwbn    botn  vss   cparasitic c=15f
 xwcm    cmc   vss   cparasitic c=5f
-* estimated wire loads: across the capacitor array of int1_core, whose own
-* netlist carries none so that it matches its layout
-xwvgp   vgp   vss   cparasitic c=20f
-xwvgn   vgn   vss   cparasitic c=20f
-xwtop   topp  vss   cparasitic c=15f
-xwton   topn  vss   cparasitic c=15f
-xwoup   outp  vss   cparasitic c=20f
-xwoun   outn  vss   cparasitic c=20f
 
 .ends int1
