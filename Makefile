@@ -4,7 +4,7 @@
 
 CORES ?= $(shell nproc)
 
-.PHONY: test gds rules modulator signoff clean
+.PHONY: test gds rules extracted modulator signoff clean
 
 # ---------------------------------------------------------------- tests
 test:
@@ -20,16 +20,22 @@ gds:
 rules: gds
 	$(PYTHON_EXE) layout/rules.py build/gds/int1_core.gds
 
+# Magic's netlist of the core with its parallel fingers merged, which the
+# whole-circuit benches of dsm.toml simulate
+extracted: gds
+	signoff extract signoff/int1.toml int1_core
+	$(PYTHON_EXE) layout/merge_fingers.py build/extracted/int1_core.spice build/extracted/int1_core_merged.spice
+
 # ---------------------------------------------------------------- main job
 # Whole modulator at the typical corner: every input and speed that the
 # rows ask for there, with the run time of the job.
-modulator:
+modulator: extracted
 	@start=$$(date +%s); \
 	signoff sim signoff/dsm.toml modulator --corner typical -j $(CORES) --out build/modulator; \
 	echo "run time = $$(( $$(date +%s) - start )) s"
 
 # ---------------------------------------------------------------- sign-off
-signoff: gds
+signoff: extracted
 	signoff run signoff/dsm.toml -j $(CORES)
 	signoff run signoff/int1.toml -j $(CORES)
 

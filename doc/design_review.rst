@@ -98,7 +98,9 @@ sign-off run named in the README (schematic, typical corner unless stated).
      - medium
      - transfer_typical shares its +0.25 points with ones_density and
        supply_slow, whole-circuit runs have their step tied to the clock.
-     - run times and CI wall time in the README: met at every corner0
+     - run times and CI wall time in the README: CI wall time met; the
+       6-minute budget of one whole-circuit run missed (design notes,
+       section 2.2)
    * - R11
      - The model takes one op-amp gain, and opamp_ac measured the gain only
        at vcmo. An output stage whose gain collapses at the swing ends
@@ -108,7 +110,7 @@ sign-off run named in the README (schematic, typical corner unless stated).
      - opamp_ac also prints the lowest gain over the whole output swing,
        judged by the project's own opamp_gain_swing row. The model must
        take the gain as a function of output voltage.
-     - opamp_gain_swing row: met at every corner1; model: not built yet
+     - opamp_gain_swing row: met at every corner; model: not built yet
    * - R12
      - Phase margin was checked in p2 only. In p1 Cs1 leaves the virtual
        ground, the feedback factor rises from 0.63 to 0.91 and the loop
@@ -116,4 +118,84 @@ sign-off run named in the README (schematic, typical corner unless stated).
      - medium
      - int1_loop and int2_loop run both phases with their own capacitors,
        load and CMFB connection and print the lower margin.
-     - phase_margin, phase_margin_int2 and cm_margin rows: met at every corner2
+     - phase_margin, phase_margin_int2 and cm_margin rows: met at every
+       corner
+
+2 Findings on the first landed circuit
+======================================
+
+The landed schematic was run again from a real power-up, over the
+crossings of the specification's ranges and in CI, and the next steps
+were worked through by arithmetic. The table keeps each finding with its
+failing case, the fix and the run that shows it. R18 and R19 belong to the
+control logic, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 7 28 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by, status
+   * - R13
+     - After a real power-up the supply averaged 580 uA at 2.048 MS/s and
+       469 uA at 256 kS/s over the first cycles, because Z returned only
+       through a few nA of RLarge. The supply rows passed only from a cmc
+       start fitted per corner, which missed at ss, 85 C, 1.08 V (849 uA).
+     - high
+     - Each Z is tied to the ibs diode in every integrator reset. Every
+       deck starts cmc discharged and reaches the counted window through
+       the reset.
+     - own rows startup_supply_fast and startup_supply_slow at every
+       corner: met. Supply at 0.9 full scale and at ss, 85 C, 1.08 V: not
+       run yet
+   * - R14
+     - int1 settled in 175 ns at ss, 85 C, 1.08 V.
+     - high
+     - The 175 ns came with the fitted cmc start. From a discharged start
+       with the restore, the same crossing settles in 72 ns (own deck,
+       schematic).
+     - crossing table in the design notes: see section 3 there. Own
+       settling rows at the crossings on the extracted core: not built yet
+   * - R15
+     - The whole-circuit deck kept 1 Gohm on every node, which moved the
+       256 kS/s supply from 33.1 to 52.9 uA, and the time step collapsed
+       at a node named inp.
+     - high
+     - The shunt and the raised gmin are gone from the whole-circuit deck.
+       inp is only the first node in ngspice's order. The collapse is a
+       Newton iterate that diverges at a clock edge, after which PSP103
+       returns NaN. Its first cause is not isolated, and the deck keeps
+       reltol 1e-4, where it was never seen.
+     - modulator and startup rows in CI: converged. The shunts of the AC,
+       step and offset decks are not yet compared against a run without
+       them
+   * - R16
+     - int1_loop took the differential margin from a copy of the op-amp
+       with loose capacitors, which the layout would never reach.
+     - high
+     - int1_core has separate op-amp gate ports, joined in int1. The loop
+       is cut between the gate and plate ports of int1_core itself.
+     - int1_loop: met on the schematic in CI. On the extracted core 56.9 to
+       63.4 degrees at the three corners (runs outside CI)
+   * - R17
+     - Z's target moves with SPEED, and without a restore the output stage
+       stays off its bias for about 250 cycles after a SPEED change.
+     - high
+     - The restore acts in every integrator reset. An own deck that
+       toggles SPEED shows that a reset of 2 us leaves Z within 4 mV.
+     - own SPEED toggle deck (outside CI): met with a 2 us reset.
+       dsm_ctrl, which must hold that reset: not built yet
+   * - R20
+     - The worst phase margin was 58.7 degrees before layout, and Y slews
+       on a fixed 2 uA pull-up.
+     - medium
+     - The slew of both edges is printed by an own deck. The class-A
+       pull-up stays, because the slow edge costs only a common-mode
+       excursion that the CMFB removes, and the differential output still
+       settles in 61 to 72 ns.
+     - int1_loop on the schematic: 58.7 degrees at slow_cold, 256 kS/s,
+       below the 60 degree aim (missed). Slew at slow_cold and at ss, 85 C,
+       1.08 V: printed in the design notes

@@ -74,9 +74,10 @@ cause and the fix that was made. All runs are on the schematic.
 - cmc is held only by capacitors, so its operating point is undefined. An
   operating point that put cmc above the CMFB level left the class-AB output
   stage at mA (2.3 mA of supply at fast_hot), and the RLarge and CBAT node
-  (tens of us) kept it there. The benches give cmc an initial condition a
-  little below the CMFB level at each corner and speed, and the integrator
-  outputs VDD/2.
+  (tens of us) kept it there. The first benches gave cmc an initial condition
+  fitted to the CMFB level at each corner and speed. That start leaned on the
+  answer, and it is gone with the class-AB restore of section 1.5: every deck
+  now starts cmc discharged, as after power-up, and the reset brings it up.
 
 1.4 Whole circuit
 -----------------
@@ -93,6 +94,82 @@ cause and the fix that was made. All runs are on the schematic.
   started with cmc above the CMFB level and averaged 280 uA of supply. The
   initial condition now follows SPEED (27.8 uA over the first 16 cycles at
   256 kS/s afterwards).
+
+- ngspice names are not case sensitive. The SPEED buffer of dsm drove a
+  net called speed, which is the SPEED pin itself, so its second inverter
+  drove its own input and the bench source through 50 ohm. The buffered net
+  is now speed_buffered. A script that lists every net name of a subcircuit
+  that differs from another only in case found no other such pair.
+- The time-step collapse ("timestep too small, trouble with node inp") was
+  traced with ngspice's debug output and with floating-point traps. inp is
+  only the first free node in ngspice's order: moving the bench sources
+  after the device moved the report to vrefp and then to speed, and the debug
+  output shows every node as NaN. One Newton iterate at a clock edge
+  diverges over the whole circuit (node voltages near 1e39 V), the PSP103
+  model then returns NaN (it does so above about 1e7 V on a terminal, seen in
+  a one-device deck), and ngspice starts every smaller retry from that NaN
+  iterate, so the step falls to its minimum. The first invalid operation was
+  trapped inside the PSP103 evaluation of a CMFB switch of int2 (xs1pp, whose
+  drain is the floating refresh capacitor). The failures sit at the rising
+  edge of CLK, where p2 opens and the refresh capacitors, the top plates and
+  the bottom plates of both integrators float until p1 closes. Removing int2
+  or its switches removed the failure in a reduced deck, removing its
+  op-amp did not, and 5 fF on each refresh-capacitor plate only moved it to
+  a later edge. The kit's 55 mohm MIM series resistor, the r3_cmc resistors,
+  the induced-gate-noise node of PSP103, the matrix solver and the
+  integration method were each ruled out by swapping them in the failing
+  deck. The iterate that diverges first was not isolated, so the collapse is
+  not removed at its cause. It was never seen with reltol 1e-4 (every CI run
+  so far), and the deck keeps that tolerance.
+- The whole-circuit deck no longer sets a node shunt or raises gmin. The
+  1 Gohm shunt pulled Z against RLarge and moved the 256 kS/s supply from
+  33.1 to 52.9 uA.
+
+1.5 Class-AB store and start-up
+-------------------------------
+
+- From a real power-up the supply averaged 580, 446 and 326 uA at cycles 8,
+  32 and 58 after the ramp at 2.048 MS/s, and 469, 214 and 70 uA at
+  256 kS/s. Z was left far from its bias and returned only through RLarge,
+  a few nA on CBAT. Each Z is now tied to the ibs diode by a PMOS switch
+  (0.5u/0.5u, gate rstb) in every integrator reset, so CBAT holds the
+  quiescent Y to Z drop when the reset ends. The start-up bench gives
+  144.0 and 33.07 uA at typical afterwards (327.9 and 71.9 uA before).
+- A second switch that shorted Yp to Yn in reset broke the operating point
+  of int2_loop at slow_cold at both speeds and was dropped. Without it, an
+  input offset of about 1 mV can leave one Z about 30 mV low after the
+  reset. By estimate that costs about 24 uA per op-amp at 2.048 MS/s for
+  about 8 us. Corner runs carry no mismatch, so no run shows it.
+- From cmc = 0 the CMFB takes about ten cycles to bring the output common
+  mode to vcmo, so int1_step and int1_offset hold reset for ten cycles.
+- With the Z nodesets at VDD - 0.45 V, int2_loop converged at slow_cold and
+  2.048 MS/s to a state 144 mV off vcmo, which the deck's check stopped. The
+  nodesets are now VDD - 0.5 V.
+- SPEED moves the ibs diode by 92 mV at typical and 76 mV at slow_cold. In
+  an own deck that toggles SPEED with the reset held for 2 us, Z ends within
+  4 mV of its target. The reset after a SPEED change must therefore last at
+  least 4 cycles at 2.048 MS/s or 1 cycle at 256 kS/s.
+
+1.6 Drawn core
+--------------
+
+- PCells placed with integer offsets landed in the wrong place, because
+  DTrans(int, int) selects the rotation constructor. Every placement now
+  passes a DVector.
+- DRC M1.d on the strips of narrow devices, where the via landing was the
+  only Metal1, and M4.d on short Metal4 spines and via-stack landings. Pads
+  of at least the minimum area are drawn there.
+- DRC TM1.b where the top-plate stub of a capacitor began 0.02 um above the
+  plate. The stub now starts 1 um inside the plate.
+- LVS reported the split resistors at twice their length, because each
+  common-centroid block divided the length by its own segment count. Each
+  block now takes its share of the device.
+- LVS refuses the ideal capacitors of the estimated wire loads, so they left
+  int1_core.spice and now sit in int1 and in the switch ring of int1_loop.
+- An LVS short of tail, vbpc, vrl and ibs came from a Metal4 link that
+  extended a track after the tracks were packed. Links are now planned from
+  a dry run of every row before any channel is packed.
+- The first floorplan cost 18 to 22 degrees of phase margin (section 2.4).
 
 2 Attempts at missed limits
 ===========================
@@ -185,9 +262,58 @@ minutes on one core. The times below are for 213 cycles at typical and
      - timestep too small at inp in 4 of 6 runs
 
 Device evaluation takes 90 % of the time, and the iterations sit at the
-clock edges, so the step limit hardly matters. Every relaxed tolerance
-failed in some run, so the deck keeps reltol 1e-4 and the 6-minute target
-is missed. The collapse at the input node was not traced to its cause.
+clock edges, so the step limit hardly matters. A deck of the clock
+generator and dacgate alone needs 1560 Newton iterations a cycle at reltol
+1e-3, about as many as the whole circuit (1600), so the edge cascades of
+clkgen set the number of time points while every iteration pays for all
+304 devices.
+
+The attempts below were made on the cells of this step, 213 cycles unless
+noted, with four to eight other simulations running. Short sweeps ran
+20 or 40 cycles at four inputs (-0.5, 0.1, 0.25 and 0.6 full scale) and
+both speeds, and count the runs that aborted with the collapse of section
+1.4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20 30
+
+   * - Setting
+     - Time (s)
+     - Result
+   * - reltol 1e-3, no shunt, default gmin, typical
+     - 386
+     - 0 of 8 short runs aborted, 1600 iterations a cycle
+   * - reltol 1e-3 with the 1 Gohm shunt and gmin 1e-11
+     - not timed
+     - 1 of 8 short runs aborted
+   * - reltol 1e-3, step limit tclk/50
+     - not timed
+     - 5 % fewer iterations, 1 of 4 short runs aborted
+   * - reltol 1e-3, trapezoidal method
+     - not timed
+     - 3 of 8 short runs aborted
+   * - clkgen with two delay stages (a long-channel inverter on a MIM
+       load) in place of six, reltol 1e-3
+     - not timed
+     - 16 % fewer iterations in the clock-only deck, 7 of 8 short runs
+       aborted
+   * - reltol 1e-3 on the merged cells, with the extracted int1_core, the
+       six CI points
+     - 777 to 921
+     - 3 of 6 aborted
+   * - reltol 1e-4, no shunt, schematic int1_core, the six CI points
+       (kept)
+     - RUNTIME_KEPT
+     - RESULT_KEPT
+
+The extracted int1_core holds 109 MOS instances in place of 45 (every
+finger of the common-centroid groups is its own PCell), 60 rppd segments
+in place of 12 and 847 wiring capacitors, and doubles the time of one
+Newton iteration. A whole-circuit run with it does not fit the 25-minute
+bench limit at reltol 1e-4, so the modulator and start-up rows still
+simulate the schematic core (section 4). The 6-minute budget stays missed
+after these three groups of attempts, and stands in the pending list.
 
 2.3 Op-amp bandwidth and phase margin
 -------------------------------------
@@ -225,6 +351,38 @@ An NMOS cascode under Y was not built. Y sits at 0.12 V at fast_hot and
 256 kS/s, and lifting it to 0.25 V needs the output NMOS at about 30 uA per
 square at 2.048 MS/s, which puts its gate near 0.8 V at slow_cold and loses
 the 0.2 V end of the swing. The plan allows the cascode to be dropped.
+
+2.4 Phase margin on the extracted core
+--------------------------------------
+
+int1_loop was run by hand with int1_core taken from its extracted layout
+(the layout key set in a copy of the configuration), against the 55 degree
+row and the 60 degree aim.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Layout
+     - pm_deg, speed 1 / speed 0
+   * - First floorplan: one Metal3 track per net in shared channels and
+       long Metal4 spines
+     - typical 36.5 at speed 0 (missed), speed 1 not run
+   * - The same floorplan with the tracks grouped by side and stage and
+       vss shields between the groups
+     - typical 40.96 / 44.89, slow_cold 48.48 / 49.00 (missed). X carried
+       53 to 60 fF, Y 69 to 91 fF and each output 203 to 233 fF.
+   * - New floorplan: first stage in the middle, each side's second stage
+       on its own side, local tracks for X, Y and the outputs (kept)
+     - typical 56.88 / 58.93, slow_cold 63.41 / 59.21, fast_hot 57.61 /
+       60.02 (met). X now carries 11 fF, Y 19 to 24 fF and each output
+       101 fF, of which about 60 fF are the Ci1 bottom plates.
+
+Removing all wiring from the first cut gave 67.7 / 65.8 degrees at
+typical, and removing the wiring of X alone gave 58.9 / 55.4, so X is the
+lever that remains. int1_step settles in 74.1, 75.0 and 65.7 ns at
+typical, slow_cold and fast_hot on the kept layout, and core_gain is
+68.6 to 77.7 dB.
 
 3 Runs outside CI
 =================
