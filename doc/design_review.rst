@@ -167,11 +167,11 @@ control logic, which is not built yet.
      - The shunt and the raised gmin are gone from the whole-circuit deck.
        inp is only the first node in ngspice's order. The collapse is a
        Newton iterate that diverges at a clock edge, after which PSP103
-       returns NaN. Its first cause is not isolated, and the deck keeps
-       reltol 1e-4, where it was never seen.
-     - modulator and startup rows in CI: converged. The shunts of the AC,
-       step and offset decks are not yet compared against a run without
-       them
+       returns NaN. Its first cause is not isolated. The decks keep
+       reltol 1e-4, where it was seen once in the start-up bench.
+     - modulator and startup rows in CI: converged without a shunt. The
+       step and offset decks' shunts move the bias by under 0.01 % (met).
+       The loop decks' 10 Gohm moves the supply by 1.5 % (missed, listed)
    * - R16
      - int1_loop took the differential margin from a copy of the op-amp
        with loose capacitors, which the layout would never reach.

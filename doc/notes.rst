@@ -119,11 +119,23 @@ cause and the fix that was made. All runs are on the schematic.
   the induced-gate-noise node of PSP103, the matrix solver and the
   integration method were each ruled out by swapping them in the failing
   deck. The iterate that diverges first was not isolated, so the collapse is
-  not removed at its cause. It was never seen with reltol 1e-4 (every CI run
-  so far), and the deck keeps that tolerance.
+  not removed at its cause. At reltol 1e-4 it was seen once, in the
+  start-up bench at slow_cold and 256 kS/s on the schematic core, and not
+  in the same run on the extracted core. The decks keep reltol 1e-4.
 - The whole-circuit deck no longer sets a node shunt or raises gmin. The
   1 Gohm shunt pulled Z against RLarge and moved the 256 kS/s supply from
   33.1 to 52.9 uA.
+
+- Each short deck was compared with the same deck at 1e13 ohm on every
+  node, at typical and 2.048 MS/s. int1_step and int1_offset (100 Gohm)
+  move Z, Y and the supply current by less than 0.01 %, and opamp_ac and
+  core_ac use a ten times weaker shunt. The 10 Gohm of int1_loop and
+  int2_loop moves the supply current of the loop deck by 1.5 %, Y by 0.6 %
+  and Z by 0.3 %, more than the 1 % that an aid may move. With 1 Tohm in
+  both loop decks, int2_loop finds no operating point at slow_cold and
+  256 kS/s, and int1_loop gives 54.57 degrees there against 56.62 with
+  10 Gohm, below the 55 degree row. The loop decks keep 10 Gohm, and the
+  case stands in the pending list.
 
 1.5 Class-AB store and start-up
 -------------------------------
@@ -307,13 +319,21 @@ both speeds, and count the runs that aborted with the collapse of section
      - RUNTIME_KEPT
      - RESULT_KEPT
 
-The extracted int1_core holds 109 MOS instances in place of 45 (every
-finger of the common-centroid groups is its own PCell), 60 rppd segments
-in place of 12 and 847 wiring capacitors, and doubles the time of one
-Newton iteration. A whole-circuit run with it does not fit the 25-minute
-bench limit at reltol 1e-4, so the modulator and start-up rows still
-simulate the schematic core (section 4). The 6-minute budget stays missed
-after these three groups of attempts, and stands in the pending list.
+Magic's netlist of int1_core holds 109 MOS instances in place of 45,
+because every finger of the common-centroid groups is its own PCell, and
+it doubled the time of one Newton iteration. layout/merge_fingers.py joins
+the parallel fingers into one device each (widths, junction areas and
+perimeters added), drops the shorted dummy capacitors and keeps every
+wiring capacitor, 60 rppd segments and every net. The configuration
+simulates that netlist as the project's own extraction, and signoff's LVS
+matches it against the schematic.
+
+Three groups of attempts (tolerances, step limit and integration method,
+and a clock generator with fewer stages) left the 6-minute budget missed,
+so it stands in the pending list with its best figure. reltol 1e-3 would
+meet it on the first-cut cells, but it aborts in some runs, and signoff
+voids a run whose log shows an abort, so a rerun inside the deck cannot
+rescue it.
 
 2.3 Op-amp bandwidth and phase margin
 -------------------------------------
@@ -420,6 +440,179 @@ The bias cell alone was checked with an operating-point deck at ss and
 -1 % and +2.5 % of 2.0 uA and 0.333 uA. A power-up from 0 V at slow_cold
 brings vcmo to 99 % by 10.5 us.
 
+3.4 Short benches at the crossings
+----------------------------------
+
+opamp_ac, int1_loop, int2_loop and int1_step were run once with signoff
+sim over every crossing of ss and ff with -40 and 85 C and 1.08 and 1.32 V,
+and with the passives against the transistors (ss with bcs resistors and
+capacitors at -40 C, 1.08 V and at 85 C, 1.08 V, and ff with wcs at 85 C,
+1.32 V). All runs are on the schematic core with its estimated wire loads,
+with seed 1. The table gives the lower
+of the two speeds for each figure (phase margin as the lower of p1 and p2).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Crossing
+     - gain_db
+     - gain_swing_db
+     - int1 pm_deg
+     - int2 pm_deg
+     - settle_ns
+     - Result
+   * - ss, -40 C, 1.08 V
+     - 72.5
+     - 70.8
+     - 58.7
+     - 75.2
+     - 61.4
+     - met
+   * - ss, -40 C, 1.32 V
+     - 73.8
+     - 72.7
+     - 60.7 (speed 1 only)
+     - 73.2
+     - 44.6
+     - int1_loop at speed 0 finds no operating point
+   * - ss, 85 C, 1.08 V
+     - 65.7
+     - 63.2
+     - 68.9
+     - 79.1
+     - 71.9
+     - met
+   * - ss, 85 C, 1.32 V
+     - 66.9
+     - 65.8
+     - 67.3
+     - 76.3
+     - 59.1
+     - met
+   * - ff, -40 C, 1.08 V
+     - 70.8
+     - 69.0
+     - 55.1
+     - 69.5
+     - 43.4
+     - met, below the 60 degree aim
+   * - ff, -40 C, 1.32 V
+     - 72.2
+     - 71.2
+     - 53.4
+     - 67.3
+     - 42.3
+     - phase margin missed
+   * - ff, 85 C, 1.08 V
+     - 64.0
+     - 61.5
+     - 64.2
+     - 73.8
+     - 50.7
+     - met
+   * - ff, 85 C, 1.32 V
+     - 65.0
+     - 64.3
+     - 62.9
+     - 72.8
+     - 60.7
+     - met
+   * - ss, bcs passives, -40 C, 1.08 V
+     - 71.0
+     - 69.2
+     - 59.1 (speed 0 only)
+     - 72.4 (speed 0 only)
+     - 51.5
+     - both loops find no operating point at speed 1
+   * - ss, bcs passives, 85 C, 1.08 V
+     - 64.1
+     - 61.6
+     - 66.1
+     - 74.2
+     - 63.9
+     - met
+   * - ff, wcs passives, 85 C, 1.32 V
+     - 66.5
+     - 65.8
+     - 65.0
+     - 74.8
+     - 52.3
+     - met
+
+The common-mode margins stay at 116 degrees or more everywhere. The bias
+cell's four currents stay within -1.1 % and +4.1 % of 2.0 and 0.333 uA,
+and vcmi and vcmo sit at VDD/4 and VDD/2 at every crossing. The phase
+margin of int1 at ff, -40 C, 1.32 V (53.4 degrees at 2.048 MS/s, 54.3 at
+256 kS/s) is a miss that neither locked corner shows, and the three
+operating points that were not found are listed in the pending list with
+it. One swing point of opamp_ac at slow_cold found its operating point only
+through ngspice's transient fallback.
+
+3.5 Start-up supply, slew and SPEED changes
+-------------------------------------------
+
+The start-up bench now prints the supply current of its last 8 cycles.
+With the class-AB restore it gives the figures below at the locked
+corners, on the schematic core, against 327.9 and 71.9 uA at typical
+before the restore.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - idd_ua, 2.048 MS/s
+     - idd_ua, 256 kS/s
+     - cm_error_mv, worst speed
+   * - typical
+     - 144.0
+     - 33.07
+     - 17.33
+   * - slow_cold
+     - 137.1
+     - 30.55
+     - 29.83
+   * - fast_hot
+     - 151.6
+     - 37.50
+     - 12.94
+
+The modulator bench at typical and 2.048 MS/s gives 154.1 uA at 0 full
+scale and 153.8 uA at 0.5 full scale. The runs at 0.9 full scale, at
+256 kS/s and at ss, 85 C, 1.08 V were not made.
+
+An own deck timed the slew of both outputs of int1 in a full-scale
+reference step, 20 to 80 % of each output's step. The falling output is
+the one whose Y must rise on the 2 uA of M4 alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Corner
+     - 2.048 MS/s, falling / rising (V/us)
+     - 256 kS/s, falling / rising (V/us)
+   * - slow_cold
+     - -1.01 / +7.18
+     - -0.26 / +5.28
+   * - ss, 85 C, 1.08 V
+     - -0.83 / +4.27
+     - -0.17 / +2.62
+
+The differential output still settles in 61.4 and 71.9 ns at 2.048 MS/s,
+because the loop overdrives the rising side, and the slow edge leaves a
+common-mode excursion that the CMFB removes over the next cycles. Y's
+class-A pull-up therefore stays. A class-AB pull-up mirrored from the
+opposite X would cancel the cmc path into Y, and the common-mode loop would
+need another entry point.
+
+An own deck with int1, int2, the comparator, clkgen and bias toggles SPEED
+with the reset held for a number of cycles. With a 2 us reset, Z ends
+within 4 mV of its new target at typical and within 3 mV at slow_cold, so
+the reset that follows a SPEED change must last at least 4 cycles at
+2.048 MS/s or 1 cycle at 256 kS/s.
+
 4 Departures from the plan
 ==========================
 
@@ -427,17 +620,21 @@ brings vcmo to 99 % by 10.5 us.
   mode of the op-amp is open loop, and its outputs push tens of uA into any
   level they are tied to (section 1.3). The reset holds the virtual grounds
   at vcmi, shorts the outputs together and leaves the CMFB running.
-- cmc is held only by capacitors, so a DC operating point of a bench that
-  holds an integrator needs an initial condition on cmc a little below the
-  level that the CMFB settles to. Every bench sets it.
+- cmc is held only by capacitors and starts discharged in every bench. The
+  whole-circuit decks hold the reset for 4 cycles before their 8 uncounted
+  cycles, and int1_step and int1_offset for 10 cycles, which the CMFB needs
+  to bring cmc up from 0 V.
+- ota has one more port, rstb, for the class-AB restore, and int1_core has
+  separate op-amp gate ports (gp, gn) beside its plate ports.
 - int2 uses the same op-amp as int1 at the same bias, so its share of the
   supply is about 65 uA at 2.048 MS/s against the 50 uA of the budget.
 - The second stage has no NMOS cascode (section 2.3), and Rc steps by 9 at
   256 kS/s, not by 6.
-- The differential loop gain of int1 is measured on a separate op-amp that
-  drives the same capacitors, because int1_core joins the virtual ground
-  and the op-amp gate in one net. int2_loop loads int2 with a copy of the
-  comparator's input transistor on each output, because the operating point
-  with the whole comparator did not converge.
+- int2_loop loads int2 with a copy of the comparator's input transistor on
+  each output, because the operating point with the whole comparator did
+  not converge.
+- The whole-circuit benches simulate int1_core from Magic's extraction with
+  its parallel fingers merged (section 2.2), not from Magic's netlist as it
+  is.
 - A whole-circuit run takes about 14 minutes, against the 6 minutes of the
   plan (section 2.2).
