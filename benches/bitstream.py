@@ -46,15 +46,6 @@ def mid_level(value):
     return 0.5 * (value.min() + value.max())
 
 
-def average(time, value, start, stop):
-    """Time average of a piecewise-linear waveform over [start, stop]."""
-    inside = (time > start) & (time < stop)
-    points = np.concatenate(([start], time[inside], [stop]))
-    samples = np.interp(points, time, value)
-    area = np.sum(np.diff(points) * (samples[1:] + samples[:-1]) / 2)
-    return area / (stop - start)
-
-
 # ---------------------------------------------------------------- measurement
 
 def measure(data, dc_fs):
@@ -93,7 +84,7 @@ def measure(data, dc_fs):
         bits.append(np.interp(inside[0], time, data["v(dout)"]) > threshold)
 
     ones = float(np.mean(bits))
-    idd = -average(time, data["i(vdd)"], edges[0], edges[-1])
+    idd = -wrdata.average(time, data["i(vdd)"], edges[0], edges[-1])
     return {
         "ones": ones,
         "ones_error": abs(ones - (1 + dc_fs) / 2),

@@ -6,7 +6,8 @@ int1_offset  first integrator input-referred offset
 .param speed  = 1
 .param dc_fs  = 0.25
 .param tclk   = {speed > 0.5 ? 488.28125n : 3.90625u}
-.param tstart = 10n
+.param tramp  = 1u
+.param tstart = {tramp}
 .param trel   = {tstart + 10*tclk + 50n}
 .param tfirst = {tstart + 11*tclk - 5n}
 .param tlast  = {tstart + 19*tclk - 5n}
@@ -20,16 +21,18 @@ int1_offset  first integrator input-referred offset
 .include cells/bias.spice
 
 * ---------------------------------------------------------------- supply
-vdd      vdd 0 {vdd}
+* Every node starts at 0 V and the supply ramps up in 1 us, so the bench
+* needs no operating point. Every bench level ramps with it.
+vdd      vdd 0 pwl(0 0 {tramp} {vdd})
 
 * ---------------------------------------------------------------- inputs and references
 * All four at VDD/2, so every output movement is the integrator's own.
-vinp     inp_src 0 {vdd/2}
-vinn     inn_src 0 {vdd/2}
+vinp     inp_src 0 pwl(0 0 {tramp} {vdd/2})
+vinn     inn_src 0 pwl(0 0 {tramp} {vdd/2})
 rinp     inp_src inp 1k
 rinn     inn_src inn 1k
-vrefp    refp_src 0 {vdd/2}
-vrefn    refn_src 0 {vdd/2}
+vrefp    refp_src 0 pwl(0 0 {tramp} {vdd/2})
+vrefn    refn_src 0 pwl(0 0 {tramp} {vdd/2})
 rrefp    refp_src vrefp 100
 rrefn    refn_src vrefn 100
 
@@ -38,8 +41,8 @@ rrefn    refn_src vrefn 100
 * CBAT is restored at the settled output common mode. It is released 50 ns
 * into the eleventh p1.
 vclk     clk_src 0 pulse(0 {vdd} {tstart} 1n 1n {tclk/2 - 1n} {tclk})
-vspeed   speed_src 0 {speed*vdd}
-vrst     rst_src 0 pwl(0 {vdd} {trel} {vdd} {trel + 1n} 0)
+vspeed   speed_src 0 pwl(0 0 {tramp} {speed*vdd})
+vrst     rst_src 0 pwl(0 0 {tramp} {vdd} {trel} {vdd} {trel + 1n} 0)
 vrstb    rstb_src 0 pwl(0 0 {trel} 0 {trel + 1n} {vdd})
 rclk     clk_src clk 50
 rspeed   speed_src speed 50
@@ -47,7 +50,7 @@ rrst     rst_src rst 50
 rrstb    rstb_src rstb 50
 
 * ---------------------------------------------------------------- bias current
-ibias    ibias 0 5u
+ibias    ibias 0 pwl(0 0 {tramp} 5u)
 rbias    ibias 0 10meg
 
 * ---------------------------------------------------------------- circuit
@@ -76,19 +79,10 @@ xwp2d    p2d   0 cparasitic c=50f
 xwi1p    int1p 0 cparasitic c=15f
 xwi1n    int1n 0 cparasitic c=15f
 
-* The clkgen latch stalls the operating point at slow_cold, so every node
-* gets 100 Gohm to ground.
-.option rshunt=1e11
-
-* cmc is held only by the CMFB capacitors and has no operating point of its
-* own. It starts discharged, as after power-up, and the reset brings it and
-* the class-AB stores to their levels.
-.ic v(xint1.cmc)=0
-
 .csparam tfirst = {tfirst}
 .csparam tlast  = {tlast}
 
-.tran 4n {tstop}
+.tran 4n {tstop} uic
 
 .control
 save v(int1p) v(int1n)

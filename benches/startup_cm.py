@@ -40,15 +40,6 @@ def rising_crossings(time, value, level):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def average(time, value, start, stop):
-    """Time average of a piecewise-linear waveform over [start, stop]."""
-    inside = (time > start) & (time < stop)
-    points = np.concatenate(([start], time[inside], [stop]))
-    samples = np.interp(points, time, value)
-    area = np.sum(np.diff(points) * (samples[1:] + samples[:-1]) / 2)
-    return area / (stop - start)
-
-
 # ---------------------------------------------------------------- measurement
 
 def measure(data):
@@ -83,7 +74,7 @@ def measure(data):
         errors[name] = float(np.max(np.abs(common - vcmo))) * 1e3
 
     # ngspice gives the current that a supply delivers as negative
-    idd = -average(time, data["i(vdd)"], rises[-SUPPLY_CYCLES - 1], rises[-1]) * 1e6
+    idd = -wrdata.average(time, data["i(vdd)"], rises[-SUPPLY_CYCLES - 1], rises[-1]) * 1e6
     if idd <= 0:
         raise StartupError(f"supply current {idd:.4g} uA, the supply must deliver current")
     return errors, idd

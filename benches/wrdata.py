@@ -1,5 +1,5 @@
 # ============================================================================
-# wrdata.py  reader of ngspice wrdata transient files
+# wrdata.py  reader and average of ngspice wrdata files
 # ============================================================================
 """Read a file written with wr_singlescale and wr_vecnames set."""
 
@@ -47,3 +47,12 @@ def load(path, columns):
     keep = np.append(np.diff(data["time"]) > 0, True)
     data = {name: values[keep] for name, values in data.items()}
     return data
+
+
+def average(time, value, start, stop):
+    """Time average of a piecewise-linear waveform over [start, stop]."""
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    samples = np.interp(points, time, value)
+    area = np.sum(np.diff(points) * (samples[1:] + samples[:-1]) / 2)
+    return area / (stop - start)
