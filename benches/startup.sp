@@ -61,7 +61,10 @@ xdut     vdd 0 clk speed rst_n inp inn vrefp vrefn ibias dout dsm
 cdout    dout 0 50f
 
 .save v(vdd) v(clk) v(xdut.int1p) v(xdut.int1n) v(xdut.int2p) v(xdut.int2n) v(xdut.vcmo) i(vdd)
-.tran {tclk/100} {tstop} 0 {tclk/100} uic
+* The step limit is the 2.048 MS/s one at both speeds. With tclk/100 at
+* 256 kS/s a run at fast_hot aborted at a clock edge that followed 39 ns
+* steps (design notes, section 1.4).
+.tran {tclk/100} {tstop} 0 {min(tclk/100, 4.8828125n)} uic
 
 .control
 set wr_singlescale
