@@ -9,7 +9,7 @@ The plan of the modulator was checked for normal operation, for limits and
 mode changes, and for its budgets, and every finding changed the design.
 Each finding below keeps the case that fails without its fix, the fix that
 was built, and the test or run that shows it. Status is that of the last
-sign-off run named in the README (schematic, typical corner unless stated).
+sign-off run named in the README (typical corner unless stated).
 
 .. list-table::
    :header-rows: 1
@@ -178,8 +178,8 @@ control logic, which is not built yet.
      - high
      - int1_core has separate op-amp gate ports, joined in int1. The loop
        is cut between the gate and plate ports of int1_core itself.
-     - int1_loop: met on the schematic in CI. On the extracted core 56.9 to
-       63.4 degrees at the three corners (runs outside CI)
+     - int1_loop on the extracted core in CI: 56.6 to 64.0 degrees at the
+       three corners and both speeds, met
    * - R17
      - Z's target moves with SPEED, and without a restore the output stage
        stays off its bias for about 250 cycles after a SPEED change.
@@ -196,6 +196,6 @@ control logic, which is not built yet.
        pull-up stays, because the slow edge costs only a common-mode
        excursion that the CMFB removes, and the differential output still
        settles in 61 to 72 ns.
-     - int1_loop on the schematic: 58.7 degrees at slow_cold, 256 kS/s,
-       below the 60 degree aim (missed). Slew at slow_cold and at ss, 85 C,
-       1.08 V: printed in the design notes
+     - int1_loop on the extracted core: 56.6 degrees at slow_cold,
+       256 kS/s, below the 60 degree aim (missed). Slew at slow_cold and at
+       ss, 85 C, 1.08 V: printed in the design notes

@@ -119,9 +119,12 @@ cause and the fix that was made. All runs are on the schematic.
   the induced-gate-noise node of PSP103, the matrix solver and the
   integration method were each ruled out by swapping them in the failing
   deck. The iterate that diverges first was not isolated, so the collapse is
-  not removed at its cause. At reltol 1e-4 it was seen once, in the
-  start-up bench at slow_cold and 256 kS/s on the schematic core, and not
-  in the same run on the extracted core. The decks keep reltol 1e-4.
+  not removed at its cause. At reltol 1e-4 it was seen twice, in the
+  start-up bench at 256 kS/s (slow_cold on the schematic core, fast_hot on
+  the extracted core), each time at the first step after a CLK edge that
+  followed 39 ns steps. The decks keep reltol 1e-4, and the start-up bench
+  now takes the 2.048 MS/s step limit (4.9 ns) at both speeds, the regime
+  in which no run has aborted.
 - The whole-circuit deck no longer sets a node shunt or raises gmin. The
   1 Gohm shunt pulled Z against RLarge and moved the 256 kS/s supply from
   33.1 to 52.9 uA.
@@ -157,6 +160,13 @@ cause and the fix that was made. All runs are on the schematic.
 - With the Z nodesets at VDD - 0.45 V, int2_loop converged at slow_cold and
   2.048 MS/s to a state 144 mV off vcmo, which the deck's check stopped. The
   nodesets are now VDD - 0.5 V.
+- int1_offset started from cmc = 0 through an operating point. On the
+  extracted core, mismatch sample 10 found no operating point (gmin
+  stepping, source stepping and the transient operating point all failed),
+  so the offset row lost one of its 40 samples. The bench now starts every
+  node at 0 V and ramps the supply and every bench level in 1 us, so it
+  needs no operating point. A sample then takes about 45 s on a loaded
+  machine, against 30 s before.
 - SPEED moves the ibs diode by 92 mV at typical and 76 mV at slow_cold. In
   an own deck that toggles SPEED with the reset held for 2 us, Z ends within
   4 mV of its target. The reset after a SPEED change must therefore last at
@@ -314,10 +324,10 @@ both speeds, and count the runs that aborted with the collapse of section
        six CI points
      - 777 to 921
      - 3 of 6 aborted
-   * - reltol 1e-4, no shunt, schematic int1_core, the six CI points
-       (kept)
-     - RUNTIME_KEPT
-     - RESULT_KEPT
+   * - reltol 1e-4, no shunt, int1_core extracted with its fingers
+       merged, the six CI points (kept)
+     - 1360 to 1440 at typical, with seven other runs
+     - no abort in the six points
 
 Magic's netlist of int1_core holds 109 MOS instances in place of 45,
 because every finger of the common-centroid groups is its own PCell, and
@@ -636,5 +646,6 @@ the reset that follows a SPEED change must last at least 4 cycles at
 - The whole-circuit benches simulate int1_core from Magic's extraction with
   its parallel fingers merged (section 2.2), not from Magic's netlist as it
   is.
-- A whole-circuit run takes about 14 minutes, against the 6 minutes of the
-  plan (section 2.2).
+- A whole-circuit run takes about 23 minutes in CI, against the 6 minutes
+  of the plan (section 2.2), so the configuration doubles signoff's
+  time-outs.

@@ -16,8 +16,11 @@ feedback (RCM), a cascoded second stage, a free class-AB output and Miller
 compensation with a series resistor. The SPEED pin divides every op-amp
 current by 6 and switches RCM and the compensation resistor with it. Output
 common mode is held by a switched-capacitor CMFB whose reference vbc is a
-replica of the op-amp's common-mode devices. The block diagram shows the
-signal path and the cells.
+replica of the op-amp's common-mode devices. Every integrator reset ties the
+class-AB store (Z) to its bias, so the output stage starts at its quiescent
+current after power-up and after a SPEED change. The first integrator's
+op-amp and its cap_cmim array (int1_core) are drawn in KLayout from the
+kit's PCells. The block diagram shows the signal path and the cells.
 
 ```
              VREFP VREFN                       VREFP VREFN
@@ -48,76 +51,102 @@ The top cell `dsm` (`cells/dsm.spice`) has the pins below.
 
 ## 3 Results
 
-Every figure below comes from the schematic, with junction areas and
-estimated wire loads, in the sign-off run of CI (`.ci/run` on a clean clone,
-`signoff run signoff/dsm.toml`, fixed seeds). No layout is drawn yet and the
-real-number model is not built, so no figure comes from an extracted layout
-or from the model. The table gives the worst value over the corners and
-speeds that each row names.
+The figures below come from the sign-off run of CI (`.ci/run` on a clean
+clone, fixed seeds), `signoff run signoff/dsm.toml` and `signoff run
+signoff/int1.toml`. int1_core is simulated from its extracted layout (Magic's
+netlist with the parallel fingers merged, matched against the schematic by
+LVS). Every other cell is the schematic, with junction areas and estimated
+wire loads. The real-number model is not built, so no figure comes from the
+model. The table gives the worst value over the corners and speeds that each
+row names.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| opamp_gain | >= 60 dB | 64.98 dB | fast_hot, 256 kS/s | met |
-| opamp_gain_swing (own row) | >= 60 dB | 64.29 dB | fast_hot, 2.048 MS/s | met |
-| phase_margin (int1, p1 and p2) | >= 55 deg | 58.71 deg | slow_cold, 256 kS/s | met |
-| cm_margin_int1 | >= 45 deg | 116.5 deg | slow_cold, 256 kS/s | met |
-| phase_margin_int2 | >= 55 deg | 72.82 deg | fast_hot, 2.048 MS/s | met |
-| cm_margin_int2 | >= 45 deg | 125.0 deg | slow_cold, 256 kS/s | met |
-| settling | <= 150 ns | 69.1 ns | slow_cold | met |
-| offset, 40 samples | +-5 mV | -3.76 mV | typical | met |
-| ones_density at +0.25 | 0.605 to 0.645 | 0.625 | all three corners | met |
-| transfer_typical | <= 0.02 | 0 | typical, -0.5 and +0.25, both speeds | met |
-| supply_fast | <= 300 uA | 151.6 uA | typical | met |
-| supply_slow | <= 60 uA | 52.9 uA | typical | met |
-| startup | <= 50 mV | 29.7 mV | slow_cold, 2.048 MS/s | met |
-| sndr, sndr_stretch | >= 72 dB, >= 80 dB | none | model not built | unmet, pending |
-| model_agreement | <= 0.015 | none | model not built | unmet, pending |
-| logic_bench, logic_reset | 0 | none | dsm_ctrl not built | unmet, pending |
-| logic_route, logic_slack_slow, logic_slack_fast | 0, >= 0 ns | none | flow not built | unmet, pending |
+| Row | Limit | Worst | Where | View | Status |
+|---|---|---|---|---|---|
+| opamp_gain | >= 60 dB | 64.98 dB | fast_hot, 256 kS/s | schematic ota | met |
+| opamp_gain_swing (own row) | >= 60 dB | 64.29 dB | fast_hot, 2.048 MS/s | schematic ota | met |
+| core_gain (int1.toml) | >= 60 dB | 65.11 dB | fast_hot, 256 kS/s | extracted | met |
+| phase_margin (int1, p1 and p2) | >= 55 deg | 56.62 deg | slow_cold, 256 kS/s | extracted | met |
+| cm_margin_int1 | >= 45 deg | 115.7 deg | slow_cold, 256 kS/s | extracted | met |
+| phase_margin_int2 | >= 55 deg | 72.82 deg | fast_hot, 2.048 MS/s | schematic | met |
+| cm_margin_int2 | >= 45 deg | 124.9 deg | slow_cold, 256 kS/s | schematic | met |
+| settling | <= 150 ns | 65.4 ns | fast_hot | extracted | met |
+| offset, 40 samples | +-5 mV | 4.34 mV (mean -0.32 mV, sigma 1.34 mV) | typical | extracted | met |
+| ones_density at +0.25 | 0.605 to 0.645 | 0.625 | all three corners | extracted core | met |
+| transfer_typical | <= 0.02 | 0 | typical, -0.5 and +0.25, both speeds | extracted core | met |
+| supply_fast | <= 300 uA | 143.6 uA | typical | extracted core | met |
+| supply_slow | <= 60 uA | 33.06 uA | typical | extracted core | met |
+| startup | <= 50 mV | 32.4 mV | slow_cold, 2.048 MS/s | extracted core | met |
+| startup_supply_fast, startup_supply_slow (own rows) | <= 300 uA, <= 60 uA | 151.6 uA, 37.49 uA | fast_hot | extracted core | met |
+| DRC, LVS, own rule check (int1_core) | 0 errors, match, 0 | 0, match, 0 | layout | extracted | met |
+| sndr, sndr_stretch | >= 72 dB, >= 80 dB | none | model not built | model | unmet, pending |
+| model_agreement | <= 0.015 | none | model not built | model | unmet, pending |
+| logic_bench, logic_reset | 0 | none | dsm_ctrl not built | logic | unmet, pending |
+| logic_route, logic_slack_slow, logic_slack_fast | 0, >= 0 ns | none | flow not built | logic | unmet, pending |
 
-The whole-circuit deck puts 1 Gohm from every node to ground so that its
-runs converge, and that shunt pulls the class-AB output node against
-RLarge, so the supply figures read high. With 100 Gohm the same deck gave
-33.1 uA at 256 kS/s (design notes, section 1.4).
+Some figures above need a caveat. int1_loop and int2_loop keep 10 Gohm on
+every node to find their operating point, which moves the loop deck's
+supply by 1.5 %. With 1 Tohm, int1_loop gives 54.57 degrees at slow_cold and
+256 kS/s, below the row, and int2_loop finds no operating point there (design
+notes, section 1.4). The short benches were also run once over every
+crossing of the specification's ranges, outside CI. The phase margin of int1
+misses the row at ff, -40 C, 1.32 V (53.4 degrees on the schematic), and
+three loop runs at ss and -40 C find no operating point (design notes,
+section 3.4). Both cases are in `signoff/pending`.
 
-The planted fault `tests/faults/ota_rcm_midpoint.patch` (the first-stage
-loads taking their gates from their own drains) is caught by the
-opamp_gain row in the same run. The run ends SIGNOFF OPEN: every failing
-item is one of the unbuilt parts in `signoff/pending`.
+Two planted faults are caught in the same run. In
+`tests/faults/ota_rcm_midpoint.patch` the first-stage loads take their gates
+from their own drains, and opamp_gain fails. In
+`tests/faults/int1_core_dummy_joint.patch` the loop that joins the dummy
+capacitors of the array starts one pair late, so a dummy plate floats, and
+LVS of int1.toml fails. The run of dsm.toml ends SIGNOFF OPEN with every
+failing item in `signoff/pending`, and int1.toml ends SIGNOFF PASS.
+
+![int1_core layout](doc/int1_core_layout.png)
 
 ## 4 Running
 
 The project needs the sign-off command `signoff`, installed on the design
-machines with ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT`. It is the
-project's sign-off, and only a run whose last line is SIGNOFF PASS is signed
-off. A run that ends SIGNOFF OPEN has every failing item on the list in
-`signoff/pending`.
+machines with ngspice 45, KLayout's Python module and the IHP SG13G2 kit
+under `$PDK_ROOT`. It is the project's sign-off, and only a run whose last
+line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every
+failing item on the list in `signoff/pending`.
 
-The main job simulates the whole modulator at the typical corner, at every
-input and speed that the rows ask for there, and prints the ones-density,
-its error, the supply current and the run time:
+The main job draws int1_core, extracts it, and simulates the whole modulator
+at the typical corner, at every input and speed that the rows ask for
+there. It prints the ones-density, its error, the supply current and the run
+time:
 
     make modulator
 
-The tests of the measurement scripts run with:
+The tests of the measurement and layout scripts run with:
 
     make test
 
-CI runs `.ci/run`, which installs pytest and numpy, runs `make test`, and
-then runs `signoff run` on every configuration in `signoff/`.
+`make gds` writes the layout to `build/gds/int1_core.gds`, `make rules`
+measures the two kit rules of our own on it (LU.b and the wide-metal
+spacing), and `make extracted` writes Magic's netlist of the core with its
+parallel fingers merged, which `signoff/dsm.toml` simulates. CI runs
+`.ci/run`, which installs pytest, numpy and klayout, runs `make test`, `make
+rules` and `make extracted`, and then runs `signoff run` on every
+configuration in `signoff/` side by side.
 
-The times below were measured in that CI run on 8 cores, each simulation
-on one core with the others busy.
+The times below were measured in the CI sign-off run on 8 cores, with
+both configurations side by side and each simulation on one core.
 
 | Job | Time |
 |---|---|
-| one whole-circuit run, 213 cycles | 820 to 936 s |
-| one start-up run | 260 to 309 s |
-| one offset sample | 18 to 21 s |
-| `.ci/run`, wall time | 17 min 57 s and 19 min 11 s (two runs) |
+| one whole-circuit run, 213 cycles, extracted core | 1360 to 1440 s at typical |
+| one start-up run | 268 to 274 s at 2.048 MS/s, 400 to 403 s at 256 kS/s |
+| one offset sample | 42 to 46 s |
+| `signoff run signoff/int1.toml` (DRC, LVS, extraction, core_gain, fault) | about 1 minute |
+| `.ci/run`, wall time | 28 min 52 s |
 
-A whole-circuit run misses the 6-minute target of the plan by a factor of
-about 2.5. Relaxed tolerances halved the time but made some runs abort
+A whole-circuit run misses the 6-minute budget of the plan by a factor of
+about 4, and an offset sample misses its 30 s, while the whole CI run stays
+inside its 30 minutes. The configuration doubles signoff's time-outs,
+because one whole-circuit run takes close to the 30 minutes that a bench
+may have. Relaxed
+tolerances halved the time on the first-cut cells but made some runs abort
 (design notes, section 2.2). `make modulator` runs the four typical-corner
 points on as many cores as the machine has, so it takes about as long as
 one run.
@@ -130,6 +159,7 @@ The folders follow the cells and their views.
 |---|---|
 | cells/ | one hand-written SPICE subcircuit per cell |
 | benches/ | ngspice decks and their Python measurement scripts |
-| signoff/ | the sign-off configuration, the copied limits and the pending list |
+| layout/ | the KLayout script of int1_core, the own rule check, the finger merge and the picture script |
+| signoff/ | the two sign-off configurations, the copied limits and the pending list |
 | tests/ | pytest tests, their inputs in cases/, planted faults in faults/ |
-| doc/ | design review table and design notes |
+| doc/ | design review table, design notes and the layout picture |
