@@ -85,13 +85,22 @@ xonn   outn  yn    vss   vss   sg13_lv_nmos w=14.4u l=0.8u ng=2
 xopn   outn  zn    vdd   vdd   sg13_lv_pmos w=38.4u l=0.8u ng=4
 
 * CBAT and RLarge
-* RLarge is a PMOS in weak inversion, about 50 Mohm. Its corner with CBAT
+* RLarge is a PMOS in weak inversion, 3 to 30 Mohm. Its corner with CBAT
 * must lie far below the clock, or the doublet slows settling, and it must
 * still swamp the gate leakage of the output PMOS (tens of pA hot).
 xcbp   yp    zp    cap_cmim w=25.8u l=25.8u                    $ 1 pF, four times the output PMOS gate
 xrlp   zp    vrl   ibs   vdd   sg13_lv_pmos w=0.2u  l=2u   ng=1
 xcbn   yn    zn    cap_cmim w=25.8u l=25.8u
 xrln   zn    vrl   ibs   vdd   sg13_lv_pmos w=0.2u  l=2u   ng=1
+
+* low-side restore
+* A clipped output drives Y to the rail, and RLarge, with Z then its source,
+* drains CBAT within a few cycles. When Y returns, Z lands up to 0.35 V below
+* its bias, where RLarge gives only its few nA, and the output PMOS draws
+* hundreds of uA for tens of cycles. This NMOS turns on harder as Z falls,
+* because Z is then its source.
+xrlnp  zp    vdd   ibs   vss   sg13_lv_nmos w=0.15u l=20u  ng=1   $ l keeps the CBAT corner a decade below 256 kHz at ff, 85 C
+xrlnn  zn    vdd   ibs   vss   sg13_lv_nmos w=0.15u l=20u  ng=1
 
 * RLarge gate
 xprl   vrl   vrl   ibs   vdd   sg13_lv_pmos w=1.5u  l=1u   ng=1   $ 15x the RLarge current density
