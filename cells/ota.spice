@@ -52,12 +52,14 @@ xcmnb  cn1   cmc   cn2   vss   sg13_lv_nmos w=4u    l=1u   ng=4
 xcmnc  cn2   cmc   cn3   vss   sg13_lv_nmos w=4u    l=1u   ng=4
 xcmnd  cn3   cmc   vss   vss   sg13_lv_nmos w=4u    l=1u   ng=4
 
-* RCM, 70 kohm, and 420 kohm at speed 0 with the upper segment open
+* RCM, 70 kohm, and 350 kohm at speed 0 with the upper segment open. The x5
+* step, not the x6 of the currents, keeps the X pole at speed 0 clear of the
+* loop crossing (10 MHz at ff, -40 C), at 1.5 dB of gain at speed 0.
 xrcp   xp    rp    vss   rppd w=0.5u l=134u b=0
-xrxp   rp    cm    vss   rppd w=0.5u l=673u b=0
+xrxp   rp    cm    vss   rppd w=0.5u l=539.1u b=0            $ 280 kohm
 xsrp   rp    speed cm    vss   sg13_lv_nmos w=2u    l=0.13u ng=1  $ under 1 kohm at slow_cold
 xrcn   xn    rn    vss   rppd w=0.5u l=134u b=0
-xrxn   rn    cm    vss   rppd w=0.5u l=673u b=0
+xrxn   rn    cm    vss   rppd w=0.5u l=539.1u b=0
 xsrn   rn    speed cm    vss   sg13_lv_nmos w=2u    l=0.13u ng=1
 
 * ---------------------------------------------------------------- second stage
@@ -106,16 +108,16 @@ xrzp   zp    rstb  ibs   vdd   sg13_lv_pmos w=0.5u  l=0.5u ng=1   $ the ibs diod
 xrzn   zn    rstb  ibs   vdd   sg13_lv_pmos w=0.5u  l=0.5u ng=1
 
 * ---------------------------------------------------------------- compensation
-* Rc, 4 kohm, and 36 kohm at speed 0 with the upper segment open. The x9 step
-* exceeds the x6 of the currents because it keeps the zero on the output
-* pole, where speed 0 has its lowest margin.
-xrc1p  yp    qp    vss   rppd w=1u l=15.4u b=0
-xrc2p  qp    mp    vss   rppd w=1u l=123u b=0
+* Rc, 5 kohm, and 30 kohm at speed 0 with the upper segment open. The zero
+* at speed 0 sits on the X pole, so Rc there follows the x5 of RCM rather
+* than the currents.
+xrc1p  yp    qp    vss   rppd w=1u l=19.25u b=0                $ zero lead for p1 at ff, -40 C
+xrc2p  qp    mp    vss   rppd w=1u l=96.16u b=0
 xscp   qp    speed mp    vss   sg13_lv_nmos w=2u    l=0.13u ng=1
-xccp   mp    outp  cap_cmim w=21u l=21u                        $ 0.66 pF, loop at 13 MHz in p2 at fast_hot
-xrc1n  yn    qn    vss   rppd w=1u l=15.4u b=0
-xrc2n  qn    mn    vss   rppd w=1u l=123u b=0
+xccp   mp    outp  cap_cmim w=22u l=22u                        $ 0.73 pF, 62 deg at ff, -40 C against 95 ns settling at ss, 85 C
+xrc1n  yn    qn    vss   rppd w=1u l=19.25u b=0
+xrc2n  qn    mn    vss   rppd w=1u l=96.16u b=0
 xscn   qn    speed mn    vss   sg13_lv_nmos w=2u    l=0.13u ng=1
-xccn   mn    outn  cap_cmim w=21u l=21u
+xccn   mn    outn  cap_cmim w=22u l=22u
 
 .ends ota
