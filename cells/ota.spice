@@ -54,7 +54,7 @@ xcmnd  cn3   cmc   vss   vss   sg13_lv_nmos w=4u    l=1u   ng=4
 
 * RCM, 70 kohm, and 350 kohm at speed 0 with the upper segment open. The x5
 * step, not the x6 of the currents, keeps the X pole at speed 0 clear of the
-* loop crossing (10 MHz at ff, -40 C), at 1.5 dB of gain at speed 0.
+* loop crossing (10 MHz at ff, -40 C), at 1.4 dB of gain at speed 0.
 xrcp   xp    rp    vss   rppd w=0.5u l=134u b=0
 xrxp   rp    cm    vss   rppd w=0.5u l=539.1u b=0            $ 280 kohm
 xsrp   rp    speed cm    vss   sg13_lv_nmos w=2u    l=0.13u ng=1  $ under 1 kohm at slow_cold
@@ -69,10 +69,10 @@ xm3p   yp    xp    vss   vss   sg13_lv_nmos w=1.8u  l=1u   ng=1   $ 2 uA, narrow
 xm3n   yn    xn    vss   vss   sg13_lv_nmos w=1.8u  l=1u   ng=1
 
 * Y's pull-up stays a fixed source, so a falling output slews on 2 uA into
-* Cc. In a full-scale step of int1 that is 1.0 V/us at slow_cold and
-* 0.83 V/us at ss, 85 C, 1.08 V (0.26 and 0.17 V/us at 256 kS/s), against
-* 7.2 and 4.3 V/us rising. The loop overdrives the rising side instead, and
-* the differential output still settles in 61 and 72 ns there, so the slow
+* Cc. In a full-scale step of int1 that is 0.92 V/us at slow_cold and
+* 0.77 V/us at ss, 85 C, 1.08 V (0.26 and 0.17 V/us at 256 kS/s), against
+* 6.1 and 3.7 V/us rising. The loop overdrives the rising side instead, and
+* the differential output still settles in 75 and 95 ns there, so the slow
 * edge costs only a common-mode excursion that the CMFB removes. A class-AB
 * pull-up mirrored from the opposite X would cancel the cmc path into Y.
 xm4p   ap    ibs   vdd   vdd   sg13_lv_pmos w=3.2u  l=0.8u ng=1   $ 2 uA
@@ -108,9 +108,9 @@ xrzp   zp    rstb  ibs   vdd   sg13_lv_pmos w=0.5u  l=0.5u ng=1   $ the ibs diod
 xrzn   zn    rstb  ibs   vdd   sg13_lv_pmos w=0.5u  l=0.5u ng=1
 
 * ---------------------------------------------------------------- compensation
-* Rc, 5 kohm, and 30 kohm at speed 0 with the upper segment open. The zero
-* at speed 0 sits on the X pole, so Rc there follows the x5 of RCM rather
-* than the currents.
+* Rc, 5 kohm, and 30 kohm at speed 0 with the upper segment open. At speed 0
+* the zero works against the X pole, so the x6 step is set with the x5 of
+* RCM. 36 kohm loses 8 degrees at ss, -40 C, 1.32 V.
 xrc1p  yp    qp    vss   rppd w=1u l=19.25u b=0                $ zero lead for p1 at ff, -40 C
 xrc2p  qp    mp    vss   rppd w=1u l=96.16u b=0
 xscp   qp    speed mp    vss   sg13_lv_nmos w=2u    l=0.13u ng=1
