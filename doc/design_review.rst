@@ -149,16 +149,19 @@ control logic, which is not built yet.
        deck starts cmc discharged and reaches the counted window through
        the reset.
      - own rows startup_supply_fast and startup_supply_slow at every
-       corner: met. Supply at 0.9 full scale and at ss, 85 C, 1.08 V: not
-       run yet
+       corner: met. Supply against input level by hand (design notes,
+       section 3.5): at +0.9 full scale 287.7 and 99.8 uA before the
+       low-side restore of Z (missed at 256 kS/s), 152.3 and 33.7 uA with
+       it (met). ss, 85 C, 1.08 V: 137.9 and 32.3 uA before the low-side
+       restore (met), not rerun with it
    * - R14
      - int1 settled in 175 ns at ss, 85 C, 1.08 V.
      - high
      - The 175 ns came with the fitted cmc start. From a discharged start
        with the restore, the same crossing settles in 72 ns (own deck,
        schematic).
-     - crossing table in the design notes: see section 3 there. Own
-       settling rows at the crossings on the extracted core: not built yet
+     - own row crossing_settling in int1.toml on the extracted core:
+       74.99 ns at ss, 85 C, 1.08 V (met)
    * - R15
      - The whole-circuit deck kept 1 Gohm on every node, which moved the
        256 kS/s supply from 33.1 to 52.9 uA, and the time step collapsed
@@ -178,8 +181,8 @@ control logic, which is not built yet.
      - high
      - int1_core has separate op-amp gate ports, joined in int1. The loop
        is cut between the gate and plate ports of int1_core itself.
-     - int1_loop on the extracted core in CI: 56.6 to 64.0 degrees at the
-       three corners and both speeds, met
+     - int1_loop on the extracted core in CI: 62.58 to 66.04 degrees at
+       the three corners and both speeds, met
    * - R17
      - Z's target moves with SPEED, and without a restore the output stage
        stays off its bias for about 250 cycles after a SPEED change.
@@ -196,6 +199,8 @@ control logic, which is not built yet.
        pull-up stays, because the slow edge costs only a common-mode
        excursion that the CMFB removes, and the differential output still
        settles in 61 to 72 ns.
-     - int1_loop on the extracted core: 56.6 degrees at slow_cold,
-       256 kS/s, below the 60 degree aim (missed). Slew at slow_cold and at
+     - int1_loop on the extracted core in CI: 62.58 degrees or more at the
+       locked corners (60 degree aim met). At the crossings in int1.toml
+       54.89 degrees at ff, -40 C, 1.32 V, 2.048 MS/s (row missed, listed)
+       and no operating point there at 256 kS/s. Slew at slow_cold and at
        ss, 85 C, 1.08 V: printed in the design notes

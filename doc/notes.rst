@@ -172,6 +172,20 @@ cause and the fix that was made. All runs are on the schematic.
   4 mV of its target. The reset after a SPEED change must therefore last at
   least 4 cycles at 2.048 MS/s or 1 cycle at 256 kS/s.
 
+- At +0.9 full scale the modulator bench averaged 287.7 uA at 2.048 MS/s
+  and 99.8 uA at 256 kS/s (typical, extracted core), against 144 and 33 uA
+  at +0.25 full scale. A run with the integrator outputs and both Z nodes
+  saved showed the cause. The second integrator's output clips at the
+  rails for several cycles, its Y goes to about 1.1 V and CBAT carries Z up
+  with it. RLarge, with Z then its source, drains CBAT within a few cycles.
+  When Y comes back, Z lands up to 0.35 V below its bias, where RLarge
+  gives only its few nA, so the output PMOS draws several hundred uA for
+  tens of cycles, again at every clipping episode. An NMOS (0.15u/20u, gate
+  at VDD) now joins each Z to the ibs diode. It is nearly off at the bias
+  point and turns on harder as Z falls, because Z is then its source. The
+  same runs give 152.3 and 33.7 uA afterwards (section 3.5). Its length of
+  20 um keeps the CBAT corner a decade below the 256 kHz clock at fast_hot.
+
 1.6 Drawn core
 --------------
 
@@ -243,6 +257,53 @@ the second-stage PMOS, 1.40 mV in all.
 
 The switch network adds tens of uV, because the top-plate charge cancels
 between the sides.
+
+The input-referred sigma of each matched group was measured again on the
+extracted core, with int1_offset at typical and 20 mismatch samples for
+each group. In each run only that group of the core kept its mismatch (the
+kit's mm_ok switch set to 0 on every other device of the deck), and the
+last run kept the mismatch of everything outside the core. The runs were
+made by hand on the extracted core of the layout before the low-side
+restore and the compensation changes, which leave the first stage and its
+loads as they were. The table gives the figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Group
+     - Mean (mV)
+     - Sigma (mV)
+   * - Input pair
+     - -0.14
+     - 0.58
+   * - Loads
+     - +0.04
+     - 0.24
+   * - Common-mode devices
+     - -0.16
+     - 0.35
+   * - Second-stage NMOS (M3)
+     - +0.23
+     - 0.83
+   * - Second-stage PMOS and cascodes (M4)
+     - +0.02
+     - 0.30
+   * - Output devices
+     - +0.01
+     - 0.02
+   * - Capacitors and resistors of the core
+     - +0.01
+     - 0.001
+   * - Everything outside the core
+     - 0.00
+     - 0.02
+
+The groups add up to 1.14 mV, against 1.34 mV for all of them together in
+the 40 samples of the offset row in CI. The second-stage NMOS now leads,
+ahead of the input pair, while the first cut's estimate from a 1 mV gate
+shift on the schematic gave 0.94 and 0.70 mV. With 20 samples each figure
+is known to about 16 %.
 
 2.2 Run time of the whole circuit
 ---------------------------------
@@ -414,6 +475,120 @@ lever that remains. int1_step settles in 74.1, 75.0 and 65.7 ns at
 typical, slow_cold and fast_hot on the kept layout, and core_gain is
 68.6 to 77.7 dB.
 
+2.5 Phase margin at the cold crossings
+--------------------------------------
+
+The crossing rows of int1.toml run int1_loop on the extracted core at ff,
+-40 C, 1.32 V, at ss, -40 C, 1.32 V and at ss with bcs passives, -40 C,
+1.08 V, against the 55 degree row and the 60 degree aim. The compensation
+search was made on the schematic core at those crossings and at the locked
+corners, and the kept design was then drawn, extracted and run in CI. The
+table gives the attempts that were carried to the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Design
+     - pm_deg on the extracted core, speed 1 / speed 0
+   * - Cc 0.66 pF, Rc 4 and 36 kohm, RCM 70 and 420 kohm (the previous
+       sign-off run)
+     - ff, -40 C, 1.32 V: 48.25 / 50.84. ss, -40 C, 1.32 V: 52.9 / 59.08.
+       ss, bcs, -40 C, 1.08 V: 62.82 / 57.08. Locked corners 56.6 to 64.0
+   * - Cc 0.73 pF, Rc 5 and 30 kohm, RCM 70 and 350 kohm (kept), with the
+       low-side restore of section 1.5
+     - ff, -40 C, 1.32 V: 54.89 / no operating point. ss, -40 C, 1.32 V:
+       59.23 / 59.81. ss, bcs, -40 C, 1.08 V: 67.43 / 59.2. Locked corners
+       62.58 to 66.04 (met, above the 60 degree aim)
+
+The search itself ran int1_loop on the schematic core at its four worst
+points (ff, -40 C, 1.32 V at both speeds, and ss, -40 C at 1.08 and 1.32 V
+at 256 kS/s) and int1_step at ss, 85 C, 1.08 V. The table gives the main
+attempts, with "no OP" where the deck found no operating point.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Change
+     - ff s0
+     - ff s1
+     - ss 1.08 V s0
+     - ss 1.32 V s0
+     - settle_ns
+   * - None (Cc 0.66 pF, Rc 4 and 36 kohm)
+     - 54.69
+     - 54.03
+     - 59.09
+     - 57.06
+     - 72.8
+   * - Cc 0.79 pF
+     - 62.02
+     - 62.27
+     - 65.13
+     - 61.36
+     - not run
+   * - Cc 0.86 pF
+     - 65.34
+     - 65.95
+     - 67.76
+     - 62.92
+     - 110.7
+   * - Rc 5 kohm at 2.048 MS/s
+     - 54.7
+     - 57.64
+     - 59.1
+     - no OP
+     - 82.5
+   * - Output stage x1.5
+     - 59.06
+     - 58.90
+     - 62.44
+     - no OP
+     - 86.7
+   * - Rc 44 kohm at 256 kS/s
+     - 51.79
+     - 54.05
+     - 52.37
+     - no OP
+     - not run
+   * - Tail 8 uA, loads x1.5, RCM 52.5 kohm
+     - 53.06
+     - 61.21
+     - 56.95
+     - no OP
+     - 80.1, output common mode 16 mV off
+   * - Output x1.5, Rc 6 and 30 kohm, Cc 0.73 pF
+     - 60.84
+     - 67.03
+     - 66.87
+     - 65.79
+     - 110.9
+   * - RCM x5 at 256 kS/s, Rc 5 and 30 kohm, Cc 0.73 pF (kept)
+     - 63.48
+     - 62.14
+     - 69.18
+     - 67.23
+     - 94.6
+
+Every degree that the compensation adds costs about 3 ns of settling at
+ss, 85 C, 1.08 V, where the loop becomes overdamped. A larger first-stage
+current was cheaper in settling, but it moved the output common mode by
+16 mV or more, or kept the common-mode loop gain above 1 at high
+frequency. Removing all wiring of X from the extracted netlist gave only
+1.4 degrees at slow_cold, 2.048 MS/s. The int1_loop deck on the schematic
+finds no operating point at some ss, -40 C points at 256 kS/s, and which
+ones changes with edits of 0.01 um. The two ss figures of the kept row come
+from the same deck split into its differential and common-mode halves,
+which gave the full deck's figure to 0.01 degrees where both converge.
+The schematic keeps 62.14 degrees at ff, -40 C, 1.32 V, the extracted core
+54.89, so the layout costs about 7 degrees there.
+
+RCM now steps by 5 and not by 6 at 256 kS/s, because the X pole at
+speed 0 must stay clear of the loop crossing at ff and -40 C. That costs
+about 1.4 dB of gain at 256 kS/s, and the gain rows keep 63.0 dB or more.
+Settling at ss, 85 C, 1.08 V is 75.0 ns on the extracted core.
+
 3 Runs outside CI
 =================
 
@@ -559,6 +734,15 @@ operating points that were not found are listed in the pending list with
 it. One swing point of opamp_ac at slow_cold found its operating point only
 through ngspice's transient fallback.
 
+The table above is on the schematic core with the compensation of the
+previous sign-off run. The four crossings that came closest now stand in
+int1.toml with own rows on the extracted core (section 2.5). In CI the
+phase margin is 54.89 degrees at ff, -40 C, 1.32 V and 2.048 MS/s (missed
+by 0.11 degrees), 59.23 to 67.43 degrees at the two ss crossings, and
+int1_step settles in 74.99 ns at ss, 85 C, 1.08 V. int1_loop finds no
+operating point at ff, -40 C, 1.32 V and 256 kS/s on the extracted core.
+core_gain is 64.97 dB or more at the four crossings.
+
 3.5 Start-up supply, slew and SPEED changes
 -------------------------------------------
 
@@ -588,9 +772,49 @@ before the restore.
      - 37.50
      - 12.94
 
-The modulator bench at typical and 2.048 MS/s gives 154.1 uA at 0 full
-scale and 153.8 uA at 0.5 full scale. The runs at 0.9 full scale, at
-256 kS/s and at ss, 85 C, 1.08 V were not made.
+The modulator bench was run by hand at several input levels on the
+extracted core, before the low-side restore of section 1.5 (layout and
+cells of the previous sign-off run) and after it (the same cells with the
+restore NMOS added). The table gives the supply current averaged over the
+counted 200 cycles. The 2.048 MS/s figures at 0 and +0.5 full scale come
+from the earlier schematic runs and were not repeated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Corner and input
+     - 2.048 MS/s (uA)
+     - 256 kS/s (uA)
+     - Restore NMOS
+   * - typical, 0
+     - 154.1
+     - 33.08
+     - without
+   * - typical, +0.5
+     - 153.8
+     - 33.00
+     - without
+   * - typical, +0.9
+     - 287.7
+     - 99.79 (missed)
+     - without
+   * - ss, 85 C, 1.08 V, +0.25
+     - 137.9
+     - 32.32
+     - without
+   * - typical, +0.25
+     - not rerun
+     - 32.98
+     - with
+   * - typical, +0.9
+     - 152.3
+     - 33.69
+     - with
+
+At +0.9 full scale the ones-density was 0.955 at both speeds (0.95
+expected). The ss, 85 C, 1.08 V point and the 0 and +0.5 full-scale points
+were not rerun with the restore NMOS, which is nearly off there.
 
 An own deck timed the slew of both outputs of int1 in a full-scale
 reference step, 20 to 80 % of each output's step. The falling output is

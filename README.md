@@ -62,21 +62,23 @@ row names.
 
 | Row | Limit | Worst | Where | View | Status |
 |---|---|---|---|---|---|
-| opamp_gain | >= 60 dB | 64.98 dB | fast_hot, 256 kS/s | schematic ota | met |
-| opamp_gain_swing (own row) | >= 60 dB | 64.29 dB | fast_hot, 2.048 MS/s | schematic ota | met |
-| core_gain (int1.toml) | >= 60 dB | 65.11 dB | fast_hot, 256 kS/s | extracted | met |
-| phase_margin (int1, p1 and p2) | >= 55 deg | 56.62 deg | slow_cold, 256 kS/s | extracted | met |
-| cm_margin_int1 | >= 45 deg | 115.7 deg | slow_cold, 256 kS/s | extracted | met |
-| phase_margin_int2 | >= 55 deg | 72.82 deg | fast_hot, 2.048 MS/s | schematic | met |
-| cm_margin_int2 | >= 45 deg | 124.9 deg | slow_cold, 256 kS/s | schematic | met |
-| settling | <= 150 ns | 65.4 ns | fast_hot | extracted | met |
-| offset, 40 samples | +-5 mV | 4.34 mV (mean -0.32 mV, sigma 1.34 mV) | typical | extracted | met |
+| opamp_gain | >= 60 dB | 63.68 dB | fast_hot, 256 kS/s | schematic ota | met |
+| opamp_gain_swing (own row) | >= 60 dB | 63.04 dB | fast_hot, 256 kS/s | schematic ota | met |
+| core_gain (int1.toml) | >= 60 dB | 63.78 dB | fast_hot, 256 kS/s | extracted | met |
+| phase_margin (int1, p1 and p2) | >= 55 deg | 62.58 deg | slow_cold, 256 kS/s | extracted | met |
+| crossing_phase_margin (own row, int1.toml) | >= 55 deg | 54.89 deg, and no operating point at 256 kS/s | ff, -40 C, 1.32 V, 2.048 MS/s | extracted | unmet, pending |
+| cm_margin_int1 | >= 45 deg | 130.3 deg | fast_hot, 256 kS/s | extracted | met |
+| phase_margin_int2 | >= 55 deg | 78.14 deg | fast_hot, 2.048 MS/s | schematic | met |
+| cm_margin_int2 | >= 45 deg | 122.8 deg | fast_hot, 256 kS/s | schematic | met |
+| settling | <= 150 ns | 68.27 ns | slow_cold | extracted | met |
+| crossing_settling (own row, int1.toml) | <= 150 ns | 74.99 ns | ss, 85 C, 1.08 V | extracted | met |
+| offset, 40 samples | +-5 mV | 4.77 mV (mean 0.23 mV, sigma 1.51 mV) | typical | extracted | met |
 | ones_density at +0.25 | 0.605 to 0.645 | 0.625 | all three corners | extracted core | met |
 | transfer_typical | <= 0.02 | 0 | typical, -0.5 and +0.25, both speeds | extracted core | met |
-| supply_fast | <= 300 uA | 143.6 uA | typical | extracted core | met |
-| supply_slow | <= 60 uA | 33.06 uA | typical | extracted core | met |
-| startup | <= 50 mV | 32.4 mV | slow_cold, 2.048 MS/s | extracted core | met |
-| startup_supply_fast, startup_supply_slow (own rows) | <= 300 uA, <= 60 uA | 151.6 uA, 37.49 uA | fast_hot | extracted core | met |
+| supply_fast | <= 300 uA | 143.5 uA | typical | extracted core | met |
+| supply_slow | <= 60 uA | 32.97 uA | typical | extracted core | met |
+| startup | <= 50 mV | 20.35 mV | slow_cold, 2.048 MS/s | extracted core | met |
+| startup_supply_fast, startup_supply_slow (own rows) | <= 300 uA, <= 60 uA | 151.4 uA, 37.43 uA | fast_hot | extracted core | met |
 | DRC, LVS, own rule check (int1_core) | 0 errors, match, 0 | 0, match, 0 | layout | extracted | met |
 | sndr, sndr_stretch | >= 72 dB, >= 80 dB | none | model not built | model | unmet, pending |
 | model_agreement | <= 0.015 | none | model not built | model | unmet, pending |
@@ -84,14 +86,17 @@ row names.
 | logic_route, logic_slack_slow, logic_slack_fast | 0, >= 0 ns | none | flow not built | logic | unmet, pending |
 
 Some figures above need a caveat. int1_loop and int2_loop keep 10 Gohm on
-every node to find their operating point, which moves the loop deck's
-supply by 1.5 %. With 1 Tohm, int1_loop gives 54.57 degrees at slow_cold and
-256 kS/s, below the row, and int2_loop finds no operating point there (design
-notes, section 1.4). The short benches were also run once over every
-crossing of the specification's ranges, outside CI. The phase margin of int1
-misses the row at ff, -40 C, 1.32 V (53.4 degrees on the schematic), and
-three loop runs at ss and -40 C find no operating point (design notes,
-section 3.4). Both cases are in `signoff/pending`.
+every node to find their operating point, which moved the loop deck's
+supply by 1.5 % with the previous compensation (design notes, section 1.4).
+The own rows of int1.toml run int1_loop and int1_step on the extracted core
+at the four crossings of the specification's ranges that came closest in a
+run over every crossing (design notes, sections 2.5 and 3.4). The phase
+margin misses the row by 0.11 degrees at ff, -40 C, 1.32 V, where the
+schematic core keeps 62.14 degrees, and int1_loop finds no operating point
+there at 256 kS/s. Both cases are in `signoff/pending`. Each Z node now
+also has an NMOS restore that acts when Z falls below its bias, which
+keeps the supply at +0.9 full scale to 152.3 and 33.7 uA (runs by hand,
+design notes, section 3.5).
 
 Two planted faults are caught in the same run. In
 `tests/faults/ota_rcm_midpoint.patch` the first-stage loads take their gates
@@ -99,7 +104,7 @@ from their own drains, and opamp_gain fails. In
 `tests/faults/int1_core_dummy_joint.patch` the loop that joins the dummy
 capacitors of the array starts one pair late, so a dummy plate floats, and
 LVS of int1.toml fails. The run of dsm.toml ends SIGNOFF OPEN with every
-failing item in `signoff/pending`, and int1.toml ends SIGNOFF PASS.
+failing item in `signoff/pending`, and so does int1.toml.
 
 ![int1_core layout](doc/int1_core_layout.png)
 
@@ -135,15 +140,18 @@ both configurations side by side and each simulation on one core.
 
 | Job | Time |
 |---|---|
-| one whole-circuit run, 213 cycles, extracted core | 1360 to 1440 s at typical |
-| one start-up run | 268 to 274 s at 2.048 MS/s, 400 to 403 s at 256 kS/s |
-| one offset sample | 42 to 46 s |
-| `signoff run signoff/int1.toml` (DRC, LVS, extraction, core_gain, fault) | about 1 minute |
-| `.ci/run`, wall time | 28 min 52 s |
+| one whole-circuit run, 213 cycles, extracted core | 1843 to 2159 s |
+| one start-up run | 360 to 554 s at 2.048 MS/s, 578 to 783 s at 256 kS/s |
+| `signoff run signoff/int1.toml` (DRC, LVS, extraction, core_gain, crossing rows, fault) | about 20 minutes beside dsm.toml |
+| `.ci/run`, wall time | 50 min 4 s |
 
+These times come from a CI run made while three other simulation jobs
+were loading the same machine, and they are not the machine's quiet
+figures. The previous CI run, without the crossing rows of int1.toml and on
+a quiet machine, took 28 min 52 s, with a whole-circuit run at 1360 to
+1440 s. The 30-minute target for CI is missed in this run.
 A whole-circuit run misses the 6-minute budget of the plan by a factor of
-about 4, and an offset sample misses its 30 s, while the whole CI run stays
-inside its 30 minutes. The configuration doubles signoff's time-outs,
+about 4, and an offset sample misses its 30 s. The configuration doubles signoff's time-outs,
 because one whole-circuit run takes close to the 30 minutes that a bench
 may have. Relaxed
 tolerances halved the time on the first-cut cells but made some runs abort
