@@ -142,6 +142,7 @@ both configurations side by side and each simulation on one core.
 |---|---|
 | one whole-circuit run, 213 cycles, extracted core | 1843 to 2159 s |
 | one start-up run | 360 to 554 s at 2.048 MS/s, 578 to 783 s at 256 kS/s |
+| one offset sample | 106 to 153 s |
 | `signoff run signoff/int1.toml` (DRC, LVS, extraction, core_gain, crossing rows, fault) | about 20 minutes beside dsm.toml |
 | `.ci/run`, wall time | 50 min 4 s |
 
