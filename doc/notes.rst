@@ -305,6 +305,11 @@ ahead of the input pair, while the first cut's estimate from a 1 mV gate
 shift on the schematic gave 0.94 and 0.70 mV. With 20 samples each figure
 is known to about 16 %.
 
+With the present compensation the offset row gave 3.98 mV (mean -0.20 mV,
+sigma 1.26 mV) in a run by hand without the low-side restore of section
+1.5, and 4.77 mV (mean 0.23 mV, sigma 1.51 mV) in CI with it. The
+restore's own share was not measured by group.
+
 2.2 Run time of the whole circuit
 ---------------------------------
 
