@@ -67,9 +67,16 @@ if abs(cm_error_mv) > 20
   quit 1
 end
 
-ac dec 10 1 1e3
-let gain = db((v(outp) - v(outn))/(v(gn) - v(gp)))
+ac dec 10 1 1e9
+let loopgain = (v(outp) - v(outn))/(v(gn) - v(gp))
+let gain = db(loopgain)
+let phase = 180/pi*cph(loopgain)
 meas ac gain_db find gain at=1
+
+* gain and phase for the datasheet's plot
+set wr_singlescale
+set wr_vecnames
+wrdata core_ac.dat gain phase
 .endc
 
 .end

@@ -1,0 +1,75 @@
+#!/usr/bin/env python3
+# ============================================================================
+# modulator_bench.py  whole circuit beside the model at one DC input
+# ============================================================================
+"""Run benches/modulator.sp, measure it, and compare with the model.
+
+Prints ones, ones_error and idd_ua of the transistors, model_ones of the
+real-number model (block figures simulated here, at the same corner, input,
+speed and counted window) and ones_delta, their difference.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import bitstream
+import spicerun
+
+ROOT = Path(__file__).resolve().parent.parent
+TIMEOUT_S = 3600
+
+
+def figures(text):
+    found = {}
+    for name, value in re.findall(r"^(\w+) = (\S+)\s*$", text, re.M):
+        if name in found:
+            raise ValueError(f"{name} printed twice")
+        found[name] = float(value)
+    return found
+
+
+def python(script, *arguments, folder):
+    result = subprocess.run([sys.executable, str(ROOT / script), *arguments],
+                            cwd=ROOT, capture_output=True, text=True,
+                            env=dict(os.environ, SIGNOFF_DIR=str(folder)))
+    sys.stderr.write(result.stderr)
+    if result.returncode != 0:
+        raise RuntimeError(f"{script} failed")
+    return result.stdout
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    dc_fs = os.environ.get("SIGNOFF_DC_FS", "0.25")
+
+    # ------------------------------------------------------------ transistors
+    spicerun.run(ROOT / "benches" / "modulator.sp", header, netlist, folder,
+                 "modulator", TIMEOUT_S)
+    measured = figures(python("benches/bitstream.py", str(folder / "modulator.dat"),
+                              folder=folder))
+
+    # ------------------------------------------------------------ model
+    model_out = python("model/model_bench.py", "ones", "--dc-fs", dc_fs,
+                       "--skip", str(bitstream.SKIP_CYCLES),
+                       "--count", str(bitstream.COUNT_CYCLES),
+                       folder=folder / "model")
+    model = figures(model_out)
+
+    for name in ("ones", "ones_error", "idd_ua"):
+        print(f"{name} = {measured[name]:.6g}")
+    print(model_out.strip())
+    print(f"ones_delta = {abs(measured['ones'] - model['model_ones']):.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (KeyError, ValueError, RuntimeError, spicerun.SpiceRunError,
+            subprocess.TimeoutExpired) as error:
+        print(f"modulator_bench.py: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,100 @@
+#!/usr/bin/env python3
+# ============================================================================
+# spicerun.py  run a plain deck from a command bench
+# ============================================================================
+"""Assemble a deck against $SIGNOFF_HEADER and $SIGNOFF_NETLIST and run it.
+
+A command bench gets the kit's models at its corner in the header and the
+listed cells (drawn ones extracted) in the netlist. The deck keeps its own
+defaults for the row parameters and includes the levels above the leaf
+cells itself, as it does when run by hand.
+"""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+
+
+class SpiceRunError(Exception):
+    pass
+
+
+def subckt_names(netlist_text):
+    return {match.lower() for match in
+            re.findall(r"^\s*\.subckt\s+(\S+)", netlist_text, re.M | re.I)}
+
+
+def param_names(header_text):
+    return {match.lower() for match in
+            re.findall(r"^\s*\.param\s+(\w+)\s*=", header_text, re.M | re.I)}
+
+
+def assemble(deck_text, header_path, netlist_path, root=ROOT):
+    """The deck with the header and netlist in front of its own lines.
+
+    Includes of cells that the netlist holds are dropped, the others get
+    absolute paths, and .param lines that the header sets are dropped so
+    that the row's value is the one simulated.
+    """
+    header_path = Path(header_path)
+    netlist_path = Path(netlist_path)
+    held = subckt_names(netlist_path.read_text())
+    fixed = param_names(header_path.read_text())
+    lines = deck_text.splitlines()
+    if not lines:
+        raise SpiceRunError("empty deck")
+
+    body = []
+    for line in lines[1:]:
+        include = re.match(r"^\s*\.include\s+(\S+)", line, re.I)
+        if include:
+            path = Path(include.group(1).strip("'\""))
+            if path.stem.lower() in held:
+                continue
+            if not path.is_absolute():
+                path = root / path
+            if not path.is_file():
+                raise SpiceRunError(f"deck includes a missing file {path}")
+            body.append(f".include {path}")
+            continue
+        param = re.match(r"^\s*\.param\s+(\w+)\s*=", line, re.I)
+        if param and param.group(1).lower() in fixed:
+            continue
+        body.append(line)
+
+    return "\n".join([lines[0],
+                      f".include {header_path}",
+                      f".include {netlist_path}"] + body) + "\n"
+
+
+def spiceinit():
+    models = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck"]
+    lines += [f"osdi {models / name}" for name in OSDI]
+    return "\n".join(lines) + "\n"
+
+
+def run(deck_path, header_path, netlist_path, folder, name, timeout):
+    """Run one deck in folder; the log is name.log. Errors raise."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit())
+    deck = folder / f"{name}.sp"
+    deck.write_text(assemble(Path(deck_path).read_text(), header_path, netlist_path))
+    log = folder / f"{name}.log"
+    with open(log, "w") as out:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out,
+                                stderr=subprocess.STDOUT, timeout=timeout)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise SpiceRunError(f"ngspice exited with {result.returncode}, see {log}")
+    for pattern in (r"timestep too small", r"^Error", r"simulation\(s\) aborted",
+                    r"doAnalyses: .*failed"):
+        if re.search(pattern, text, re.M | re.I):
+            raise SpiceRunError(f"ngspice reported a failed run, see {log}")
+    return text
