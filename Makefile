@@ -4,7 +4,7 @@
 
 CORES ?= $(shell nproc)
 
-.PHONY: test gds rules extracted modulator signoff clean
+.PHONY: test gds rules extracted ctrl modulator signoff clean
 
 # ---------------------------------------------------------------- tests
 test:
@@ -26,16 +26,25 @@ extracted: gds
 	signoff extract signoff/int1.toml int1_core
 	$(PYTHON_EXE) layout/merge_fingers.py build/extracted/int1_core.spice build/extracted/int1_core_merged.spice
 
+# ---------------------------------------------------------------- logic
+# dsm_ctrl in the kit's standard cells, and a copy of the cells' transistor
+# netlists, which the whole-circuit decks include
+STDCELL_SPICE = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+ctrl:
+	python3 rtl/ctrl_netlist.py build/ctrl/dsm_ctrl.spice
+	cp $(STDCELL_SPICE) build/ctrl/sg13g2_stdcell.spice
+
 # ---------------------------------------------------------------- main job
 # Whole modulator at the typical corner: every input and speed that the
 # rows ask for there, with the run time of the job.
-modulator: extracted
+modulator: extracted ctrl
 	@start=$$(date +%s); \
 	signoff sim signoff/dsm.toml modulator --corner typical -j $(CORES) --out build/modulator; \
 	echo "run time = $$(( $$(date +%s) - start )) s"
 
 # ---------------------------------------------------------------- sign-off
-signoff: extracted
+signoff: extracted ctrl
 	signoff run signoff/dsm.toml -j $(CORES)
 	signoff run signoff/int1.toml -j $(CORES)
 

@@ -16,7 +16,7 @@ import wrdata
 
 SKIP_CYCLES = 8
 COUNT_CYCLES = 200
-COLUMNS = ("time", "v(clk)", "v(rst_n)", "v(dout)", "i(vdd)")
+COLUMNS = ("time", "v(clk)", "v(xdut.int_rst)", "v(dout)", "i(vdd)")
 
 
 class BitstreamError(Exception):
@@ -51,17 +51,17 @@ def mid_level(value):
 def measure(data, dc_fs):
     time = data["time"]
     clk = data["v(clk)"]
-    rst_n = data["v(rst_n)"]
+    int_rst = data["v(xdut.int_rst)"]
 
-    # release of reset
+    # release of the integrators by dsm_ctrl, not by the RST_N pin
     clk_swing = clk.max() - clk.min()
     if clk_swing <= 0:
         raise BitstreamError("clk never toggles")
-    if rst_n.max() - rst_n.min() < 0.25 * clk_swing:
-        raise BitstreamError("rst_n never rises")
-    releases = crossings(time, rst_n, mid_level(rst_n), rising=True)
+    if int_rst.max() - int_rst.min() < 0.25 * clk_swing:
+        raise BitstreamError("int_rst never falls")
+    releases = crossings(time, int_rst, mid_level(int_rst), rising=False)
     if releases.size == 0:
-        raise BitstreamError("rst_n never rises")
+        raise BitstreamError("int_rst never falls")
     release = releases[0]
 
     # counted cycles, from rising clk edge to rising clk edge
@@ -74,14 +74,18 @@ def measure(data, dc_fs):
         raise BitstreamError(f"only {max(rises.size - 1, 0)} whole clk cycles after reset, "
                              f"{needed} needed")
     edges = rises[SKIP_CYCLES:needed + 1]
+    again = crossings(time, int_rst, mid_level(int_rst), rising=True)
+    if np.any((again > release) & (again < edges[-1])):
+        raise BitstreamError("int_rst rises again before the counted window ends")
 
-    # DOUT at the falling clk edge of each cycle
+    # DOUT is registered on the falling clk edge, so each bit is read halfway
+    # between that edge and the next rising one
     bits = []
     for start, stop in zip(edges[:-1], edges[1:]):
         inside = falls[(falls > start) & (falls < stop)]
         if inside.size != 1:
             raise BitstreamError(f"cycle at {start:.4g} s has {inside.size} falling clk edges")
-        bits.append(np.interp(inside[0], time, data["v(dout)"]) > threshold)
+        bits.append(np.interp(0.5 * (inside[0] + stop), time, data["v(dout)"]) > threshold)
 
     ones = float(np.mean(bits))
     idd = -wrdata.average(time, data["i(vdd)"], edges[0], edges[-1])

@@ -8,7 +8,7 @@ modulator  whole circuit, ones-density and supply current
 .param cm_shift = 0
 .param tclk     = {speed > 0.5 ? 488.28125n : 3.90625u}
 .param treset   = {4*tclk}
-.param tstop    = {treset + 209*tclk}
+.param tstop    = {treset + 213*tclk}
 
 .include cells/dsm.spice
 .include cells/int1.spice
@@ -20,6 +20,8 @@ modulator  whole circuit, ones-density and supply current
 .include cells/clkgen.spice
 .include cells/dacgate.spice
 .include cells/bias.spice
+.include build/ctrl/dsm_ctrl.spice
+.include build/ctrl/sg13g2_stdcell.spice
 
 * ---------------------------------------------------------------- supply
 vdd      vdd 0 {vdd}
@@ -58,14 +60,14 @@ cdout    dout 0 50f
 * the class-AB stores to their levels before the counted window.
 .ic v(xdut.xint1.cmc)=0 v(xdut.xint2.cmc)=0
 
-.save v(clk) v(rst_n) v(dout) i(vdd)
+.save v(clk) v(xdut.int_rst) v(dout) i(vdd)
 .tran {tclk/100} {tstop} 0 {tclk/100}
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata modulator.dat v(clk) v(rst_n) v(dout) i(vdd)
+wrdata modulator.dat v(clk) v(xdut.int_rst) v(dout) i(vdd)
 .endc
 
 .end

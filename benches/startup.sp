@@ -26,6 +26,8 @@ startup  supply ramp from 0 V, integrator output common mode
 .include cells/clkgen.spice
 .include cells/dacgate.spice
 .include cells/bias.spice
+.include build/ctrl/dsm_ctrl.spice
+.include build/ctrl/sg13g2_stdcell.spice
 
 * ---------------------------------------------------------------- supply
 vdd      vdd 0 pwl(0 0 {tramp} {vdd})

@@ -20,29 +20,35 @@ xint2 int1p int1n VREFP VREFN dp dpb dn dnb int2p int2n
 xcmp int2p int2n p1 d db VDD VSS comparator
 xdac d db p2d dp dpb dn dnb VDD VSS dacgate
 
+* ---------------------------------------------------------------- control logic
+* dsm_ctrl is the synthesised netlist of rtl/dsm_ctrl.sv in the kit's
+* standard cells. It takes d half a cycle after the comparator decides.
+xctrl  CLK RST_N SPEED d int_rst speed_sync dout_registered VDD VSS dsm_ctrl
+
 * ---------------------------------------------------------------- SPEED buffer
-* Two inverters, so the pad edge never reaches the RCM and Rc switches
-* of both op-amps and the bias fingers directly. SPICE names are not case
+* Two inverters, so the logic never drives the RCM and Rc switches of both
+* op-amps and the bias fingers directly. SPICE names are not case
 * sensitive, and a net called speed is the SPEED pin, so the buffered net
 * has a name of its own or the second inverter drives its own input.
-xspn1  speedb SPEED VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1   $ minimum logic device
-xspp1  speedb SPEED VDD VDD sg13_lv_pmos w=1u   l=0.13u ng=1   $ twice the NMOS for mobility
+xspn1  speedb speed_sync VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1   $ minimum logic device
+xspp1  speedb speed_sync VDD VDD sg13_lv_pmos w=1u   l=0.13u ng=1   $ twice the NMOS for mobility
 xspn2  speed_buffered  speedb VSS VSS sg13_lv_nmos w=1u  l=0.13u ng=1   $ drives two ota and the bias
 xspp2  speed_buffered  speedb VDD VDD sg13_lv_pmos w=2u  l=0.13u ng=1
 
 * ---------------------------------------------------------------- reset buffer
 * rst drives every reset switch gate of both integrators and cmfbs, about
-* 0.3 pF with wiring, so the last stages are four times the first.
-xrsn1  rst    RST_N VSS VSS sg13_lv_nmos w=1u   l=0.13u ng=1   $ about 0.3 pF of reset gates
-xrsp1  rst    RST_N VDD VDD sg13_lv_pmos w=2u   l=0.13u ng=2
-xrsn2  rstb   rst   VSS VSS sg13_lv_nmos w=1u   l=0.13u ng=1   $ complement for the PMOS halves
-xrsp2  rstb   rst   VDD VDD sg13_lv_pmos w=2u   l=0.13u ng=2
+* 0.3 pF with wiring, so the last stages are four times the first. int_rst
+* is high in reset, so the first inverter gives rstb and the second rst.
+xrsn1  rstb   int_rst VSS VSS sg13_lv_nmos w=1u   l=0.13u ng=1   $ PMOS halves and the class-AB restore
+xrsp1  rstb   int_rst VDD VDD sg13_lv_pmos w=2u   l=0.13u ng=2
+xrsn2  rst    rstb    VSS VSS sg13_lv_nmos w=1u   l=0.13u ng=1   $ about 0.3 pF of reset gates
+xrsp2  rst    rstb    VDD VDD sg13_lv_pmos w=2u   l=0.13u ng=2
 
 * ---------------------------------------------------------------- output buffer
-* DOUT leaves the block with up to 50 fF of routing; the latch output q
+* DOUT leaves the block with up to 50 fF of routing; the register output
 * sees only this buffer's gate.
-xdon1  doutb  d     VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1   $ light load on the latch
-xdop1  doutb  d     VDD VDD sg13_lv_pmos w=1u   l=0.13u ng=1
+xdon1  doutb  dout_registered VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1   $ light load on the register
+xdop1  doutb  dout_registered VDD VDD sg13_lv_pmos w=1u   l=0.13u ng=1
 xdon2  DOUT   doutb VSS VSS sg13_lv_nmos w=1u   l=0.13u ng=1   $ 50 fF in under 1 ns
 xdop2  DOUT   doutb VDD VDD sg13_lv_pmos w=2u   l=0.13u ng=1
 

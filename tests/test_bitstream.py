@@ -22,9 +22,10 @@ spec.loader.exec_module(bitstream)
 PERIOD = 488.28125e-9
 EDGE = 1e-9
 VDD = 1.2
-RELEASE_CYCLE = 3.3          # rst_n rises inside cycle 3
+RELEASE_CYCLE = 3.3          # int_rst falls inside cycle 3
 FIRST_COUNTED = 12           # rising edges at 4 T to 11 T are skipped
 COUNTED = 200
+COLUMNS = ("time", "v(clk)", "v(xdut.int_rst)", "v(dout)", "i(vdd)")
 
 
 # ---------------------------------------------------------------- waveform writer
@@ -34,58 +35,68 @@ def counted_bits():
     return [1 if (5 * index) % 8 < 5 else 0 for index in range(COUNTED)]
 
 
-def write_dat(path, cycles=220, bits=None, release=RELEASE_CYCLE, p1_inverted=False,
-              idd=(300e-6, 100e-6, 1000e-6)):
+def write_dat(path, cycles=220, bits=None, release=RELEASE_CYCLE, pin_release=None,
+              reassert=None, p1_garbage=False, idd=(300e-6, 100e-6, 1000e-6)):
     """Write an ngspice-style wrdata file.
 
     Every bit before the counted window is 1 and every bit after it is 0, and
     the supply current steps at the window edges (before, inside, after), so
-    a misplaced window changes both figures.
+    a misplaced window changes both figures. DOUT takes the bit of a cycle
+    2 ns after its falling clk edge and holds it until the next falling edge.
+    With pin_release, a v(rst_n) column rises at that cycle.
     """
     if bits is None:
         bits = counted_bits()
-    last = FIRST_COUNTED + len(bits)
-    level = {k: 1 for k in range(FIRST_COUNTED)}
-    level.update({FIRST_COUNTED + j: b for j, b in enumerate(bits)})
+    first = FIRST_COUNTED if release is None else int(release) + 1 + bitstream.SKIP_CYCLES
+    last = first + len(bits)
+    level = {k: 1 for k in range(first)}
+    level.update({first + j: b for j, b in enumerate(bits)})
 
     times, clk, dout = [], [], []
     for cycle in range(cycles):
         start = cycle * PERIOD
+        previous = level.get(cycle - 1, 0) * VDD
         bit = level.get(cycle, 0) * VDD
-        early = (VDD - bit) if p1_inverted else bit
-        for offset, c, d in ((0, 0, None), (EDGE, VDD, None), (2 * EDGE, VDD, None),
-                             (3 * EDGE, VDD, early), (PERIOD / 2 - 2 * EDGE, VDD, early),
-                             (PERIOD / 2, VDD, bit), (PERIOD / 2 + EDGE, 0, bit)):
+        early = (VDD - previous) if p1_garbage else previous
+        for offset, c, d in ((0, 0, previous), (EDGE, VDD, previous), (3 * EDGE, VDD, early),
+                             (PERIOD / 2 - 2 * EDGE, VDD, early), (PERIOD / 2, VDD, previous),
+                             (PERIOD / 2 + EDGE, 0, previous), (PERIOD / 2 + 2 * EDGE, 0, previous),
+                             (PERIOD / 2 + 3 * EDGE, 0, bit)):
             times.append(start + offset)
             clk.append(c)
             dout.append(d)
-    # dout holds the previous bit until 2 ns after the rising edge
-    previous = 0.0
-    for index, value in enumerate(dout):
-        if value is None:
-            dout[index] = previous
-        else:
-            previous = value
 
-    window = (FIRST_COUNTED * PERIOD + EDGE / 2, last * PERIOD + EDGE / 2)
+    window = (first * PERIOD + EDGE / 2, last * PERIOD + EDGE / 2)
     extra = [window[0] - 1e-12, window[0] + 1e-12, window[1] - 1e-12, window[1] + 1e-12]
-    if release is not None:
-        extra += [release * PERIOD, release * PERIOD + EDGE]
+    for moment in (release, pin_release, reassert):
+        if moment is not None:
+            extra += [moment * PERIOD, moment * PERIOD + EDGE]
     time = np.array(times)
     grid = np.unique(np.concatenate((time, extra)))
     clk = np.interp(grid, time, clk)
     dout = np.interp(grid, time, dout)
-    if release is None:
-        rst_n = np.zeros_like(grid)
-    else:
-        rst_n = np.interp(grid, [0, release * PERIOD, release * PERIOD + EDGE, grid[-1] + 1],
-                          [0, 0, VDD, VDD])
+
+    def step(moment, before, after):
+        if moment is None:
+            return np.full_like(grid, before)
+        return np.interp(grid, [0, moment * PERIOD, moment * PERIOD + EDGE, grid[-1] + 1],
+                         [before, before, after, after])
+
+    int_rst = step(release, VDD, 0)
+    if reassert is not None:
+        int_rst = np.maximum(int_rst, step(reassert, 0, VDD))
     supply = np.where(grid < window[0], -idd[0], np.where(grid < window[1], -idd[1], -idd[2]))
 
+    columns = [grid, clk, int_rst, dout, supply]
+    names = list(COLUMNS)
+    if pin_release is not None:
+        columns.insert(2, step(pin_release, 0, VDD))
+        names.insert(2, "v(rst_n)")
     with open(path, "w") as handle:
-        handle.write(" time            v(clk)          v(rst_n)        v(dout)         i(vdd)\n")
-        for row in zip(grid, clk, rst_n, dout, supply):
-            handle.write(" " + "  ".join(f"{value: .8e}" for value in row) + "\n")
+        handle.write(" " + "  ".join(f"{name:<14}" for name in names) + "\n")
+        for row in zip(*columns):
+            handle.write(" " + f"{row[0]: .9e}  "
+                         + "  ".join(f"{value: .6e}" for value in row[1:]) + "\n")
     return path
 
 
@@ -121,10 +132,21 @@ def test_dc_fs_from_environment(tmp_path, monkeypatch, capsys):
 
 
 def test_sampled_in_p2_not_p1(tmp_path, monkeypatch, capsys):
-    path = write_dat(tmp_path / "modulator.dat", p1_inverted=True)
+    path = write_dat(tmp_path / "modulator.dat", p1_garbage=True)
     code, figures, _ = run_main(path, monkeypatch, capsys)
     assert code == 0
     assert figures["ones"] == pytest.approx(0.625, abs=1e-9)
+
+
+def test_sampled_after_the_register(tmp_path, monkeypatch, capsys):
+    # A read at the falling edge itself still sees the previous bit (a 1
+    # from before the window) and gives 2 ones; a read one cycle late loses
+    # the first bit and gives none.
+    bits = [1] + [0] * (COUNTED - 1)
+    code, figures, _ = run_main(write_dat(tmp_path / "modulator.dat", bits=bits),
+                                monkeypatch, capsys)
+    assert code == 0
+    assert figures["ones"] == pytest.approx(1 / COUNTED, abs=1e-9)
 
 
 def test_window_edges(tmp_path, monkeypatch, capsys):
@@ -175,7 +197,52 @@ def test_too_short_fails(tmp_path, monkeypatch, capsys):
 def test_reset_never_released_fails(tmp_path, monkeypatch, capsys):
     path = write_dat(tmp_path / "modulator.dat", release=None)
     code, figures, error = run_main(path, monkeypatch, capsys)
-    assert code != 0 and not figures and "rst_n never rises" in error
+    assert code != 0 and not figures and "int_rst never falls" in error
+
+
+def test_reset_again_inside_window_fails(tmp_path, monkeypatch, capsys):
+    path = write_dat(tmp_path / "modulator.dat", reassert=FIRST_COUNTED + 50.5)
+    code, figures, error = run_main(path, monkeypatch, capsys)
+    assert code != 0 and not figures and "rises again" in error
+
+
+def test_reset_again_after_window_is_ignored(tmp_path, monkeypatch, capsys):
+    path = write_dat(tmp_path / "modulator.dat", reassert=FIRST_COUNTED + COUNTED + 2.5)
+    code, figures, _ = run_main(path, monkeypatch, capsys)
+    assert code == 0
+    assert figures["ones"] == pytest.approx(0.625, abs=1e-9)
+
+
+# ---------------------------------------------------------------- internal reset against the pin
+
+def test_window_follows_internal_reset(tmp_path, monkeypatch, capsys):
+    # int_rst falls in cycle 9, so counting starts at 18 T; a window taken
+    # from the pin would start at 12 T with six ones from before it.
+    path = write_dat(tmp_path / "modulator.dat", release=9.4, pin_release=RELEASE_CYCLE)
+    code, figures, _ = run_main(path, monkeypatch, capsys)
+    assert code == 0
+    assert figures["ones"] == pytest.approx(0.625, abs=1e-9)
+    assert figures["idd_ua"] == pytest.approx(100.0, rel=1e-3)
+
+
+def test_pin_and_internal_reset_case(monkeypatch, capsys):
+    # RST_N rises in cycle 3 and int_rst falls in cycle 8, as dsm_ctrl
+    # releases the integrators five rising edges after the pin.
+    code, figures, _ = run_main(CASES / "bitstream_pin_before_int_rst.dat", monkeypatch, capsys)
+    assert code == 0
+    assert figures["ones"] == pytest.approx(0.625, abs=1e-9)
+    assert figures["idd_ua"] == pytest.approx(100.0, rel=1e-3)
+
+
+def test_pin_column_alone_fails(tmp_path, monkeypatch, capsys):
+    path = write_dat(tmp_path / "modulator.dat", pin_release=RELEASE_CYCLE)
+    lines = path.read_text().splitlines()
+    header = lines[0].split()
+    keep = [index for index, name in enumerate(header) if name != "v(xdut.int_rst)"]
+    path.write_text("\n".join(" ".join(line.split()[index] for index in keep)
+                              for line in lines) + "\n")
+    code, figures, error = run_main(path, monkeypatch, capsys)
+    assert code != 0 and not figures and "v(xdut.int_rst)" in error
 
 
 # ---------------------------------------------------------------- repeated time points

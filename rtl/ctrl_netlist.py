@@ -1,0 +1,176 @@
+#!/usr/bin/env python3
+# ============================================================================
+# ctrl_netlist.py  synthesise dsm_ctrl and write its SPICE netlist
+# ============================================================================
+"""Synthesise rtl/dsm_ctrl.sv to the kit's standard cells with Yosys and
+write the gate netlist as a SPICE subcircuit of kit cell instances.
+
+Usage: ctrl_netlist.py OUTPUT.spice
+"""
+
+import json
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+SOURCE = ROOT / "rtl" / "dsm_ctrl.sv"
+TOP = "dsm_ctrl"
+PORTS = ("clk", "rst_n", "speed", "bit_in", "int_rst", "speed_sync", "dout")
+SUPPLIES = ("vdd", "vss")
+
+# Tie cells become the supply nets themselves, and fill or decap cells
+# carry no transistors that a transient run needs.
+TIES = {"sg13g2_tiehi": "vdd", "sg13g2_tielo": "vss"}
+SKIPPED = re.compile(r"sg13g2_(fill|decap)_\d+$")
+
+
+class NetlistError(Exception):
+    pass
+
+
+# ---------------------------------------------------------------- kit files
+
+def stdcell_folder():
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise NetlistError("PDK_ROOT is not set")
+    folder = pathlib.Path(pdk_root) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
+    if not folder.is_dir():
+        raise NetlistError(f"no standard-cell library under {folder}")
+    return folder
+
+
+def subcircuit_pins(spice_path):
+    """Pin order of every .subckt in the kit's standard-cell SPICE."""
+    pins = {}
+    for line in spice_path.read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            pins[words[1]] = words[2:]
+    return pins
+
+
+# ---------------------------------------------------------------- synthesis
+
+def synthesise(liberty, json_path, log_path):
+    script = "; ".join([
+        f"read_verilog -sv {SOURCE}",
+        f"hierarchy -top {TOP}",
+        f"synth -top {TOP} -flatten",
+        f"dfflibmap -liberty {liberty}",
+        f"abc -liberty {liberty}",
+        "opt_clean",
+        "hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO",
+        "opt_clean",
+        f"stat -liberty {liberty}",
+        f"write_json {json_path}",
+    ])
+    with open(log_path, "w") as log:
+        result = subprocess.run(["yosys", "-p", script], stdout=log, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise NetlistError(f"yosys failed, see {log_path}")
+
+
+# ---------------------------------------------------------------- netlist
+
+def spice_name(name):
+    return re.sub(r"[^A-Za-z0-9_]", "_", name.lstrip("\\")).strip("_")
+
+
+def net_names(module):
+    """Name of every bit: ports and public nets first, then Yosys's own."""
+    names = {}
+    hidden = 0
+    ranked = sorted(module["netnames"].items(),
+                    key=lambda item: (item[1].get("hide_name", 0), item[0]))
+    for name, net in ranked:
+        bits = net["bits"]
+        for index, bit in enumerate(bits):
+            if not isinstance(bit, int) or bit in names:
+                continue
+            if net.get("hide_name", 0):
+                hidden += 1
+                names[bit] = f"net{hidden}"
+            else:
+                names[bit] = spice_name(name if len(bits) == 1 else f"{name}_{index}")
+    return names
+
+
+def write_netlist(json_path, pins, output):
+    design = json.loads(json_path.read_text())
+    module = design["modules"].get(TOP)
+    if module is None:
+        raise NetlistError(f"no module {TOP} in the synthesis result")
+    if tuple(module["ports"]) != PORTS:
+        raise NetlistError(f"ports {tuple(module['ports'])}, expected {PORTS}")
+
+    names = net_names(module)
+    constants = {"0": "vss", "1": "vdd"}
+    for cell in module["cells"].values():
+        if cell["type"] in TIES:
+            for bits in cell["connections"].values():
+                for bit in bits:
+                    names[bit] = TIES[cell["type"]]
+
+    lines = []
+    counts = {}
+    ordered = sorted(module["cells"].items(), key=lambda item: (item[1]["type"], item[0]))
+    for name, cell in ordered:
+        kind = cell["type"]
+        if kind in TIES or SKIPPED.match(kind):
+            continue
+        if kind not in pins:
+            raise NetlistError(f"cell {kind} has no subcircuit in the kit's SPICE")
+        nodes = []
+        for pin in pins[kind]:
+            if pin in ("VDD", "VSS"):
+                nodes.append(pin.lower())
+                continue
+            bits = cell["connections"].get(pin)
+            if bits is None or len(bits) != 1:
+                raise NetlistError(f"{name} ({kind}) has no single net on {pin}")
+            bit = bits[0]
+            nodes.append(constants[bit] if isinstance(bit, str) else names[bit])
+        counts[kind] = counts.get(kind, 0) + 1
+        short = kind.removeprefix("sg13g2_")
+        lines.append(f"x{short}_{counts[kind]:<3} {' '.join(nodes)} {kind}")
+
+    header = [
+        "* " + "=" * 76,
+        f"* {output.name}  {TOP} synthesised to the kit's standard cells",
+        "* " + "=" * 76,
+        "* Written by rtl/ctrl_netlist.py from rtl/dsm_ctrl.sv with the typ 1.20 V",
+        "* library. Cells: " + ", ".join(f"{count} {kind.removeprefix('sg13g2_')}"
+                                       for kind, count in sorted(counts.items())) + ".",
+        "",
+        f".subckt {TOP} {' '.join(PORTS + SUPPLIES)}",
+    ]
+    output.write_text("\n".join(header + lines + [f".ends {TOP}", ""]))
+    return counts
+
+
+def main(argv):
+    if len(argv) != 2:
+        print(__doc__.strip().splitlines()[-1], file=sys.stderr)
+        return 2
+    output = pathlib.Path(argv[1])
+    output.parent.mkdir(parents=True, exist_ok=True)
+    try:
+        folder = stdcell_folder()
+        liberty = folder / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
+        pins = subcircuit_pins(folder / "spice" / "sg13g2_stdcell.spice")
+        json_path = output.with_suffix(".json")
+        synthesise(liberty, json_path, output.with_suffix(".yosys.log"))
+        counts = write_netlist(json_path, pins, output)
+    except (NetlistError, OSError, json.JSONDecodeError) as error:
+        print(f"ctrl_netlist.py: {error}", file=sys.stderr)
+        return 1
+    print(f"{output}: " + ", ".join(f"{count} {kind}" for kind, count in sorted(counts.items())))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
