@@ -5,16 +5,23 @@ startup  supply ramp from 0 V, integrator output common mode
 
 .param speed    = 1
 .param dc_fs    = 0.25
-.param tclk     = {speed > 0.5 ? 488.28125n : 3.90625u}
+.param tfast    = 488.28125n
+.param tslow    = 3.90625u
+.param tclk     = {speed > 0.5 ? tfast : tslow}
+.param tfirst   = {speed > 0.5 ? tslow : tfast}
 .param tramp    = 10u
-.param treset   = {tramp + 8*tclk}
-.param tstop    = {tramp + 66*tclk}
+.param treset   = {tramp + 8*tfirst}
+.param ttoggle  = {tramp + 16*tfirst}
+.param tstop    = {ttoggle + 51*tclk}
 
 * The 10 us ramp is shorter than a real supply's power-up, but it still
 * starts every node and every decoupling capacitor from 0 V. The clock starts
 * at the end of the ramp, and RST_N is held low for 8 more cycles so that the
-* reset of both integrators is exercised with a running clock. The error is
-* read 64 cycles after the ramp, 56 cycles after the release.
+* reset of both integrators is exercised with a running clock. The block
+* starts at the other speed, and after 16 cycles SPEED and the clock change
+* together to the speed under test, so the error and the supply current are
+* read after the hold that follows a SPEED change. The error is read 64
+* cycles after the ramp, 48 cycles after the change.
 
 .include cells/dsm.spice
 .include cells/int1.spice
@@ -46,8 +53,12 @@ rrefp    refp_src vrefp 100
 rrefn    refn_src vrefn 100
 
 * ---------------------------------------------------------------- digital inputs
-vclk     clk_src 0 pulse(0 {vdd} {tramp + tclk/2} 1n 1n {tclk/2 - 1n} {tclk})
-vspeed   speed_src 0 pwl(0 0 {tramp} {speed*vdd})
+* The first clock stops after its 16 pulses, and the second one, in series,
+* starts at the change.
+vclk1    clk_first 0 pulse(0 {vdd} {tramp + tfirst/2} 1n 1n {tfirst/2 - 1n} {tfirst} 16)
+vclk2    clk_src clk_first pulse(0 {vdd} {ttoggle + tclk/2} 1n 1n {tclk/2 - 1n} {tclk})
+vspeed   speed_src 0 pwl(0 0 {tramp} {(1 - speed)*vdd} {ttoggle} {(1 - speed)*vdd}
++                        {ttoggle + 1n} {speed*vdd})
 vrst     rst_src 0 pwl(0 0 {treset} 0 {treset + 1n} {vdd})
 rclk     clk_src clk 50
 rspeed   speed_src speed 50
@@ -62,7 +73,7 @@ rbias    ibias 0 10meg
 xdut     vdd 0 clk speed rst_n inp inn vrefp vrefn ibias dout dsm
 cdout    dout 0 50f
 
-.save v(vdd) v(clk) v(xdut.int1p) v(xdut.int1n) v(xdut.int2p) v(xdut.int2n) v(xdut.vcmo) i(vdd)
+.save v(vdd) v(clk) v(xdut.int_rst) v(xdut.int1p) v(xdut.int1n) v(xdut.int2p) v(xdut.int2n) v(xdut.vcmo) i(vdd)
 * The step limit is the 2.048 MS/s one at both speeds. With tclk/100 at
 * 256 kS/s a run at fast_hot aborted at a clock edge that followed 39 ns
 * steps (design notes, section 1.4).
@@ -72,7 +83,7 @@ cdout    dout 0 50f
 set wr_singlescale
 set wr_vecnames
 run
-wrdata startup.dat v(vdd) v(clk) v(xdut.int1p) v(xdut.int1n) v(xdut.int2p) v(xdut.int2n) v(xdut.vcmo) i(vdd)
+wrdata startup.dat v(vdd) v(clk) v(xdut.int_rst) v(xdut.int1p) v(xdut.int1n) v(xdut.int2p) v(xdut.int2n) v(xdut.vcmo) i(vdd)
 .endc
 
 .end

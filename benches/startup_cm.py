@@ -17,7 +17,7 @@ import wrdata
 SETTLE_CYCLES = 64
 SUPPLY_CYCLES = 8
 RAMP_DONE = 0.99
-COLUMNS = ("time", "v(vdd)", "v(clk)", "v(xdut.int1p)", "v(xdut.int1n)",
+COLUMNS = ("time", "v(vdd)", "v(clk)", "v(xdut.int_rst)", "v(xdut.int1p)", "v(xdut.int1n)",
            "v(xdut.int2p)", "v(xdut.int2n)", "v(xdut.vcmo)", "i(vdd)")
 INTEGRATORS = {"int1": ("v(xdut.int1p)", "v(xdut.int1n)"),
                "int2": ("v(xdut.int2p)", "v(xdut.int2n)")}
@@ -45,7 +45,8 @@ def rising_crossings(time, value, level):
 def measure(data):
     """Worst |Vocm - vcmo| in mV of each integrator, mid-p1 and mid-p2 of
     the cycle that starts 64 clock cycles after the supply ramp ends, and
-    the supply current in uA over the last 8 whole clock cycles."""
+    the supply current in uA over the last 8 whole clock cycles. Neither
+    stretch may hold the integrators in reset."""
     time = data["time"]
     supply = data["v(vdd)"]
     clk = data["v(clk)"]
@@ -72,6 +73,13 @@ def measure(data):
         common = 0.5 * (np.interp(samples, time, data[positive])
                         + np.interp(samples, time, data[negative]))
         errors[name] = float(np.max(np.abs(common - vcmo))) * 1e3
+
+    # both judged stretches must lie after the hold of dsm_ctrl
+    held = data["v(xdut.int_rst)"] > 0.5 * final
+    for first, last in ((start, stop), (rises[-SUPPLY_CYCLES - 1], rises[-1])):
+        inside = (time >= first) & (time <= last)
+        if np.any(held[inside]) or np.interp(first, time, data["v(xdut.int_rst)"]) > 0.5 * final:
+            raise StartupError(f"int_rst is high between {first:.4g} and {last:.4g} s")
 
     # ngspice gives the current that a supply delivers as negative
     idd = -wrdata.average(time, data["i(vdd)"], rises[-SUPPLY_CYCLES - 1], rises[-1]) * 1e6

@@ -23,8 +23,8 @@ PERIOD = 488.28125e-9
 EDGE = 1e-9
 VDD = 1.2
 RAMP = 10e-6
-HEADER = (" time            v(vdd)          v(clk)          v(xdut.int1p)   v(xdut.int1n)"
-          "   v(xdut.int2p)   v(xdut.int2n)   v(xdut.vcmo)    i(vdd)\n")
+HEADER = (" time            v(vdd)          v(clk)          v(xdut.int_rst) v(xdut.int1p)"
+          "   v(xdut.int1n)   v(xdut.int2p)   v(xdut.int2n)   v(xdut.vcmo)    i(vdd)\n")
 
 # supply current in the last 8 cycles (clk high, clk low) and before them
 SUPPLY_HIGH = 100e-6
@@ -35,14 +35,15 @@ SUPPLY_EARLY = 900e-6
 # ---------------------------------------------------------------- waveform writer
 
 def write_dat(path, cycles=70, int1=(0.012, -0.020), int2=(0.007, 0.004), ramp=True,
-              sign=-1):
+              sign=-1, held=range(0, 24)):
     """Write an ngspice-style wrdata file.
 
     The clock starts at the end of the supply ramp. Each integrator's output
     common mode sits (p1, p2) volts off vcmo in cycle 64 after the ramp, and
     0.3 V off in every other cycle, so a miscounted cycle shows. The supply
     current differs between clock phases in the last 8 cycles and is far
-    higher before them, so a misplaced or short window shows.
+    higher before them, so a misplaced or short window shows. int_rst is
+    high in the cycles listed in held.
     """
     vcmo = VDD / 2
     rows = []
@@ -57,7 +58,7 @@ def write_dat(path, cycles=70, int1=(0.012, -0.020), int2=(0.007, 0.004), ramp=T
             supply = SUPPLY_EARLY
             if cycle >= cycles - 9:
                 supply = SUPPLY_HIGH if clk else SUPPLY_LOW
-            rows.append([time, VDD, clk,
+            rows.append([time, VDD, clk, VDD if cycle in held else 0,
                          vcmo + shift[0][0] + 0.15, vcmo + shift[0][0] - 0.15,
                          vcmo + shift[1][0] - 0.1, vcmo + shift[1][0] + 0.1, vcmo,
                          sign * supply])
@@ -65,8 +66,8 @@ def write_dat(path, cycles=70, int1=(0.012, -0.020), int2=(0.007, 0.004), ramp=T
     ramp_rows = []
     for time in np.linspace(0, RAMP, 11):
         level = VDD * time / RAMP if ramp else VDD
-        ramp_rows.append([time, level, 0, level / 2, level / 2, level / 2, level / 2, level / 2,
-                          sign * SUPPLY_EARLY])
+        ramp_rows.append([time, level, 0, level, level / 2, level / 2, level / 2, level / 2,
+                          level / 2, sign * SUPPLY_EARLY])
     table = np.vstack((ramp_rows, table))
     with open(path, "w") as handle:
         handle.write(HEADER)
@@ -163,6 +164,28 @@ def test_supply_sourcing_current_fails(tmp_path, capsys):
 def test_too_short_fails(tmp_path, capsys):
     code, figures, error = run_main(write_dat(tmp_path / "startup.dat", cycles=64), capsys)
     assert code != 0 and not figures and "cycles" in error
+
+
+@pytest.mark.parametrize("held", [range(0, 24), range(20, 60)])
+def test_reset_before_read_is_accepted(held, tmp_path, capsys):
+    code, figures, _ = run_main(write_dat(tmp_path / "startup.dat", held=held), capsys)
+    assert code == 0
+    assert figures["cm_error_mv"] == pytest.approx(20.0, abs=0.01)
+
+
+@pytest.mark.parametrize("held", [range(0, 70), range(60, 65), range(64, 65), range(66, 67)])
+def test_reset_in_judged_cycles_fails(held, tmp_path, capsys):
+    code, figures, error = run_main(write_dat(tmp_path / "startup.dat", held=held), capsys)
+    assert code != 0 and not figures and "int_rst" in error
+
+
+def test_missing_internal_reset_fails(tmp_path, capsys):
+    path = write_dat(tmp_path / "startup.dat")
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(" ".join(line.split()[:3] + line.split()[4:]) for line in lines)
+                    + "\n")
+    code, figures, error = run_main(path, capsys)
+    assert code != 0 and not figures and "v(xdut.int_rst)" in error
 
 
 def test_no_ramp_fails(tmp_path, capsys):
