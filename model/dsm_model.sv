@@ -1,0 +1,287 @@
+// ============================================================================
+// dsm_model.sv  real-number model of the modulator loop
+// ============================================================================
+// Defaults are the typical corner at 2.048 MS/s, from the model bench's own
+// block simulations (model_bench.py) unless a comment says otherwise. The
+// bench overrides every one of them at its corner.
+
+`timescale 1ns / 1ps
+
+module dsm_model #(
+    // ---------------------------------------------------------------- loop
+    parameter real    VREF        = 0.5,        // differential reference, full scale
+    parameter real    C_UNIT      = 249.6e-15,  // cap_cmim 12.9u x 12.9u at 1.5 fF/um2
+    parameter real    CS1_UNITS   = 6.0,
+    parameter real    CI1_UNITS   = 12.0,
+    parameter real    CS2_UNITS   = 1.0,
+    parameter real    CI2_UNITS   = 2.0,
+    parameter real    CP1         = 110e-15,    // int1 virtual ground, extracted core plus switches
+    parameter real    CP2         = 30e-15,     // int2 virtual ground, switches and wire estimate
+    parameter real    T_NONOVERLAP = 4e-9,      // p2 lost to the non-overlap gap and delayed edges
+
+    // ---------------------------------------------------------------- op-amp gain
+    // Differential gain in dB against differential output v:
+    // G0 + G1 v + G2 v^2 + G3 v^3 + G4 v^4, fitted to the swing sweep and
+    // held at its end values beyond SWING.
+    parameter real    G1_0 = 62.6, parameter real G1_1 = 0.0, parameter real G1_2 = -2.0,
+    parameter real    G1_3 = 0.0,  parameter real G1_4 = 0.0,
+    parameter real    SWING1      = 0.68,       // end of the int1 sweep (V, differential)
+    parameter real    G2_0 = 62.6, parameter real G2_1 = 0.0, parameter real G2_2 = -2.0,
+    parameter real    G2_3 = 0.0,  parameter real G2_4 = 0.0,
+    parameter real    SWING2      = 0.68,       // end of the int2 sweep (V, differential)
+    parameter real    CLIP1       = 1.1,        // int1 differential output limit
+    parameter real    CLIP2       = 1.1,        // int2 differential output limit
+
+    // ---------------------------------------------------------------- dynamics
+    parameter real    FC1         = 20e6,       // int1 loop crossover in p2 (Hz)
+    parameter real    PM1         = 66.0,       // int1 loop phase margin in p2 (deg)
+    parameter real    SR1_RISE    = 20e6,       // int1 differential slew, rising step (V/s)
+    parameter real    SR1_FALL    = 20e6,       // int1 differential slew, falling step (V/s)
+    parameter real    FC2         = 25e6,
+    parameter real    PM2         = 75.0,
+    parameter real    SR2_RISE    = 20e6,
+    parameter real    SR2_FALL    = 20e6,
+
+    // ---------------------------------------------------------------- offsets
+    parameter real    VOS1        = 0.0,        // int1 op-amp input offset (V), ideal
+    parameter real    VOS2        = 0.0,        // int2 op-amp input offset (V), ideal
+    parameter real    VOS_CMP     = 0.0,        // comparator offset (V), ideal
+    parameter real    HYST_CMP    = 0.0,        // comparator hysteresis (V), ideal
+
+    // ---------------------------------------------------------------- reference
+    parameter real    R_REF       = 100.0,      // reference source resistance per side
+    parameter real    R_REF_SW    = 400.0,      // reference switch on-resistance per side
+    parameter real    C_BOTTOM    = 15e-15,     // wire load on each Cs1 bottom plate
+
+    // ---------------------------------------------------------------- noise
+    parameter real    TEMP_C      = 27.0,
+    parameter real    SV1_WHITE   = 400e-18,    // int1 op-amp input noise, differential (V^2/Hz)
+    parameter real    F1_CORNER   = 100e3,      // int1 op-amp flicker corner (Hz)
+    parameter real    SV2_WHITE   = 400e-18,
+    parameter real    F2_CORNER   = 100e3,
+    parameter integer NOISE_ON    = 1,
+    parameter integer SEED        = 1
+) (
+    input  logic clk,      // the modulator clock CLK: p1 while high, p2 while low
+    input  logic int_rst,  // high holds both integrators in reset (from dsm_ctrl)
+    input  real  vin,      // differential input INP - INN in volts
+    output logic bit_out   // comparator decision, 1 = INP side positive
+);
+
+    localparam real K_BOLTZMANN = 1.380649e-23;
+    localparam real PI          = 3.14159265358979;
+    localparam integer FLICKER_SECTIONS = 14;
+
+    // ---------------------------------------------------------------- capacitors
+    localparam real CS1 = CS1_UNITS * C_UNIT;
+    localparam real CI1 = CI1_UNITS * C_UNIT;
+    localparam real CS2 = CS2_UNITS * C_UNIT;
+    localparam real CI2 = CI2_UNITS * C_UNIT;
+    localparam real KT  = K_BOLTZMANN * (TEMP_C + 273.15);
+
+    // ---------------------------------------------------------------- state
+    real v1 = 0.0;          // int1 differential output
+    real v2 = 0.0;          // int2 differential output
+    real vin_sampled = 0.0; // Cs1 charge at the end of p1, as a voltage
+    real v1_sampled = 0.0;  // Cs2 charge at the end of p1, as a voltage
+    real t_fall = 0.0;
+    real t_rise = 0.0;
+    real tclk   = 0.0;
+    logic d = 1'b0;
+    integer seed_state = SEED;
+
+    real flicker1 [0:FLICKER_SECTIONS-1];
+    real flicker2 [0:FLICKER_SECTIONS-1];
+
+    initial begin
+        for (int k = 0; k < FLICKER_SECTIONS; k++) begin
+            flicker1[k] = 0.0;
+            flicker2[k] = 0.0;
+        end
+        bit_out = 1'b0;
+    end
+
+    // ---------------------------------------------------------------- random draws
+    function automatic real uniform();
+        reg [31:0] r;
+        r = $random(seed_state);
+        return (r + 0.5) / 4294967296.0;
+    endfunction
+
+    function automatic real gaussian();
+        real u1, u2;
+        u1 = uniform();
+        u2 = uniform();
+        return $sqrt(-2.0 * $ln(u1)) * $cos(2.0 * PI * u2);
+    endfunction
+
+    // ---------------------------------------------------------------- op-amp gain
+    function automatic real gain(input real v, input integer stage);
+        real x, db;
+        if (stage == 1) begin
+            x  = (v > SWING1) ? SWING1 : ((v < -SWING1) ? -SWING1 : v);
+            db = G1_0 + x * (G1_1 + x * (G1_2 + x * (G1_3 + x * G1_4)));
+        end else begin
+            x  = (v > SWING2) ? SWING2 : ((v < -SWING2) ? -SWING2 : v);
+            db = G2_0 + x * (G2_1 + x * (G2_2 + x * (G2_3 + x * G2_4)));
+        end
+        return 10.0 ** (db / 20.0);
+    endfunction
+
+    // ---------------------------------------------------------------- settling
+    // Fraction of a linear step left after t, for a two-pole loop with
+    // crossover fc and phase margin pm.
+    function automatic real residual(input real t, input real fc, input real pm);
+        real wc, p2, k, wn, zeta, wd, s1, s2;
+        wc   = 2.0 * PI * fc;
+        p2   = wc * $tan(pm * PI / 180.0);
+        k    = wc * $sqrt(1.0 + (wc / p2) ** 2);
+        wn   = $sqrt(k * p2);
+        zeta = p2 / (2.0 * wn);
+        if (t <= 0.0)
+            return 1.0;
+        if (zeta < 0.999) begin
+            wd = wn * $sqrt(1.0 - zeta * zeta);
+            return $exp(-zeta * wn * t)
+                   * ($cos(wd * t) + zeta / $sqrt(1.0 - zeta * zeta) * $sin(wd * t));
+        end
+        if (zeta < 1.001)
+            return (1.0 + wn * t) * $exp(-wn * t);
+        s1 = -wn * (zeta - $sqrt(zeta * zeta - 1.0));
+        s2 = -wn * (zeta + $sqrt(zeta * zeta - 1.0));
+        return (s2 * $exp(s1 * t) - s1 * $exp(s2 * t)) / (s2 - s1);
+    endfunction
+
+    // Output after one phase of length t: slew at the edge's rate until the
+    // error is small enough for the linear loop, then settle.
+    function automatic real settle(input real v_start, input real v_target, input real t,
+                                   input real fc, input real pm,
+                                   input real sr_rise, input real sr_fall);
+        real step, sr, v_linear, t_slew, v_edge;
+        step     = v_target - v_start;
+        sr       = (step > 0.0) ? sr_rise : sr_fall;
+        v_linear = sr / (2.0 * PI * fc);
+        if ((step > 0.0 ? step : -step) <= v_linear)
+            return v_target - step * residual(t, fc, pm);
+        t_slew = ((step > 0.0 ? step : -step) - v_linear) / sr;
+        if (t_slew >= t)
+            return v_start + (step > 0.0 ? sr * t : -sr * t);
+        v_edge = v_target - (step > 0.0 ? v_linear : -v_linear);
+        return v_target - (v_target - v_edge) * residual(t - t_slew, fc, pm);
+    endfunction
+
+    // ---------------------------------------------------------------- integrator
+    // Charge balance at the virtual ground with finite gain a and parasitic
+    // cp, for the charge cs * v_in moved in p2.
+    function automatic real integrate(input real v_old, input real v_in, input real cs,
+                                      input real ci, input real cp, input real a);
+        real held, total;
+        held  = ci * (1.0 + 1.0 / a) + cp / a;
+        total = held + cs / a;
+        return (v_old * held + cs * v_in) / total;
+    endfunction
+
+    function automatic real clip(input real v, input real limit);
+        return (v > limit) ? limit : ((v < -limit) ? -limit : v);
+    endfunction
+
+    // ---------------------------------------------------------------- noise sources
+    // Flicker noise is a sum of one-pole sections, two per decade, whose
+    // weights give Sv * fcorner / f between fs/2e6 and fs/2.
+    function automatic real flicker_step(input integer stage, input real sv, input real fcorner,
+                                         input real t_sample);
+        real fk, a, sk, b, total;
+        total = 0.0;
+        for (int k = 0; k < FLICKER_SECTIONS; k++) begin
+            fk = 0.5 / t_sample * (10.0 ** (-0.5 * k));
+            a  = $exp(-2.0 * PI * fk * t_sample);
+            sk = (2.0 * $ln(10.0 ** 0.5) / PI) * sv * fcorner / fk;
+            b  = (1.0 - a) * $sqrt(sk / (2.0 * t_sample));
+            if (stage == 1) begin
+                flicker1[k] = a * flicker1[k] + b * gaussian();
+                total       = total + flicker1[k];
+            end else begin
+                flicker2[k] = a * flicker2[k] + b * gaussian();
+                total       = total + flicker2[k];
+            end
+        end
+        return total;
+    endfunction
+
+    // op-amp noise held on the virtual ground at the end of p2
+    function automatic real opamp_noise(input integer stage, input real t_sample);
+        real sv, fcorner, fc;
+        if (stage == 1) begin
+            sv = SV1_WHITE; fcorner = F1_CORNER; fc = FC1;
+        end else begin
+            sv = SV2_WHITE; fcorner = F2_CORNER; fc = FC2;
+        end
+        return $sqrt(sv * PI / 2.0 * fc) * gaussian()
+               + flicker_step(stage, sv, fcorner, t_sample);
+    endfunction
+
+    function automatic real ktc(input real cs);
+        return $sqrt(2.0 * KT / cs) * gaussian();
+    endfunction
+
+    // ---------------------------------------------------------------- p1 ends
+    // Cs1 takes the input and Cs2 takes the int1 output, each with its kT/C.
+    always @(negedge clk) begin
+        t_fall      = $realtime * 1e-9;
+        vin_sampled = vin;
+        v1_sampled  = v1;
+        if (NOISE_ON != 0) begin
+            vin_sampled = vin_sampled + ktc(CS1);
+            v1_sampled  = v1_sampled + ktc(CS2);
+        end
+    end
+
+    // ---------------------------------------------------------------- p2 ends
+    // Both integrators move the charge of their Cs, then the comparator
+    // decides on the new int2 output as CLK rises.
+    always @(posedge clk) begin : p2_end
+        real t_p2, dac, ref_error, in1, in2, vos1, vos2, target1, target2;
+        real threshold;
+
+        tclk   = ($realtime * 1e-9) - t_rise;
+        t_rise = $realtime * 1e-9;
+        t_p2   = t_rise - t_fall - T_NONOVERLAP;
+
+        if (int_rst) begin
+            v1 = 0.0;
+            v2 = 0.0;
+        end else if (t_fall > 0.0) begin
+            dac = d ? VREF : -VREF;
+
+            // reference drawn through its source
+            ref_error = $exp(-t_p2 / ((R_REF + R_REF_SW) * (CS1 + C_BOTTOM)));
+
+            vos1 = VOS1;
+            vos2 = VOS2;
+            if (NOISE_ON != 0) begin
+                vos1 = vos1 + opamp_noise(1, tclk);
+                vos2 = vos2 + opamp_noise(2, tclk);
+                vin_sampled = vin_sampled + ktc(CS1);
+                v1_sampled  = v1_sampled + ktc(CS2);
+            end
+            in1 = vin_sampled - dac + ref_error * (dac - vin_sampled)
+                  + vos1 * (CS1 + CP1) / CS1;
+            in2 = v1_sampled - dac + vos2 * (CS2 + CP2) / CS2;
+
+            // gain taken at the output it will reach
+            target1 = integrate(v1, in1, CS1, CI1, CP1, gain(v1, 1));
+            target1 = integrate(v1, in1, CS1, CI1, CP1, gain(target1, 1));
+            target2 = integrate(v2, in2, CS2, CI2, CP2, gain(v2, 2));
+            target2 = integrate(v2, in2, CS2, CI2, CP2, gain(target2, 2));
+
+            v1 = clip(settle(v1, target1, t_p2, FC1, PM1, SR1_RISE, SR1_FALL), CLIP1);
+            v2 = clip(settle(v2, target2, t_p2, FC2, PM2, SR2_RISE, SR2_FALL), CLIP2);
+        end
+
+        // comparator with its offset and hysteresis
+        threshold = VOS_CMP + (d ? -HYST_CMP / 2.0 : HYST_CMP / 2.0);
+        d       = (v2 > threshold);
+        bit_out <= (v2 > threshold);
+    end
+
+endmodule
