@@ -26,7 +26,7 @@ module ctrl_tb;
     logic dout;
     real  vin = DC_FS * FULL_SCALE;
 
-    dsm_ctrl #(.HOLD_CYCLES(HOLD_CYCLES)) dut (
+    dsm_ctrl dut (
         .clk        (clk),
         .rst_n      (rst_n),
         .speed      (speed),
