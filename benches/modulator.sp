@@ -8,7 +8,7 @@ modulator  whole circuit, ones-density and supply current
 .param cm_shift = 0
 .param tclk     = {speed > 0.5 ? 488.28125n : 3.90625u}
 .param treset   = {4*tclk}
-.param tstop    = {treset + 213*tclk}
+.param tstop    = {treset + 214*tclk}
 
 .include cells/dsm.spice
 .include cells/int1.spice
