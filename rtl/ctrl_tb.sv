@@ -75,8 +75,6 @@ module ctrl_tb;
     always @(negedge clk) last_fall = $realtime;
 
     // ------------------------------------------------------------ unknown outputs
-    // Once the first reset has been applied for two cycles, every output is
-    // checked at both clock edges for the rest of the run.
     function automatic bit known(input logic value);
         return value === 1'b0 || value === 1'b1;
     endfunction
@@ -105,8 +103,6 @@ module ctrl_tb;
         fail($sformatf("dout moved to %b off a falling CLK edge", dout));
 
     // ------------------------------------------------------------ DOUT against the decision
-    // d is read at the falling edge and DOUT must show it right after that
-    // edge until the next one.
     logic decision;
 
     always @(negedge clk) begin
@@ -122,8 +118,7 @@ module ctrl_tb;
         repeat (count) @(posedge clk);
     endtask
 
-    // Expects int_rst high for HOLD_CYCLES - 1 rising edges after the event,
-    // and low right after the next one.
+    // hold of exactly HOLD_CYCLES rising edges
     task automatic expect_hold(input string cause);
         for (int edge_index = 1; edge_index <= HOLD_CYCLES; edge_index++) begin
             @(posedge clk);
@@ -137,8 +132,7 @@ module ctrl_tb;
         end
     endtask
 
-    // Releases RST_N a quarter period after a falling edge, away from both
-    // edges, and checks the hold that follows.
+    // release away from both edges
     task automatic release_reset(input string cause);
         @(negedge clk);
         #(period / 4) rst_n = 1'b1;
@@ -148,8 +142,7 @@ module ctrl_tb;
         expect_hold(cause);
     endtask
 
-    // Counts DOUT over the counted window that starts SKIP_CYCLES after the
-    // integrators are released, in the falling-edge half of each cycle.
+    // ones-density of the counted window
     task automatic check_density(input string cause);
         int ones = 0;
         real density;
@@ -167,9 +160,7 @@ module ctrl_tb;
             $display("%s: ones-density %0.4f over %0d cycles", cause, density, COUNT_CYCLES);
     endtask
 
-    // Moves the SPEED pin at an odd point of a cycle and checks that
-    // speed_sync follows on the second rising edge, that int_rst rises on
-    // that same edge, and that the hold then runs in full.
+    // SPEED change in mid-cycle
     task automatic toggle_speed(input string cause);
         logic target;
         @(posedge clk);
