@@ -10,6 +10,9 @@ modulator  whole circuit, ones-density and supply current
 .param treset   = {4*tclk}
 .param tstop    = {treset + 214*tclk}
 
+* dsm_ctrl releases the integrators on the fifth rising CLK edge after RST_N
+* rises. The bitstream is counted from 8 cycles after that, for 200 cycles.
+
 .include cells/dsm.spice
 .include cells/int1.spice
 .include cells/int2.spice
