@@ -84,6 +84,8 @@ module dsm_model #(
     real v2 = 0.0;          // int2 differential output
     real vin_sampled = 0.0; // Cs1 charge at the end of p1, as a voltage
     real v1_sampled = 0.0;  // Cs2 charge at the end of p1, as a voltage
+    real vg1_old = VOS1;   // int1 virtual ground error at the last p2
+    real vg2_old = VOS2;
     real t_fall = 0.0;
     real t_rise = 0.0;
     real tclk   = 0.0;
@@ -208,7 +210,8 @@ module dsm_model #(
         return total;
     endfunction
 
-    // op-amp noise held on the virtual ground at the end of p2
+    // op-amp noise on the virtual ground at the end of p2, white over the
+    // closed-loop noise bandwidth
     function automatic real opamp_noise(input integer stage, input real t_sample);
         real sv, fcorner, fc;
         if (stage == 1) begin
@@ -240,7 +243,7 @@ module dsm_model #(
     // Both integrators move the charge of their Cs, then the comparator
     // decides on the new int2 output as CLK rises.
     always @(posedge clk) begin : p2_end
-        real t_p2, dac, ref_error, in1, in2, vos1, vos2, target1, target2;
+        real t_p2, dac, ref_error, in1, in2, vg1, vg2, target1, target2;
         real threshold;
 
         tclk   = ($realtime * 1e-9) - t_rise;
@@ -256,17 +259,24 @@ module dsm_model #(
             // reference drawn through its source
             ref_error = $exp(-t_p2 / ((R_REF + R_REF_SW) * (CS1 + C_BOTTOM)));
 
-            vos1 = VOS1;
-            vos2 = VOS2;
+            // The virtual ground error at the end of p2 adds charge through
+            // Ci, Cs and Cp, and the charge it left at the previous p2 comes
+            // back out through Ci and Cp, so offset and slow noise reach the
+            // input with unit gain.
+            vg1 = VOS1;
+            vg2 = VOS2;
             if (NOISE_ON != 0) begin
-                vos1 = vos1 + opamp_noise(1, tclk);
-                vos2 = vos2 + opamp_noise(2, tclk);
+                vg1 = vg1 + opamp_noise(1, tclk);
+                vg2 = vg2 + opamp_noise(2, tclk);
                 vin_sampled = vin_sampled + ktc(CS1);
                 v1_sampled  = v1_sampled + ktc(CS2);
             end
             in1 = vin_sampled - dac + ref_error * (dac - vin_sampled)
-                  + vos1 * (CS1 + CP1) / CS1;
-            in2 = v1_sampled - dac + vos2 * (CS2 + CP2) / CS2;
+                  + (vg1 * (CI1 + CP1 + CS1) - vg1_old * (CI1 + CP1)) / CS1;
+            in2 = v1_sampled - dac
+                  + (vg2 * (CI2 + CP2 + CS2) - vg2_old * (CI2 + CP2)) / CS2;
+            vg1_old = vg1;
+            vg2_old = vg2;
 
             // gain taken at the output it will reach
             target1 = integrate(v1, in1, CS1, CI1, CP1, gain(v1, 1));

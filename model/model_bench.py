@@ -1,0 +1,524 @@
+#!/usr/bin/env python3
+# ============================================================================
+# model_bench.py  block simulations and the modulator model
+# ============================================================================
+"""Usage:
+    model_bench.py sndr [--amplitude V] [--no-noise] [--keep-bits FILE]
+    model_bench.py ones --dc-fs X --skip N --count M
+
+Runs at the corner in SIGNOFF_* (signoff sets them) and prints name = value
+lines for every block figure the model takes.
+"""
+
+import argparse
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import loop_margin  # noqa: E402
+import sndr as sndr_measure  # noqa: E402
+
+DECKS = ROOT / "model" / "decks"
+MODEL_SOURCES = [ROOT / "model" / "dsm_model.sv", ROOT / "model" / "model_tb.sv"]
+
+FULL_SCALE = 0.5              # differential reference (V)
+TCLK_NS = {1: 488.28125, 0: 3906.25}
+CYCLES = 65536
+RESET_CYCLES = 16
+SKIP_CYCLES = 256             # dropped after the reset before the record
+TONE_BIN = 53
+SEED = 1
+FIT_ORDER = 4
+
+# ngspice and Icarus each run on one thread, so a bench keeps to one core
+NGSPICE_TIMEOUT = 900
+ICARUS_TIMEOUT = 900
+
+
+class BenchError(Exception):
+    pass
+
+
+# ---------------------------------------------------------------- corner
+
+class Corner:
+    def __init__(self):
+        names = ("CORNER", "VDD", "TEMP", "DIR", "HEADER", "NETLIST")
+        missing = [name for name in names if not os.environ.get(f"SIGNOFF_{name}")]
+        if missing:
+            raise BenchError("not set: " + " ".join(f"SIGNOFF_{name}" for name in missing))
+        self.name = os.environ["SIGNOFF_CORNER"]
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.temp = float(os.environ["SIGNOFF_TEMP"])
+        self.folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+        self.header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
+        self.netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
+        speed = float(os.environ.get("SIGNOFF_SPEED", "1"))
+        if speed not in (0.0, 1.0):
+            raise BenchError(f"SIGNOFF_SPEED is {speed}, not 0 or 1")
+        self.speed = int(speed)
+
+
+# ---------------------------------------------------------------- ngspice
+
+def spiceinit_lines():
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise BenchError("PDK_ROOT not set")
+    kit = pathlib.Path(pdk_root) / "ihp-sg13g2"
+    source = kit / "libs.tech" / "ngspice" / ".spiceinit"
+    lines = ["set num_threads=1"]
+    for line in source.read_text().splitlines():
+        if line.strip().startswith("osdi"):
+            lines.append(line.replace("$PDK_ROOT/$PDK", str(kit))
+                         .replace("$PDK_ROOT", pdk_root))
+    return lines
+
+
+def run_deck(corner, name, text):
+    """Write a deck into its own folder under SIGNOFF_DIR, run it, return the folder and log."""
+    folder = corner.folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("\n".join(spiceinit_lines()) + "\n")
+    (folder / f"{name}.sp").write_text(text)
+    try:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
+                                capture_output=True, text=True, timeout=NGSPICE_TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{name}: ngspice ran past {NGSPICE_TIMEOUT} s") from None
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    if result.returncode != 0:
+        raise BenchError(f"{name}: ngspice exited with {result.returncode}")
+    for line in log.splitlines():
+        if re.search(r"\berror\b", line, re.IGNORECASE) and "Reference value" not in line:
+            raise BenchError(f"{name}: {line.strip()}")
+        if "timestep too small" in line.lower():
+            raise BenchError(f"{name}: {line.strip()}")
+    return folder, log
+
+
+def deck_from_template(corner, template):
+    text = (DECKS / template).read_text()
+    text = text.replace("@HEADER@", str(corner.header)).replace("@NETLIST@", str(corner.netlist))
+    return flat_core_nodes(text, corner.netlist)
+
+
+def deck_from_bench(corner, bench):
+    """A loop deck of benches/ with the kit and cells of this corner in place of its own."""
+    lines = (ROOT / "benches" / bench).read_text().splitlines()
+    kept = [line for line in lines
+            if not line.lower().startswith(".include cells/")
+            and not re.match(r"\.param\s+speed\s*=", line, re.IGNORECASE)]
+    text = "\n".join([kept[0], f".include {corner.header}", f".include {corner.netlist}"]
+                     + kept[1:]) + "\n"
+    return flat_core_nodes(text, corner.netlist)
+
+
+def flat_core_nodes(text, netlist):
+    """Name the op-amp nodes of an extracted core as its flat netlist does (xota_NAME)."""
+    if not core_is_extracted(netlist):
+        return text
+    cores = re.findall(r"^(x\w+)\s.*\bint1_core\s*$", text, re.MULTILINE | re.IGNORECASE)
+    for core in cores:
+        text = re.sub(rf"\b{core}\.xota\.", f"{core}.xota_", text, flags=re.IGNORECASE)
+    return text
+
+
+def core_body(netlist):
+    text = netlist.read_text()
+    match = re.search(r"^\.subckt\s+int1_core\b.*?^\.ends", text,
+                      re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not match:
+        raise BenchError(f"{netlist}: no int1_core")
+    return match.group(0)
+
+
+def core_is_extracted(netlist):
+    return not re.search(r"^xota\s", core_body(netlist), re.MULTILINE | re.IGNORECASE)
+
+
+def read_table(path):
+    """Columns of a wrdata file by name; a complex vector gives two columns."""
+    if not path.is_file():
+        raise BenchError(f"{path}: no such file")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise BenchError(f"{path}: no data rows")
+    names = [name.lower() for name in lines[0].split()]
+    try:
+        rows = np.array([[float(field) for field in line.split()] for line in lines[1:]])
+    except ValueError:
+        raise BenchError(f"{path}: not a number") from None
+    if rows.ndim != 2 or rows.shape[1] != len(names):
+        raise BenchError(f"{path}: rows do not match the header")
+    if not np.all(np.isfinite(rows)):
+        raise BenchError(f"{path}: non-finite value")
+    return {name: rows[:, index] for index, name in enumerate(names)}
+
+
+# ---------------------------------------------------------------- op-amp figures
+
+def fit_gain(points):
+    """Least-squares polynomial of gain (dB) in differential output (V)."""
+    swing = np.array([point[0] for point in points])
+    gain = np.array([point[1] for point in points])
+    coefficients = np.polyfit(swing, gain, FIT_ORDER)[::-1]
+    worst = float(np.max(np.abs(np.polyval(coefficients[::-1], swing) - gain)))
+    if worst > 0.5:
+        raise BenchError(f"gain fit misses a swing point by {worst:.2f} dB")
+    return coefficients, float(np.max(np.abs(swing)))
+
+
+def noise_fit(frequency, density):
+    """White level (V^2/Hz) and 1/f corner (Hz) of an input-referred spectrum.
+
+    The white level is the lowest density below 10 MHz, the corner comes from
+    the flicker part at 1 kHz, where S = Sw (1 + fc/f).
+    """
+    power = density ** 2
+    usable = frequency <= 10e6
+    white = float(np.min(power[usable]))
+    at_1k = float(np.exp(np.interp(np.log(1e3), np.log(frequency), np.log(power))))
+    corner = (at_1k / white - 1.0) * 1e3
+    return white, max(corner, 0.0)
+
+
+def opamp_figures(corner, stage):
+    name = f"opamp{stage}"
+    folder, log = run_deck(corner, name, deck_from_template(corner, f"{name}.sp"))
+    operating = read_table(folder / "opamp_op.dat")
+    cm_error = float(operating["cm_error"][0])
+    if abs(cm_error) > 0.020:
+        raise BenchError(f"{name}: output common mode {1000 * cm_error:.1f} mV from vcmo")
+
+    points = []
+    for line in log.splitlines():
+        fields = line.split()
+        if fields and fields[0] == "swing_point":
+            try:
+                points.append((float(fields[1]), float(fields[2])))
+            except (IndexError, ValueError):
+                raise BenchError(f"{name}: garbled line {line!r}") from None
+    if len(points) != 17:
+        raise BenchError(f"{name}: {len(points)} swing points, 17 expected")
+    coefficients, swing = fit_gain(points)
+
+    noise = read_table(folder / "opamp_noise.dat")
+    white, flicker_corner = noise_fit(noise["frequency"], noise["inoise_spectrum"])
+    cin = float(read_table(folder / "opamp_cin.dat")["cin"][0])
+    return {
+        "gain": coefficients,
+        "swing": swing,
+        "gain_db": float(np.polyval(coefficients[::-1], 0.0)),
+        "gain_min_db": min(point[1] for point in points),
+        "vos": float(operating["vos"][0]),
+        "white": white,
+        "flicker_corner": flicker_corner,
+        "cin": cin,
+    }
+
+
+# ---------------------------------------------------------------- loop figures
+
+def loop_figures(corner, stage):
+    name = f"loop{stage}"
+    folder, _ = run_deck(corner, name, deck_from_bench(corner, f"int{stage}_loop.sp"))
+    try:
+        frequency, dm = loop_margin.load(str(folder / "loop_dm.dat"), ["t_p2"])
+        margin, crossing = loop_margin.phase_margin(frequency, dm["t_p2"])
+    except loop_margin.LoopError as problem:
+        raise BenchError(f"{name}: {problem}") from None
+    return {"pm": margin, "fc": crossing}
+
+
+# ---------------------------------------------------------------- slew
+
+def slew_rates(time, vout, edges):
+    """20 to 80 % slope of each edge, ignoring the feedthrough before the op-amp acts.
+
+    Returns (rising, falling) in V/s for the differential output.
+    """
+    rates = {}
+    for index, start in enumerate(edges):
+        stop = edges[index + 1] if index + 1 < len(edges) else time[-1]
+        window = (time >= start) & (time < stop)
+        t, v = time[window], vout[window]
+        if len(t) < 10:
+            raise BenchError("too few points after an edge")
+        initial = float(vout[time < start][-1])
+        final = float(v[-1])
+        step = final - initial
+        if abs(step) < 0.1:
+            raise BenchError(f"edge at {start * 1e9:.0f} ns moves the output by {step:.3f} V")
+        progress = (v - initial) / step
+        lowest = int(np.argmin(progress))
+        after = progress[lowest:]
+        t_after = t[lowest:]
+        low = np.nonzero(after >= 0.2)[0]
+        high = np.nonzero(after >= 0.8)[0]
+        if len(low) == 0 or len(high) == 0:
+            raise BenchError(f"edge at {start * 1e9:.0f} ns never reaches 80 %")
+        duration = t_after[high[0]] - t_after[low[0]]
+        if duration <= 0:
+            raise BenchError(f"edge at {start * 1e9:.0f} ns has no 20 to 80 % interval")
+        rates["rise" if step > 0 else "fall"] = 0.6 * abs(step) / duration
+    if set(rates) != {"rise", "fall"}:
+        raise BenchError("slew run lacks a rising or a falling edge")
+    return rates["rise"], rates["fall"]
+
+
+def slew_figures(corner, stage):
+    name = f"slew{stage}"
+    folder, _ = run_deck(corner, name, deck_from_template(corner, f"{name}.sp"))
+    table = read_table(folder / "slew.dat")
+    t_fall_edge = 1.7e-6 if corner.speed else 8.2e-6
+    rise, fall = slew_rates(table["time"], table["vout"], [0.2e-6, t_fall_edge])
+    return {"rise": rise, "fall": fall}
+
+
+# ---------------------------------------------------------------- virtual ground
+
+def plate_wiring(netlist, plate="vgp", skip=("outp", "topp", "gp")):
+    """Extracted capacitance from a plate net of int1_core to nets other than
+    its own Ci, Cs and gate, in F."""
+    total = 0.0
+    found = False
+    for line in core_body(netlist).splitlines():
+        fields = line.split()
+        if len(fields) < 4 or not fields[0].lower().startswith("c"):
+            continue
+        nodes = {fields[1].lower(), fields[2].lower()}
+        if plate in nodes:
+            found = True
+            other = (nodes - {plate}) or {plate}
+            if other & set(skip):
+                continue
+            total += spice_number(fields[3])
+    if not found:
+        raise BenchError(f"{netlist}: int1_core has no extracted capacitance on {plate}; "
+                         "is it the schematic?")
+    return total
+
+
+def spice_number(text):
+    suffixes = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+    match = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]*)", text)
+    if not match:
+        raise BenchError(f"not a number: {text}")
+    value = float(match.group(1))
+    suffix = match.group(2).lower()
+    if suffix.startswith("meg"):
+        return value * 1e6
+    return value * suffixes.get(suffix[:1], 1.0)
+
+
+# ---------------------------------------------------------------- model parameters
+
+def block_figures(corner):
+    figures = {}
+    for stage in (1, 2):
+        figures[f"opamp{stage}"] = opamp_figures(corner, stage)
+        figures[f"loop{stage}"] = loop_figures(corner, stage)
+        figures[f"slew{stage}"] = slew_figures(corner, stage)
+    figures["cp1_wire"] = plate_wiring(corner.netlist)
+    return figures
+
+
+# Switch and wire parts of each virtual ground, which the op-amp decks do not
+# see: top-plate and reset switch drains, and the int2 wire estimate.
+SWITCH_CAP_INT1 = 2 * 4e-15
+SWITCH_CAP_INT2 = 2 * 1.5e-15 + 10e-15
+
+
+def model_parameters(corner, figures, noise):
+    opamp1, opamp2 = figures["opamp1"], figures["opamp2"]
+    cp1 = opamp1["cin"] + figures["cp1_wire"] + SWITCH_CAP_INT1
+    cp2 = opamp2["cin"] + SWITCH_CAP_INT2
+    parameters = {
+        "CP1": cp1,
+        "CP2": cp2,
+        "SWING1": opamp1["swing"],
+        "SWING2": opamp2["swing"],
+        "FC1": figures["loop1"]["fc"],
+        "PM1": figures["loop1"]["pm"],
+        "FC2": figures["loop2"]["fc"],
+        "PM2": figures["loop2"]["pm"],
+        "SR1_RISE": figures["slew1"]["rise"],
+        "SR1_FALL": figures["slew1"]["fall"],
+        "SR2_RISE": figures["slew2"]["rise"],
+        "SR2_FALL": figures["slew2"]["fall"],
+        "VOS1": opamp1["vos"],
+        "VOS2": opamp2["vos"],
+        "TEMP_C": corner.temp,
+        "SV1_WHITE": opamp1["white"],
+        "F1_CORNER": opamp1["flicker_corner"],
+        "SV2_WHITE": opamp2["white"],
+        "F2_CORNER": opamp2["flicker_corner"],
+        "NOISE_ON": 1 if noise else 0,
+        "SEED": SEED,
+    }
+    for stage, opamp in ((1, opamp1), (2, opamp2)):
+        for order, value in enumerate(opamp["gain"]):
+            parameters[f"G{stage}_{order}"] = float(value)
+    return parameters
+
+
+def printed_figures(figures):
+    opamp1, opamp2 = figures["opamp1"], figures["opamp2"]
+    return [
+        ("int1_gain_db", opamp1["gain_db"]),
+        ("int1_gain_min_db", opamp1["gain_min_db"]),
+        ("int1_cin_ff", 1e15 * opamp1["cin"]),
+        ("int1_plate_wire_ff", 1e15 * figures["cp1_wire"]),
+        ("int1_crossover_mhz", figures["loop1"]["fc"] / 1e6),
+        ("int1_pm_deg", figures["loop1"]["pm"]),
+        ("int1_slew_rise_v_per_us", figures["slew1"]["rise"] / 1e6),
+        ("int1_slew_fall_v_per_us", figures["slew1"]["fall"] / 1e6),
+        ("int1_vos_uv", 1e6 * opamp1["vos"]),
+        ("int1_noise_white_nv", 1e9 * math.sqrt(opamp1["white"])),
+        ("int1_flicker_corner_khz", opamp1["flicker_corner"] / 1e3),
+        ("int2_gain_db", opamp2["gain_db"]),
+        ("int2_gain_min_db", opamp2["gain_min_db"]),
+        ("int2_cin_ff", 1e15 * opamp2["cin"]),
+        ("int2_crossover_mhz", figures["loop2"]["fc"] / 1e6),
+        ("int2_pm_deg", figures["loop2"]["pm"]),
+        ("int2_slew_rise_v_per_us", figures["slew2"]["rise"] / 1e6),
+        ("int2_slew_fall_v_per_us", figures["slew2"]["fall"] / 1e6),
+        ("int2_vos_uv", 1e6 * opamp2["vos"]),
+        ("int2_noise_white_nv", 1e9 * math.sqrt(opamp2["white"])),
+        ("int2_flicker_corner_khz", opamp2["flicker_corner"] / 1e3),
+    ]
+
+
+# ---------------------------------------------------------------- Icarus
+
+def write_parameters(path, parameters):
+    lines = ["module corner_parameters;"]
+    for name, value in parameters.items():
+        if isinstance(value, int):
+            lines.append(f"    defparam model_tb.dut.{name} = {value};")
+        else:
+            lines.append(f"    defparam model_tb.dut.{name} = {value:.9e};")
+    lines.append("endmodule")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def run_model(folder, parameters, speed, arguments, label):
+    """Compile and run model_tb with the corner's parameters, return the bits."""
+    folder = pathlib.Path(folder)
+    parameter_file = folder / f"{label}_parameters.sv"
+    write_parameters(parameter_file, parameters)
+    binary = folder / f"{label}.vvp"
+    bits_file = folder / f"{label}_bits.txt"
+    compile_command = ["iverilog", "-g2012", "-o", str(binary)] + \
+        [str(source) for source in MODEL_SOURCES] + [str(parameter_file)]
+    result = subprocess.run(compile_command, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError(f"iverilog: {result.stderr.strip()}")
+    command = ["vvp", "-n", str(binary), f"+tclk_ns={TCLK_NS[speed]}",
+               f"+out={bits_file}", f"+reset_cycles={RESET_CYCLES}"] + arguments
+    try:
+        result = subprocess.run(command, capture_output=True, text=True, timeout=ICARUS_TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"vvp ran past {ICARUS_TIMEOUT} s") from None
+    (folder / f"{label}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "error" in result.stdout.lower():
+        raise BenchError(f"vvp exited with {result.returncode}: {result.stdout.strip()[-200:]}")
+    states = {}
+    for line in result.stdout.splitlines():
+        match = re.fullmatch(r"(v[12]_peak) = ([-+0-9.eE]+)", line.strip())
+        if match:
+            states[match.group(1)] = float(match.group(2))
+    try:
+        bits = sndr_measure.load_bits(bits_file)
+    except sndr_measure.BitstreamError as problem:
+        raise BenchError(str(problem)) from None
+    return bits, states
+
+
+def sine_sndr(folder, parameters, speed, amplitude, label="sine"):
+    bits, states = run_model(folder, parameters, speed,
+                             ["+mode=sine", f"+amplitude={amplitude}", f"+tone_bin={TONE_BIN}",
+                              f"+tone_cycles={CYCLES}", f"+cycles={CYCLES + SKIP_CYCLES}"],
+                             label)
+    record = bits[SKIP_CYCLES:]
+    if len(record) != CYCLES:
+        raise BenchError(f"{len(record)} bits recorded, {CYCLES} expected")
+    value, tone = sndr_measure.sndr(sndr_measure.bits_to_levels(record))
+    return value, tone, states, record
+
+
+# ---------------------------------------------------------------- commands
+
+def command_sndr(corner, options):
+    figures = block_figures(corner)
+    parameters = model_parameters(corner, figures, noise=not options.no_noise)
+    for name, value in printed_figures(figures):
+        print(f"{name} = {value:.4g}")
+    value, tone, states, record = sine_sndr(corner.folder, parameters, corner.speed,
+                                            options.amplitude)
+    if options.keep_bits:
+        pathlib.Path(options.keep_bits).write_text("".join(f"{int(b)}\n" for b in record))
+    print(f"int1_peak_v = {states.get('v1_peak', float('nan')):.4g}")
+    print(f"int2_peak_v = {states.get('v2_peak', float('nan')):.4g}")
+    print(f"tone_bin = {tone}")
+    note = "" if options.no_noise else ", an estimate: kT/C and op-amp noise from .noise"
+    print(f"# SNDR at {20 * math.log10(options.amplitude / FULL_SCALE):.1f} dBFS{note}")
+    print(f"sndr_db = {value:.2f}")
+    return 0
+
+
+def command_ones(corner, options):
+    figures = block_figures(corner)
+    parameters = model_parameters(corner, figures, noise=True)
+    for name, value in printed_figures(figures):
+        print(f"{name} = {value:.4g}")
+    bits, _ = run_model(corner.folder, parameters, corner.speed,
+                        ["+mode=dc", f"+dc={options.dc_fs * FULL_SCALE}",
+                         f"+cycles={options.skip + options.count}"], "ones")
+    if len(bits) != options.skip + options.count:
+        raise BenchError(f"{len(bits)} bits, {options.skip + options.count} expected")
+    ones = float(np.mean(bits[options.skip:]))
+    print("# ones-density of the model, with its noise an estimate")
+    print(f"model_ones = {ones:.4f}")
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    commands = parser.add_subparsers(dest="command", required=True)
+    sine = commands.add_parser("sndr")
+    sine.add_argument("--amplitude", type=float, default=FULL_SCALE / 2,
+                      help="differential peak (V), 0.25 for -6 dBFS")
+    sine.add_argument("--no-noise", action="store_true")
+    sine.add_argument("--keep-bits")
+    dc = commands.add_parser("ones")
+    dc.add_argument("--dc-fs", type=float, required=True)
+    dc.add_argument("--skip", type=int, required=True)
+    dc.add_argument("--count", type=int, required=True)
+    options = parser.parse_args(argv)
+
+    try:
+        corner = Corner()
+        if options.command == "sndr":
+            return command_sndr(corner, options)
+        if options.count <= 0 or options.skip < 0:
+            raise BenchError("--count must be positive and --skip not negative")
+        return command_ones(corner, options)
+    except (BenchError, OSError) as problem:
+        print(f"error: {problem}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
