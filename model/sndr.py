@@ -24,7 +24,7 @@ def load_bits(path):
     """Return the bits of a file holding one 0 or 1 per line."""
     try:
         with open(path) as handle:
-            lines = handle.read().split()
+            lines = [line.strip() for line in handle.read().splitlines() if line.strip()]
     except OSError as error:
         raise BitstreamError(f"{path}: {error.strerror}") from None
     if not lines:

@@ -1,0 +1,119 @@
+# ============================================================================
+# test_model_bench.py  tests of the model bench's block measurements
+# ============================================================================
+
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "model"))
+
+import model_bench  # noqa: E402
+
+
+# ---------------------------------------------------------------- slew
+
+def edge_wave(time, start, initial, final, rate, kick=0.0):
+    """A ramp at rate (V/s) from initial to final after start, with an
+    optional wrong-way kick decaying over 3 ns as the feedthrough does."""
+    step = final - initial
+    ramp = np.clip((time - start) * rate / abs(step), 0.0, 1.0)
+    wave = initial + step * ramp
+    after = time >= start
+    wave[after] -= np.sign(step) * kick * np.exp(-(time[after] - start) / 1e-9)
+    return np.where(after, wave, initial)
+
+
+def two_edges(first_rate, second_rate, first_up, kick=0.0):
+    time = np.arange(0, 3e-6, 0.2e-9)
+    low, high = (-0.3, 0.3) if first_up else (0.3, -0.3)
+    first = edge_wave(time, 0.2e-6, low, high, first_rate, kick)
+    second = edge_wave(time, 1.7e-6, high, low, second_rate, kick)
+    return time, np.where(time < 1.7e-6, first, second)
+
+
+@pytest.mark.parametrize("first_up", [True, False])
+def test_slew_rates_keep_each_edge(first_up):
+    time, wave = two_edges(20e6, 5e6, first_up)
+    rise, fall = model_bench.slew_rates(time, wave, [0.2e-6, 1.7e-6])
+    if first_up:
+        assert rise == pytest.approx(20e6, rel=0.02)
+        assert fall == pytest.approx(5e6, rel=0.02)
+    else:
+        assert fall == pytest.approx(20e6, rel=0.02)
+        assert rise == pytest.approx(5e6, rel=0.02)
+
+
+def test_slew_rates_skip_the_feedthrough():
+    time, wave = two_edges(10e6, 10e6, True, kick=0.5)
+    rise, fall = model_bench.slew_rates(time, wave, [0.2e-6, 1.7e-6])
+    assert rise == pytest.approx(10e6, rel=0.05)
+    assert fall == pytest.approx(10e6, rel=0.05)
+
+
+def test_slew_rates_need_a_step():
+    time = np.arange(0, 3e-6, 0.2e-9)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.slew_rates(time, np.zeros_like(time), [0.2e-6, 1.7e-6])
+
+
+# ---------------------------------------------------------------- noise and gain
+
+def test_noise_fit_known_spectrum():
+    frequency = np.logspace(1, 8, 71)
+    white, corner = 1.2e-15, 75e3
+    density = np.sqrt(white * (1 + corner / frequency))
+    density[frequency > 2e7] *= 1 + frequency[frequency > 2e7] / 2e7
+    fitted_white, fitted_corner = model_bench.noise_fit(frequency, density)
+    assert fitted_white == pytest.approx(white, rel=0.02)
+    assert fitted_corner == pytest.approx(corner, rel=0.05)
+
+
+def test_gain_fit_follows_an_uneven_curve():
+    swing = np.linspace(-0.8, 0.8, 17)
+    gain = 68.0 + 0.8 * swing - 3.0 * swing ** 2
+    coefficients, limit = model_bench.fit_gain(list(zip(swing, gain)))
+    assert limit == pytest.approx(0.8)
+    assert coefficients[0] == pytest.approx(68.0, abs=1e-6)
+    assert coefficients[1] == pytest.approx(0.8, abs=1e-6)
+    assert coefficients[2] == pytest.approx(-3.0, abs=1e-6)
+
+
+def test_gain_fit_rejects_a_step():
+    swing = np.linspace(-0.8, 0.8, 17)
+    gain = np.where(swing > 0.5, 40.0, 68.0)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.fit_gain(list(zip(swing, gain)))
+
+
+# ---------------------------------------------------------------- netlist
+
+def test_plate_wiring_sums_the_other_nets():
+    total = model_bench.plate_wiring(CASES / "model_core_caps.spice")
+    assert total == pytest.approx(33.7e-15 + 10.7e-15 + 0.5e-15)
+
+
+def test_plate_wiring_needs_extracted_caps():
+    with pytest.raises(model_bench.BenchError):
+        model_bench.plate_wiring(ROOT / "cells" / "int1_core.spice")
+
+
+def test_spice_numbers():
+    assert model_bench.spice_number("1.5f") == pytest.approx(1.5e-15)
+    assert model_bench.spice_number("2meg") == pytest.approx(2e6)
+    assert model_bench.spice_number("3.3e-14") == pytest.approx(3.3e-14)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.spice_number("abc")
+
+
+def test_flat_core_nodes_only_for_extracted(tmp_path):
+    deck = "xd1 a b int1_core\n.nodeset v(xd1.xota.tail)=0.7 v(xload.xota.tail)=0.1\n"
+    extracted = model_bench.flat_core_nodes(deck, CASES / "model_core_caps.spice")
+    assert "v(xd1.xota_tail)" in extracted
+    assert "v(xload.xota.tail)" in extracted
+    schematic = model_bench.flat_core_nodes(deck, ROOT / "cells" / "int1_core.spice")
+    assert schematic == deck
