@@ -4,7 +4,7 @@
 
 CORES ?= $(shell nproc)
 
-.PHONY: test gds rules extracted modulator signoff clean
+.PHONY: test gds rules extracted modulator sndr-levels signoff clean
 
 # ---------------------------------------------------------------- tests
 test:
@@ -33,6 +33,15 @@ modulator: extracted
 	@start=$$(date +%s); \
 	signoff sim signoff/dsm.toml modulator --corner typical -j $(CORES) --out build/modulator; \
 	echo "run time = $$(( $$(date +%s) - start )) s"
+
+# ---------------------------------------------------------------- model
+# Model SNDR from -80 to 0 dBFS at both speeds at typical, slow_cold and
+# fast_hot, with the curve and the -6 dBFS spectra drawn into doc/.
+sndr-levels: extracted
+	python3 model/sndr_levels.py --out build/sndr_levels --jobs 2; \
+	status=$$?; \
+	python3 model/plot_levels.py --data build/sndr_levels --doc doc; \
+	exit $$status
 
 # ---------------------------------------------------------------- sign-off
 signoff: extracted

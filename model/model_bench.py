@@ -11,6 +11,7 @@ lines for every block figure the model takes.
 """
 
 import argparse
+import json
 import math
 import os
 import pathlib
@@ -38,6 +39,7 @@ SKIP_CYCLES = 256             # dropped after the reset before the record
 TONE_BIN = 53
 SEED = 1
 FIT_ORDER = 4
+PARAMETER_FILE = "model_parameters.json"   # kept in SIGNOFF_DIR for the level sweep
 
 # ngspice and Icarus each run on one thread, so a bench keeps to one core
 NGSPICE_TIMEOUT = 900
@@ -454,7 +456,7 @@ def sine_sndr(folder, parameters, speed, amplitude, label="sine"):
     record = bits[SKIP_CYCLES:]
     if len(record) != CYCLES:
         raise BenchError(f"{len(record)} bits recorded, {CYCLES} expected")
-    value, tone = sndr_measure.sndr(sndr_measure.bits_to_levels(record))
+    value, tone = sndr_measure.sndr(sndr_measure.bits_to_levels(record), tone=TONE_BIN)
     return value, tone, states, record
 
 
@@ -463,6 +465,7 @@ def sine_sndr(folder, parameters, speed, amplitude, label="sine"):
 def command_sndr(corner, options):
     figures = block_figures(corner)
     parameters = model_parameters(corner, figures, noise=not options.no_noise)
+    (corner.folder / PARAMETER_FILE).write_text(json.dumps(parameters, indent=1) + "\n")
     for name, value in printed_figures(figures):
         print(f"{name} = {value:.4g}")
     value, tone, states, record = sine_sndr(corner.folder, parameters, corner.speed,

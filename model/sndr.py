@@ -54,12 +54,12 @@ def spectrum(samples):
 
 # ---------------------------------------------------------------- SNDR
 
-def sndr(samples, osr=OSR):
+def sndr(samples, osr=OSR, tone=None):
     """Return (SNDR in dB, tone bin) over the band 0 .. fs/(2 osr).
 
-    The tone is the largest bin in the band above the DC bins. Its power is
-    the sum of the bins within SIGNAL_BINS of it, the rest of the band is
-    noise and distortion.
+    The tone is the given bin, or else the largest bin in the band above the
+    DC bins. Its power is the sum of the bins within SIGNAL_BINS of it, the
+    rest of the band is noise and distortion.
     """
     samples = np.asarray(samples, dtype=float)
     if samples.ndim != 1 or len(samples) < 1024:
@@ -73,7 +73,8 @@ def sndr(samples, osr=OSR):
 
     in_band = power[:band + 1].copy()
     in_band[:DC_BINS] = 0.0
-    tone = int(np.argmax(in_band))
+    if tone is None:
+        tone = int(np.argmax(in_band))
     if tone <= DC_BINS + SIGNAL_BINS or tone > band - SIGNAL_BINS:
         raise BitstreamError(f"tone at bin {tone} is too close to DC or to the band edge")
 

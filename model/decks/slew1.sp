@@ -10,6 +10,7 @@ slew1  first integrator output slew in a reference step
 .param tfall = {speed > 0.5 ? 1.7u : 8.2u}
 .param tstop = {speed > 0.5 ? 3.2u : 16.2u}
 .param vstep = 0.3
+.param tmax  = {speed > 0.5 ? 0.2n : 1n}
 
 * A 10 Gohm shunt on every node lets the operating point converge with the
 * DC loops. It draws 0.1 nA per volt, far below the op-amp bias currents.
@@ -63,7 +64,7 @@ lcm    dccm  cmc   1e12
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(vgp)={vdd/4} v(vgn)={vdd/4} v(cmc)={vdd/4}
 .nodeset v(xcore.xota.tail)={vdd/4 + 0.42}
 
-.tran 0.2n {tstop} 0 0.2n
+.tran 0.2n {tstop} 0 {tmax}
 
 .control
 set wr_singlescale

@@ -10,6 +10,7 @@ slew2  second integrator output slew in a reference step
 .param tfall = {speed > 0.5 ? 1.7u : 8.2u}
 .param tstop = {speed > 0.5 ? 3.2u : 16.2u}
 .param vstep = 0.3
+.param tmax  = {speed > 0.5 ? 0.2n : 1n}
 
 * A 10 Gohm shunt on every node lets the operating point converge with the
 * DC loops. It draws 0.1 nA per volt, far below the op-amp bias currents.
@@ -80,7 +81,7 @@ lcm    dccm  cmc   1e12
 .nodeset v(xota.ap)={vdd - 0.2} v(xota.an)={vdd - 0.2} v(xota.vbpc)={vdd - 0.65}
 .nodeset v(xota.vbn)=0.35 v(xota.vrl)={vdd - 0.8}
 
-.tran 0.2n {tstop} 0 0.2n
+.tran 0.2n {tstop} 0 {tmax}
 
 .control
 set wr_singlescale
