@@ -43,10 +43,10 @@ module dsm_model #(
     parameter real    SR2_FALL    = 20e6,
 
     // ---------------------------------------------------------------- offsets
-    parameter real    VOS1        = 0.0,        // int1 op-amp input offset (V), ideal
-    parameter real    VOS2        = 0.0,        // int2 op-amp input offset (V), ideal
-    parameter real    VOS_CMP     = 0.0,        // comparator offset (V), ideal
-    parameter real    HYST_CMP    = 0.0,        // comparator hysteresis (V), ideal
+    parameter real    VOS1        = 0.0,        // int1 op-amp offset (V), systematic part only
+    parameter real    VOS2        = 0.0,        // int2 op-amp offset (V), systematic part only
+    parameter real    VOS_CMP     = 0.0,        // comparator offset (V)
+    parameter real    HYST_CMP    = 15e-6,      // comparator hysteresis (V), at the ramp's resolution
 
     // ---------------------------------------------------------------- reference
     parameter real    R_REF       = 100.0,      // reference source resistance per side

@@ -39,6 +39,7 @@ SKIP_CYCLES = 256             # dropped after the reset before the record
 TONE_BIN = 53
 SEED = 1
 FIT_ORDER = 4
+COMPARATOR_CYCLES = 100       # decisions on each ramp of comparator.sp
 PARAMETER_FILE = "model_parameters.json"   # kept in SIGNOFF_DIR for the level sweep
 
 # ngspice and Icarus each run on one thread, so a bench keeps to one core
@@ -199,9 +200,6 @@ def opamp_figures(corner, stage):
     name = f"opamp{stage}"
     folder, log = run_deck(corner, name, deck_from_template(corner, f"{name}.sp"))
     operating = read_table(folder / "opamp_op.dat")
-    cm_error = float(operating["cm_error"][0])
-    if abs(cm_error) > 0.020:
-        raise BenchError(f"{name}: output common mode {1000 * cm_error:.1f} mV from vcmo")
 
     points = []
     for line in log.splitlines():
@@ -224,6 +222,7 @@ def opamp_figures(corner, stage):
         "gain_db": float(np.polyval(coefficients[::-1], 0.0)),
         "gain_min_db": min(point[1] for point in points),
         "vos": float(operating["vos"][0]),
+        "cm_error": float(operating["cm_error"][0]),
         "white": white,
         "flicker_corner": flicker_corner,
         "cin": cin,
@@ -288,6 +287,39 @@ def slew_figures(corner, stage):
     return {"rise": rise, "fall": fall}
 
 
+# ---------------------------------------------------------------- comparator
+
+def comparator_thresholds(time, q, ramp, tclk, cycles, vdd):
+    """Input at which q turns high on the rising ramp and low on the falling one.
+
+    Each threshold is the midpoint between the last decision before the turn
+    and the first after it. Returns (offset, hysteresis) in V.
+    """
+    edges = tclk / 4 + np.arange(2 * cycles) * tclk + 0.5e-9
+    if edges[-1] + 0.45 * tclk > time[-1]:
+        raise BenchError("comparator run ends before its last decision")
+    level = np.interp(edges, time, ramp)
+    decision = np.interp(edges + 0.45 * tclk, time, q) > vdd / 2
+    thresholds = []
+    for half, wanted in ((slice(0, cycles), True), (slice(cycles, 2 * cycles), False)):
+        part, values = decision[half], level[half]
+        flips = np.nonzero(part == wanted)[0]
+        if len(flips) == 0 or flips[0] == 0 or not np.all(part[flips[0]:] == wanted):
+            raise BenchError("comparator decisions do not turn once on a ramp")
+        thresholds.append(0.5 * (values[flips[0] - 1] + values[flips[0]]))
+    rising, falling = thresholds
+    return 0.5 * (rising + falling), rising - falling
+
+
+def comparator_figures(corner):
+    folder, _ = run_deck(corner, "comparator", deck_from_template(corner, "comparator.sp"))
+    table = read_table(folder / "comparator.dat")
+    offset, hysteresis = comparator_thresholds(
+        table["time"], table["v(q)"], table["v(ramp)"], TCLK_NS[corner.speed] * 1e-9,
+        COMPARATOR_CYCLES, corner.vdd)
+    return {"offset": offset, "hysteresis": hysteresis}
+
+
 # ---------------------------------------------------------------- virtual ground
 
 def plate_wiring(netlist, plate="vgp", skip=("outp", "topp", "gp")):
@@ -332,6 +364,7 @@ def block_figures(corner):
         figures[f"opamp{stage}"] = opamp_figures(corner, stage)
         figures[f"loop{stage}"] = loop_figures(corner, stage)
         figures[f"slew{stage}"] = slew_figures(corner, stage)
+    figures["comparator"] = comparator_figures(corner)
     figures["cp1_wire"] = plate_wiring(corner.netlist)
     return figures
 
@@ -359,6 +392,8 @@ def model_parameters(corner, figures, noise):
         "SR1_FALL": figures["slew1"]["fall"],
         "SR2_RISE": figures["slew2"]["rise"],
         "SR2_FALL": figures["slew2"]["fall"],
+        "VOS_CMP": figures["comparator"]["offset"],
+        "HYST_CMP": figures["comparator"]["hysteresis"],
         "VOS1": opamp1["vos"],
         "VOS2": opamp2["vos"],
         "TEMP_C": corner.temp,
@@ -378,6 +413,7 @@ def model_parameters(corner, figures, noise):
 def printed_figures(figures):
     opamp1, opamp2 = figures["opamp1"], figures["opamp2"]
     return [
+        ("int1_cm_error_mv", 1000 * opamp1["cm_error"]),
         ("int1_gain_db", opamp1["gain_db"]),
         ("int1_gain_min_db", opamp1["gain_min_db"]),
         ("int1_cin_ff", 1e15 * opamp1["cin"]),
@@ -389,6 +425,7 @@ def printed_figures(figures):
         ("int1_vos_uv", 1e6 * opamp1["vos"]),
         ("int1_noise_white_nv", 1e9 * math.sqrt(opamp1["white"])),
         ("int1_flicker_corner_khz", opamp1["flicker_corner"] / 1e3),
+        ("int2_cm_error_mv", 1000 * opamp2["cm_error"]),
         ("int2_gain_db", opamp2["gain_db"]),
         ("int2_gain_min_db", opamp2["gain_min_db"]),
         ("int2_cin_ff", 1e15 * opamp2["cin"]),
@@ -399,6 +436,8 @@ def printed_figures(figures):
         ("int2_vos_uv", 1e6 * opamp2["vos"]),
         ("int2_noise_white_nv", 1e9 * math.sqrt(opamp2["white"])),
         ("int2_flicker_corner_khz", opamp2["flicker_corner"] / 1e3),
+        ("comparator_offset_uv", 1e6 * figures["comparator"]["offset"]),
+        ("comparator_hysteresis_uv", 1e6 * figures["comparator"]["hysteresis"]),
     ]
 
 

@@ -117,3 +117,34 @@ def test_flat_core_nodes_only_for_extracted(tmp_path):
     assert "v(xload.xota.tail)" in extracted
     schematic = model_bench.flat_core_nodes(deck, ROOT / "cells" / "int1_core.spice")
     assert schematic == deck
+
+
+# ---------------------------------------------------------------- comparator
+
+def comparator_run(rising_threshold, falling_threshold, cycles=100, tclk=488.28125e-9,
+                   span=1e-3, vdd=1.2):
+    """q of an ideal comparator with the given thresholds on the deck's ramps."""
+    time = np.arange(0, tclk / 4 + 2 * cycles * tclk, tclk / 40)
+    turn = tclk / 4 + (cycles + 0.25) * tclk
+    ramp = np.interp(time, [0, tclk / 4, turn, time[-1]], [-span, -span, span, -span])
+    q = np.zeros_like(time)
+    edges = tclk / 4 + np.arange(2 * cycles) * tclk
+    for index, edge in enumerate(edges):
+        level = np.interp(edge + 0.5e-9, time, ramp)
+        threshold = rising_threshold if index < cycles else falling_threshold
+        q[time >= edge + 2e-9] = vdd if level > threshold else 0.0
+    return time, q, ramp
+
+
+@pytest.mark.parametrize("rising, falling", [(300e-6, -100e-6), (-100e-6, 300e-6)])
+def test_comparator_thresholds_both_orders(rising, falling):
+    time, q, ramp = comparator_run(rising, falling)
+    offset, hysteresis = model_bench.comparator_thresholds(time, q, ramp, 488.28125e-9, 100, 1.2)
+    assert offset == pytest.approx((rising + falling) / 2, abs=15e-6)
+    assert hysteresis == pytest.approx(rising - falling, abs=25e-6)
+
+
+def test_comparator_that_never_turns_fails():
+    time, q, ramp = comparator_run(5e-3, 5e-3)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.comparator_thresholds(time, q, ramp, 488.28125e-9, 100, 1.2)

@@ -154,3 +154,17 @@ def test_command_line_fails_on_garbled_file():
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert "sndr_db" not in result.stdout
+
+
+def test_given_tone_bin_at_low_levels():
+    length = 65536
+    noise_bins = length // 256 + 1 - sndr.DC_BINS - (2 * sndr.SIGNAL_BINS + 1)
+    samples = tone_with_noise(4e-3, 0.01, length, TONE_BIN)
+    given, tone = sndr.sndr(samples, tone=TONE_BIN)
+    assert tone == TONE_BIN
+    assert abs(given - expected_white_snr(4e-3, 0.01, length, noise_bins)) < 0.5
+
+    buried = tone_with_noise(1e-4, 0.01, length, TONE_BIN)
+    given, tone = sndr.sndr(buried, tone=TONE_BIN)
+    assert tone == TONE_BIN
+    assert given < 0
