@@ -133,15 +133,18 @@ module dsm_model #(
     // ---------------------------------------------------------------- settling
     // Fraction of a linear step left after t, for a two-pole loop with
     // crossover fc and phase margin pm.
+    // A margin of 89 degrees or more is taken as a one-pole loop.
     function automatic real residual(input real t, input real fc, input real pm);
         real wc, p2, k, wn, zeta, wd, s1, s2;
         wc   = 2.0 * PI * fc;
+        if (t <= 0.0)
+            return 1.0;
+        if (pm >= 89.0)
+            return $exp(-wc * t);
         p2   = wc * $tan(pm * PI / 180.0);
         k    = wc * $sqrt(1.0 + (wc / p2) ** 2);
         wn   = $sqrt(k * p2);
         zeta = p2 / (2.0 * wn);
-        if (t <= 0.0)
-            return 1.0;
         if (zeta < 0.999) begin
             wd = wn * $sqrt(1.0 - zeta * zeta);
             return $exp(-zeta * wn * t)

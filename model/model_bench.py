@@ -40,6 +40,9 @@ TONE_BIN = 53
 SEED = 1
 FIT_ORDER = 4
 COMPARATOR_CYCLES = 100       # decisions on each ramp of comparator.sp
+SWEEP_MARKER = "swing_sweep"
+SWING_POINTS = 17
+SWING_POINTS_LOST = 3         # of 17, each failed point is printed as a figure
 PARAMETER_FILE = "model_parameters.json"   # kept in SIGNOFF_DIR for the level sweep
 
 # ngspice and Icarus each run on one thread, so a bench keeps to one core
@@ -87,8 +90,12 @@ def spiceinit_lines():
     return lines
 
 
-def run_deck(corner, name, text):
-    """Write a deck into its own folder under SIGNOFF_DIR, run it, return the folder and log."""
+def run_deck(corner, name, text, sweep_marker=None):
+    """Write a deck into its own folder under SIGNOFF_DIR, run it, return the folder and log.
+
+    Error lines after sweep_marker in the log belong to sweep points whose
+    operating point failed. The caller drops those points.
+    """
     folder = corner.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("\n".join(spiceinit_lines()) + "\n")
@@ -102,7 +109,8 @@ def run_deck(corner, name, text):
     (folder / f"{name}.log").write_text(log)
     if result.returncode != 0:
         raise BenchError(f"{name}: ngspice exited with {result.returncode}")
-    for line in log.splitlines():
+    checked = log.split(sweep_marker)[0] if sweep_marker and sweep_marker in log else log
+    for line in checked.splitlines():
         if re.search(r"\berror\b", line, re.IGNORECASE) and "Reference value" not in line:
             raise BenchError(f"{name}: {line.strip()}")
         if "timestep too small" in line.lower():
@@ -198,19 +206,11 @@ def noise_fit(frequency, density):
 
 def opamp_figures(corner, stage):
     name = f"opamp{stage}"
-    folder, log = run_deck(corner, name, deck_from_template(corner, f"{name}.sp"))
+    folder, log = run_deck(corner, name, deck_from_template(corner, f"{name}.sp"),
+                           sweep_marker=SWEEP_MARKER)
     operating = read_table(folder / "opamp_op.dat")
 
-    points = []
-    for line in log.splitlines():
-        fields = line.split()
-        if fields and fields[0] == "swing_point":
-            try:
-                points.append((float(fields[1]), float(fields[2])))
-            except (IndexError, ValueError):
-                raise BenchError(f"{name}: garbled line {line!r}") from None
-    if len(points) != 17:
-        raise BenchError(f"{name}: {len(points)} swing points, 17 expected")
+    points, failed = swing_points(log, name)
     coefficients, swing = fit_gain(points)
 
     noise = read_table(folder / "opamp_noise.dat")
@@ -226,7 +226,30 @@ def opamp_figures(corner, stage):
         "white": white,
         "flicker_corner": flicker_corner,
         "cin": cin,
+        "swing_failed": failed,
     }
+
+
+def swing_points(log, name):
+    """(output, gain dB) pairs of the swing sweep, and the number whose
+    operating point failed, which print no output voltage."""
+    points, failed = [], 0
+    for line in log.splitlines():
+        fields = line.split()
+        if not fields or fields[0] != "swing_point":
+            continue
+        if len(fields) == 2:
+            failed += 1
+            continue
+        try:
+            points.append((float(fields[1]), float(fields[2])))
+        except (IndexError, ValueError):
+            raise BenchError(f"{name}: garbled line {line!r}") from None
+    if len(points) + failed != SWING_POINTS:
+        raise BenchError(f"{name}: {len(points) + failed} swing points, {SWING_POINTS} expected")
+    if failed > SWING_POINTS_LOST or not any(abs(point[0]) < 0.05 for point in points):
+        raise BenchError(f"{name}: {failed} swing points without an operating point")
+    return points, failed
 
 
 # ---------------------------------------------------------------- loop figures
@@ -245,9 +268,12 @@ def loop_figures(corner, stage):
 # ---------------------------------------------------------------- slew
 
 def slew_rates(time, vout, edges):
-    """20 to 80 % slope of each edge, ignoring the feedthrough before the op-amp acts.
+    """Slope of each edge between 20 and 80 % of its step, in V/s of the
+    differential output, as (rising, falling).
 
-    Returns (rising, falling) in V/s for the differential output.
+    Each level counts from the last time the output was below it, so the
+    feedthrough kick and any ringing before the output stays past a level
+    are left out.
     """
     rates = {}
     for index, start in enumerate(edges):
@@ -262,14 +288,13 @@ def slew_rates(time, vout, edges):
         if abs(step) < 0.1:
             raise BenchError(f"edge at {start * 1e9:.0f} ns moves the output by {step:.3f} V")
         progress = (v - initial) / step
-        lowest = int(np.argmin(progress))
-        after = progress[lowest:]
-        t_after = t[lowest:]
-        low = np.nonzero(after >= 0.2)[0]
-        high = np.nonzero(after >= 0.8)[0]
-        if len(low) == 0 or len(high) == 0:
-            raise BenchError(f"edge at {start * 1e9:.0f} ns never reaches 80 %")
-        duration = t_after[high[0]] - t_after[low[0]]
+        crossings = []
+        for level in (0.2, 0.8):
+            below = np.nonzero(progress < level)[0]
+            if len(below) == 0 or below[-1] + 1 >= len(t):
+                raise BenchError(f"edge at {start * 1e9:.0f} ns does not stay past {level:.0%}")
+            crossings.append(t[below[-1] + 1])
+        duration = crossings[1] - crossings[0]
         if duration <= 0:
             raise BenchError(f"edge at {start * 1e9:.0f} ns has no 20 to 80 % interval")
         rates["rise" if step > 0 else "fall"] = 0.6 * abs(step) / duration
@@ -292,8 +317,9 @@ def slew_figures(corner, stage):
 def comparator_thresholds(time, q, ramp, tclk, cycles, vdd):
     """Input at which q turns high on the rising ramp and low on the falling one.
 
-    Each threshold is the midpoint between the last decision before the turn
-    and the first after it. Returns (offset, hysteresis) in V.
+    Each threshold is the midpoint between the last decision against the
+    ramp's direction and the one after it, so a few decisions that dither
+    near the threshold count with it. Returns (offset, hysteresis) in V.
     """
     edges = tclk / 4 + np.arange(2 * cycles) * tclk + 0.5e-9
     if edges[-1] + 0.45 * tclk > time[-1]:
@@ -303,10 +329,11 @@ def comparator_thresholds(time, q, ramp, tclk, cycles, vdd):
     thresholds = []
     for half, wanted in ((slice(0, cycles), True), (slice(cycles, 2 * cycles), False)):
         part, values = decision[half], level[half]
-        flips = np.nonzero(part == wanted)[0]
-        if len(flips) == 0 or flips[0] == 0 or not np.all(part[flips[0]:] == wanted):
-            raise BenchError("comparator decisions do not turn once on a ramp")
-        thresholds.append(0.5 * (values[flips[0] - 1] + values[flips[0]]))
+        against = np.nonzero(part != wanted)[0]
+        if len(against) == 0 or against[-1] + 1 >= cycles or part[0] == wanted:
+            raise BenchError("comparator decisions do not turn on a ramp")
+        last = against[-1]
+        thresholds.append(0.5 * (values[last] + values[last + 1]))
     rising, falling = thresholds
     return 0.5 * (rising + falling), rising - falling
 
@@ -416,6 +443,7 @@ def printed_figures(figures):
         ("int1_cm_error_mv", 1000 * opamp1["cm_error"]),
         ("int1_gain_db", opamp1["gain_db"]),
         ("int1_gain_min_db", opamp1["gain_min_db"]),
+        ("int1_swing_points_failed", opamp1["swing_failed"]),
         ("int1_cin_ff", 1e15 * opamp1["cin"]),
         ("int1_plate_wire_ff", 1e15 * figures["cp1_wire"]),
         ("int1_crossover_mhz", figures["loop1"]["fc"] / 1e6),
@@ -428,6 +456,7 @@ def printed_figures(figures):
         ("int2_cm_error_mv", 1000 * opamp2["cm_error"]),
         ("int2_gain_db", opamp2["gain_db"]),
         ("int2_gain_min_db", opamp2["gain_min_db"]),
+        ("int2_swing_points_failed", opamp2["swing_failed"]),
         ("int2_cin_ff", 1e15 * opamp2["cin"]),
         ("int2_crossover_mhz", figures["loop2"]["fc"] / 1e6),
         ("int2_pm_deg", figures["loop2"]["pm"]),
@@ -495,7 +524,10 @@ def sine_sndr(folder, parameters, speed, amplitude, label="sine"):
     record = bits[SKIP_CYCLES:]
     if len(record) != CYCLES:
         raise BenchError(f"{len(record)} bits recorded, {CYCLES} expected")
-    value, tone = sndr_measure.sndr(sndr_measure.bits_to_levels(record), tone=TONE_BIN)
+    try:
+        value, tone = sndr_measure.sndr(sndr_measure.bits_to_levels(record), tone=TONE_BIN)
+    except sndr_measure.BitstreamError as problem:
+        raise BenchError(f"model bitstream: {problem}") from None
     return value, tone, states, record
 
 

@@ -148,3 +148,50 @@ def test_comparator_that_never_turns_fails():
     time, q, ramp = comparator_run(5e-3, 5e-3)
     with pytest.raises(model_bench.BenchError):
         model_bench.comparator_thresholds(time, q, ramp, 488.28125e-9, 100, 1.2)
+
+
+def test_slew_rates_skip_ringing_before_the_slew():
+    time, wave = two_edges(4e6, 4e6, True)
+    ring = (time > 0.2e-6) & (time < 0.23e-6)
+    wave[ring] += 0.5 * np.sin(2 * np.pi * (time[ring] - 0.2e-6) / 6e-9)
+    rise, fall = model_bench.slew_rates(time, wave, [0.2e-6, 1.7e-6])
+    assert rise == pytest.approx(4e6, rel=0.05)
+    assert fall == pytest.approx(4e6, rel=0.05)
+
+
+# ---------------------------------------------------------------- swing sweep
+
+def swing_log(failed_at=()):
+    lines = []
+    for index, split in enumerate(np.linspace(-0.8, 0.8, 17)):
+        if index in failed_at:
+            lines.append("swing_point  75.7417")
+        else:
+            lines.append(f"swing_point {split:.4f} {70 - 3 * split ** 2:.4f}")
+    return "\n".join(["noise", "swing_sweep"] + lines)
+
+
+def test_swing_points_drop_a_failed_point():
+    points, failed = model_bench.swing_points(swing_log(failed_at=(12,)), "opamp1")
+    assert failed == 1
+    assert len(points) == 16
+    assert all(abs(point[0] - 0.4) > 1e-3 for point in points)
+
+
+def test_swing_points_fail_without_the_centre_or_with_many_lost():
+    with pytest.raises(model_bench.BenchError):
+        model_bench.swing_points(swing_log(failed_at=(8,)), "opamp1")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.swing_points(swing_log(failed_at=(1, 3, 5, 7)), "opamp1")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.swing_points("\n".join(swing_log().splitlines()[:-1]), "opamp1")
+
+
+def test_comparator_dither_counts_with_the_threshold():
+    time, q, ramp = comparator_run(0.0, 0.0)
+    tclk = 488.28125e-9
+    # one stray high decision on the falling ramp, 2 cycles past its threshold
+    stray = tclk / 4 + 152 * tclk
+    q[(time >= stray + 2e-9) & (time < stray + tclk)] = 1.2
+    offset, hysteresis = model_bench.comparator_thresholds(time, q, ramp, tclk, 100, 1.2)
+    assert hysteresis == pytest.approx(40e-6, abs=25e-6)

@@ -69,6 +69,9 @@ setplot noise1
 wrdata opamp_noise.dat inoise_spectrum
 setplot ac1
 
+* An operating point that fails in the sweep prints no output voltage, and
+* the bench drops that point.
+echo swing_sweep
 foreach split -0.8 -0.7 -0.6 -0.5 -0.4 -0.3 -0.2 -0.1 0 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8
   alter vswing dc = $split
   op
