@@ -2,65 +2,69 @@
 // dsm_model.sv  real-number model of the modulator loop
 // ============================================================================
 // Defaults are the typical corner at 2.048 MS/s, from the model bench's own
-// block simulations (model_bench.py) unless a comment says otherwise. The
-// bench overrides every one of them at its corner.
+// block decks (model/decks) unless a comment says otherwise. The bench
+// overrides every simulated one at its corner.
 
 `timescale 1ns / 1ps
 
 module dsm_model #(
     // ---------------------------------------------------------------- loop
-    parameter real    VREF        = 0.5,        // differential reference, full scale
-    parameter real    C_UNIT      = 249.6e-15,  // cap_cmim 12.9u x 12.9u at 1.5 fF/um2
-    parameter real    CS1_UNITS   = 6.0,
-    parameter real    CI1_UNITS   = 12.0,
-    parameter real    CS2_UNITS   = 1.0,
-    parameter real    CI2_UNITS   = 2.0,
-    parameter real    CP1         = 110e-15,    // int1 virtual ground, extracted core plus switches
-    parameter real    CP2         = 30e-15,     // int2 virtual ground, switches and wire estimate
-    parameter real    T_NONOVERLAP = 4e-9,      // p2 lost to the non-overlap gap and delayed edges
+    parameter real    VREF         = 0.5,        // differential reference, full scale
+    parameter real    C_UNIT       = 249.6e-15,  // cap_cmim 12.9u x 12.9u at 1.5 fF/um2
+    parameter real    CS1_UNITS    = 6.0,
+    parameter real    CI1_UNITS    = 12.0,
+    parameter real    CS2_UNITS    = 1.0,
+    parameter real    CI2_UNITS    = 2.0,
+    parameter real    CP1          = 201.6e-15,  // opamp1 input, extracted plate wiring, switches
+    parameter real    CP2          = 175.2e-15,  // opamp2 input, switches, wire estimate
+    parameter real    T_NONOVERLAP = 4e-9,       // estimate: p2 lost to the gap and delayed edges
 
     // ---------------------------------------------------------------- op-amp gain
     // Differential gain in dB against differential output v:
-    // G0 + G1 v + G2 v^2 + G3 v^3 + G4 v^4, fitted to the swing sweep and
-    // held at its end values beyond SWING.
-    parameter real    G1_0 = 62.6, parameter real G1_1 = 0.0, parameter real G1_2 = -2.0,
-    parameter real    G1_3 = 0.0,  parameter real G1_4 = 0.0,
-    parameter real    SWING1      = 0.68,       // end of the int1 sweep (V, differential)
-    parameter real    G2_0 = 62.6, parameter real G2_1 = 0.0, parameter real G2_2 = -2.0,
-    parameter real    G2_3 = 0.0,  parameter real G2_4 = 0.0,
-    parameter real    SWING2      = 0.68,       // end of the int2 sweep (V, differential)
-    parameter real    CLIP1       = 1.1,        // int1 differential output limit
-    parameter real    CLIP2       = 1.1,        // int2 differential output limit
+    // G0 + G1 v + G2 v^2 + G3 v^3 + G4 v^4, fitted to the swing sweep of
+    // opamp1.sp and opamp2.sp and held at its end values beyond SWING.
+    parameter real    G1_0 = 68.52,  parameter real G1_1 = 0.0,  parameter real G1_2 = -1.362,
+    parameter real    G1_3 = 0.0,    parameter real G1_4 = -3.273,
+    parameter real    SWING1       = 0.80,       // end of the int1 sweep (V, differential)
+    parameter real    G2_0 = 68.47,  parameter real G2_1 = 0.0,  parameter real G2_2 = -1.363,
+    parameter real    G2_3 = 0.0,    parameter real G2_4 = -3.272,
+    parameter real    SWING2       = 0.80,       // end of the int2 sweep (V, differential)
+    parameter real    CLIP1        = 1.1,        // estimate: int1 differential output limit
+    parameter real    CLIP2        = 1.1,        // estimate: int2 differential output limit
 
     // ---------------------------------------------------------------- dynamics
-    parameter real    FC1         = 20e6,       // int1 loop crossover in p2 (Hz)
-    parameter real    PM1         = 66.0,       // int1 loop phase margin in p2 (deg)
-    parameter real    SR1_RISE    = 20e6,       // int1 differential slew, rising step (V/s)
-    parameter real    SR1_FALL    = 20e6,       // int1 differential slew, falling step (V/s)
-    parameter real    FC2         = 25e6,
-    parameter real    PM2         = 75.0,
-    parameter real    SR2_RISE    = 20e6,
-    parameter real    SR2_FALL    = 20e6,
+    // crossover and margin of the p2 loop from int1_loop.sp and int2_loop.sp,
+    // slew of the differential output from slew1.sp and slew2.sp
+    parameter real    FC1          = 17.76e6,    // Hz
+    parameter real    PM1          = 68.35,      // deg
+    parameter real    SR1_RISE     = 12.39e6,    // V/s
+    parameter real    SR1_FALL     = 12.39e6,
+    parameter real    FC2          = 16.00e6,
+    parameter real    PM2          = 83.75,
+    parameter real    SR2_RISE     = 10.05e6,
+    parameter real    SR2_FALL     = 10.05e6,
 
     // ---------------------------------------------------------------- offsets
-    parameter real    VOS1        = 0.0,        // int1 op-amp offset (V), systematic part only
-    parameter real    VOS2        = 0.0,        // int2 op-amp offset (V), systematic part only
-    parameter real    VOS_CMP     = 0.0,        // comparator offset (V)
-    parameter real    HYST_CMP    = 15e-6,      // comparator hysteresis (V), at the ramp's resolution
+    parameter real    VOS1         = 0.0,        // op-amp offsets (V), systematic part only,
+    parameter real    VOS2         = 0.0,        // under 1 nV at typical
+    parameter real    VOS_CMP      = 0.0,        // comparator.sp, under 0.1 uV
+    parameter real    HYST_CMP     = 15e-6,      // comparator.sp, at the ramp's 20 uV resolution
 
     // ---------------------------------------------------------------- reference
-    parameter real    R_REF       = 100.0,      // reference source resistance per side
-    parameter real    R_REF_SW    = 400.0,      // reference switch on-resistance per side
-    parameter real    C_BOTTOM    = 15e-15,     // wire load on each Cs1 bottom plate
+    parameter real    R_REF        = 100.0,      // reference source resistance per side
+    parameter real    R_REF_SW     = 400.0,      // estimate: reference switch on-resistance
+    parameter real    C_BOTTOM     = 15e-15,     // wire estimate on each Cs1 bottom plate
 
     // ---------------------------------------------------------------- noise
-    parameter real    TEMP_C      = 27.0,
-    parameter real    SV1_WHITE   = 400e-18,    // int1 op-amp input noise, differential (V^2/Hz)
-    parameter real    F1_CORNER   = 100e3,      // int1 op-amp flicker corner (Hz)
-    parameter real    SV2_WHITE   = 400e-18,
-    parameter real    F2_CORNER   = 100e3,
-    parameter integer NOISE_ON    = 1,
-    parameter integer SEED        = 1
+    // input-referred differential op-amp noise from .noise in opamp1.sp and
+    // opamp2.sp, white level and 1/f corner
+    parameter real    TEMP_C       = 27.0,
+    parameter real    SV1_WHITE    = 1.194e-15,  // V^2/Hz
+    parameter real    F1_CORNER    = 76.6e3,     // Hz
+    parameter real    SV2_WHITE    = 1.195e-15,
+    parameter real    F2_CORNER    = 76.9e3,
+    parameter integer NOISE_ON     = 1,
+    parameter integer SEED         = 1
 ) (
     input  logic clk,      // the modulator clock CLK: p1 while high, p2 while low
     input  logic int_rst,  // high holds both integrators in reset (from dsm_ctrl)
@@ -232,6 +236,8 @@ module dsm_model #(
 
     // ---------------------------------------------------------------- p1 ends
     // Cs1 takes the input and Cs2 takes the int1 output, each with its kT/C.
+    // Both are taken as settled, and the kick that Cs2 gives int1 is left
+    // out, so this sampling is ideal apart from its noise.
     always @(negedge clk) begin
         t_fall      = $realtime * 1e-9;
         vin_sampled = vin;
@@ -259,7 +265,8 @@ module dsm_model #(
         end else if (t_fall > 0.0) begin
             dac = d ? VREF : -VREF;
 
-            // reference drawn through its source
+            // reference drawn through its source by Cs1; the Cs2 share is
+            // left out, so int2 sees an ideal reference
             ref_error = $exp(-t_p2 / ((R_REF + R_REF_SW) * (CS1 + C_BOTTOM)));
 
             // The virtual ground error at the end of p2 adds charge through
