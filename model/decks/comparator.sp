@@ -39,7 +39,7 @@ xcmp   inp   inn   clk   q     qb    vdd   0     comparator
 cq     q     0     100f
 cqb    qb    0     100f
 
-.tran 1n {tstop}
+.tran {tclk/400} {tstop}
 
 .control
 set wr_singlescale
