@@ -43,6 +43,7 @@ COMPARATOR_CYCLES = 100       # decisions on each ramp of comparator.sp
 SWEEP_MARKER = "swing_sweep"
 SWING_POINTS = 17
 SWING_POINTS_LOST = 3         # of 17, each failed point is printed as a figure
+SWING_TOLERANCE = 0.01        # output against its split (V)
 PARAMETER_FILE = "model_parameters.json"   # kept in SIGNOFF_DIR for the level sweep
 
 # ngspice and Icarus each run on one thread, so a bench keeps to one core
@@ -231,20 +232,26 @@ def opamp_figures(corner, stage):
 
 
 def swing_points(log, name):
-    """(output, gain dB) pairs of the swing sweep, and the number whose
-    operating point failed, which print no output voltage."""
+    """(output, gain dB) pairs of the swing sweep, and the number of points
+    whose operating point failed. Such a point prints no output voltage, or
+    one that is not its split, as when the fallback transient stopped short."""
     points, failed = [], 0
     for line in log.splitlines():
         fields = line.split()
         if not fields or fields[0] != "swing_point":
             continue
-        if len(fields) == 2:
-            failed += 1
-            continue
         try:
-            points.append((float(fields[1]), float(fields[2])))
-        except (IndexError, ValueError):
+            numbers = [float(field) for field in fields[1:]]
+        except ValueError:
             raise BenchError(f"{name}: garbled line {line!r}") from None
+        if len(numbers) == 2:
+            failed += 1
+        elif len(numbers) != 3:
+            raise BenchError(f"{name}: garbled line {line!r}")
+        elif abs(numbers[1] - numbers[0]) > SWING_TOLERANCE:
+            failed += 1
+        else:
+            points.append((numbers[1], numbers[2]))
     if len(points) + failed != SWING_POINTS:
         raise BenchError(f"{name}: {len(points) + failed} swing points, {SWING_POINTS} expected")
     if failed > SWING_POINTS_LOST or not any(abs(point[0]) < 0.05 for point in points):

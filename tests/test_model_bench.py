@@ -161,13 +161,16 @@ def test_slew_rates_skip_ringing_before_the_slew():
 
 # ---------------------------------------------------------------- swing sweep
 
-def swing_log(failed_at=()):
+def swing_log(failed_at=(), stray_at=()):
     lines = []
     for index, split in enumerate(np.linspace(-0.8, 0.8, 17)):
+        output = split - 0.0003
         if index in failed_at:
-            lines.append("swing_point  75.7417")
+            lines.append(f"swing_point {split:.1f}  75.7417")
+        elif index in stray_at:
+            lines.append(f"swing_point {split:.1f} {split - 0.23:.4f} 75.1")
         else:
-            lines.append(f"swing_point {split:.4f} {70 - 3 * split ** 2:.4f}")
+            lines.append(f"swing_point {split:.1f} {output:.4f} {70 - 3 * split ** 2:.4f}")
     return "\n".join(["noise", "swing_sweep"] + lines)
 
 
@@ -176,6 +179,12 @@ def test_swing_points_drop_a_failed_point():
     assert failed == 1
     assert len(points) == 16
     assert all(abs(point[0] - 0.4) > 1e-3 for point in points)
+
+
+def test_swing_points_drop_a_stray_solution():
+    points, failed = model_bench.swing_points(swing_log(stray_at=(2,)), "opamp2")
+    assert failed == 1
+    assert all(abs(point[0] + 0.83) > 0.01 for point in points)
 
 
 def test_swing_points_fail_without_the_centre_or_with_many_lost():

@@ -69,8 +69,8 @@ setplot noise1
 wrdata opamp_noise.dat inoise_spectrum
 setplot ac1
 
-* An operating point that fails in the sweep prints no output voltage, and
-* the bench drops that point.
+* An operating point that fails in the sweep prints no output voltage, or
+* one away from its split, and the bench drops that point.
 echo swing_sweep
 foreach split -0.8 -0.7 -0.6 -0.5 -0.4 -0.3 -0.2 -0.1 0 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8
   alter vswing dc = $split
@@ -79,7 +79,7 @@ foreach split -0.8 -0.7 -0.6 -0.5 -0.4 -0.3 -0.2 -0.1 0 0.1 0.2 0.3 0.4 0.5 0.6 
   set vout_now = "$&vout"
   ac lin 1 1 1
   let gain = db((v(outp) - v(outn))/(v(gn) - v(gp)))
-  echo "swing_point $vout_now $&gain"
+  echo "swing_point $split $vout_now $&gain"
 end
 .endc
 
