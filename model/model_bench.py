@@ -40,6 +40,7 @@ TONE_BIN = 53
 SEED = 1
 FIT_ORDER = 4
 COMPARATOR_CYCLES = 100       # decisions on each ramp of comparator.sp
+COMPARATOR_SPAN = 1e-3        # its ramp runs from -SPAN to +SPAN (V)
 SWEEP_MARKER = "swing_sweep"
 SWING_POINTS = 17
 SWING_POINTS_LOST = 3         # of 17, each failed point is printed as a figure
@@ -540,12 +541,18 @@ def sine_sndr(folder, parameters, speed, amplitude, label="sine"):
 
 # ---------------------------------------------------------------- commands
 
+def print_figures(figures):
+    for name, value in printed_figures(figures):
+        print(f"{name} = {value:.4g}")
+    print(f"# comparator thresholds are resolved to {2e6 * COMPARATOR_SPAN / COMPARATOR_CYCLES:.0f}"
+          " uV, the ramp's step")
+
+
 def command_sndr(corner, options):
     figures = block_figures(corner)
     parameters = model_parameters(corner, figures, noise=not options.no_noise)
     (corner.folder / PARAMETER_FILE).write_text(json.dumps(parameters, indent=1) + "\n")
-    for name, value in printed_figures(figures):
-        print(f"{name} = {value:.4g}")
+    print_figures(figures)
     value, tone, states, record = sine_sndr(corner.folder, parameters, corner.speed,
                                             options.amplitude)
     if options.keep_bits:
@@ -562,8 +569,7 @@ def command_sndr(corner, options):
 def command_ones(corner, options):
     figures = block_figures(corner)
     parameters = model_parameters(corner, figures, noise=True)
-    for name, value in printed_figures(figures):
-        print(f"{name} = {value:.4g}")
+    print_figures(figures)
     bits, _ = run_model(corner.folder, parameters, corner.speed,
                         ["+mode=dc", f"+dc={options.dc_fs * FULL_SCALE}",
                          f"+cycles={options.skip + options.count}"], "ones")
