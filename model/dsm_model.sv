@@ -2,65 +2,69 @@
 // dsm_model.sv  real-number model of the modulator loop
 // ============================================================================
 // Defaults are the typical corner at 2.048 MS/s, from the model bench's own
-// block simulations (model_bench.py) unless a comment says otherwise. The
-// bench overrides every one of them at its corner.
+// block decks (model/decks) unless a comment says otherwise. The bench
+// overrides every simulated one at its corner.
 
 `timescale 1ns / 1ps
 
 module dsm_model #(
     // ---------------------------------------------------------------- loop
-    parameter real    VREF        = 0.5,        // differential reference, full scale
-    parameter real    C_UNIT      = 249.6e-15,  // cap_cmim 12.9u x 12.9u at 1.5 fF/um2
-    parameter real    CS1_UNITS   = 6.0,
-    parameter real    CI1_UNITS   = 12.0,
-    parameter real    CS2_UNITS   = 1.0,
-    parameter real    CI2_UNITS   = 2.0,
-    parameter real    CP1         = 110e-15,    // int1 virtual ground, extracted core plus switches
-    parameter real    CP2         = 30e-15,     // int2 virtual ground, switches and wire estimate
-    parameter real    T_NONOVERLAP = 4e-9,      // p2 lost to the non-overlap gap and delayed edges
+    parameter real    VREF         = 0.5,        // differential reference, full scale
+    parameter real    C_UNIT       = 249.6e-15,  // cap_cmim 12.9u x 12.9u at 1.5 fF/um2
+    parameter real    CS1_UNITS    = 6.0,
+    parameter real    CI1_UNITS    = 12.0,
+    parameter real    CS2_UNITS    = 1.0,
+    parameter real    CI2_UNITS    = 2.0,
+    parameter real    CP1          = 201.6e-15,  // opamp1 input, extracted plate wiring, switches
+    parameter real    CP2          = 175.2e-15,  // opamp2 input, switches, wire estimate
+    parameter real    T_NONOVERLAP = 4e-9,       // estimate: p2 lost to the gap and delayed edges
 
     // ---------------------------------------------------------------- op-amp gain
     // Differential gain in dB against differential output v:
-    // G0 + G1 v + G2 v^2 + G3 v^3 + G4 v^4, fitted to the swing sweep and
-    // held at its end values beyond SWING.
-    parameter real    G1_0 = 62.6, parameter real G1_1 = 0.0, parameter real G1_2 = -2.0,
-    parameter real    G1_3 = 0.0,  parameter real G1_4 = 0.0,
-    parameter real    SWING1      = 0.68,       // end of the int1 sweep (V, differential)
-    parameter real    G2_0 = 62.6, parameter real G2_1 = 0.0, parameter real G2_2 = -2.0,
-    parameter real    G2_3 = 0.0,  parameter real G2_4 = 0.0,
-    parameter real    SWING2      = 0.68,       // end of the int2 sweep (V, differential)
-    parameter real    CLIP1       = 1.1,        // int1 differential output limit
-    parameter real    CLIP2       = 1.1,        // int2 differential output limit
+    // G0 + G1 v + G2 v^2 + G3 v^3 + G4 v^4, fitted to the swing sweep of
+    // opamp1.sp and opamp2.sp and held at its end values beyond SWING.
+    parameter real    G1_0 = 68.52,  parameter real G1_1 = 0.0,  parameter real G1_2 = -1.362,
+    parameter real    G1_3 = 0.0,    parameter real G1_4 = -3.273,
+    parameter real    SWING1       = 0.80,       // end of the int1 sweep (V, differential)
+    parameter real    G2_0 = 68.47,  parameter real G2_1 = 0.0,  parameter real G2_2 = -1.363,
+    parameter real    G2_3 = 0.0,    parameter real G2_4 = -3.272,
+    parameter real    SWING2       = 0.80,       // end of the int2 sweep (V, differential)
+    parameter real    CLIP1        = 1.1,        // estimate: int1 differential output limit
+    parameter real    CLIP2        = 1.1,        // estimate: int2 differential output limit
 
     // ---------------------------------------------------------------- dynamics
-    parameter real    FC1         = 20e6,       // int1 loop crossover in p2 (Hz)
-    parameter real    PM1         = 66.0,       // int1 loop phase margin in p2 (deg)
-    parameter real    SR1_RISE    = 20e6,       // int1 differential slew, rising step (V/s)
-    parameter real    SR1_FALL    = 20e6,       // int1 differential slew, falling step (V/s)
-    parameter real    FC2         = 25e6,
-    parameter real    PM2         = 75.0,
-    parameter real    SR2_RISE    = 20e6,
-    parameter real    SR2_FALL    = 20e6,
+    // crossover and margin of the p2 loop from int1_loop.sp and int2_loop.sp,
+    // slew of the differential output from slew1.sp and slew2.sp
+    parameter real    FC1          = 17.76e6,    // Hz
+    parameter real    PM1          = 68.35,      // deg
+    parameter real    SR1_RISE     = 12.39e6,    // V/s
+    parameter real    SR1_FALL     = 12.39e6,
+    parameter real    FC2          = 16.00e6,
+    parameter real    PM2          = 83.75,
+    parameter real    SR2_RISE     = 10.05e6,
+    parameter real    SR2_FALL     = 10.05e6,
 
     // ---------------------------------------------------------------- offsets
-    parameter real    VOS1        = 0.0,        // int1 op-amp input offset (V), ideal
-    parameter real    VOS2        = 0.0,        // int2 op-amp input offset (V), ideal
-    parameter real    VOS_CMP     = 0.0,        // comparator offset (V), ideal
-    parameter real    HYST_CMP    = 0.0,        // comparator hysteresis (V), ideal
+    parameter real    VOS1         = 0.0,        // op-amp offsets (V), systematic part only,
+    parameter real    VOS2         = 0.0,        // under 1 nV at typical
+    parameter real    VOS_CMP      = 0.0,        // comparator.sp, under 0.1 uV
+    parameter real    HYST_CMP     = 15e-6,      // comparator.sp, at the ramp's 20 uV resolution
 
     // ---------------------------------------------------------------- reference
-    parameter real    R_REF       = 100.0,      // reference source resistance per side
-    parameter real    R_REF_SW    = 400.0,      // reference switch on-resistance per side
-    parameter real    C_BOTTOM    = 15e-15,     // wire load on each Cs1 bottom plate
+    parameter real    R_REF        = 100.0,      // reference source resistance per side
+    parameter real    R_REF_SW     = 400.0,      // estimate: reference switch on-resistance
+    parameter real    C_BOTTOM     = 15e-15,     // wire estimate on each Cs1 bottom plate
 
     // ---------------------------------------------------------------- noise
-    parameter real    TEMP_C      = 27.0,
-    parameter real    SV1_WHITE   = 400e-18,    // int1 op-amp input noise, differential (V^2/Hz)
-    parameter real    F1_CORNER   = 100e3,      // int1 op-amp flicker corner (Hz)
-    parameter real    SV2_WHITE   = 400e-18,
-    parameter real    F2_CORNER   = 100e3,
-    parameter integer NOISE_ON    = 1,
-    parameter integer SEED        = 1
+    // input-referred differential op-amp noise from .noise in opamp1.sp and
+    // opamp2.sp, white level and 1/f corner
+    parameter real    TEMP_C       = 27.0,
+    parameter real    SV1_WHITE    = 1.194e-15,  // V^2/Hz
+    parameter real    F1_CORNER    = 76.6e3,     // Hz
+    parameter real    SV2_WHITE    = 1.195e-15,
+    parameter real    F2_CORNER    = 76.9e3,
+    parameter integer NOISE_ON     = 1,
+    parameter integer SEED         = 1
 ) (
     input  logic clk,      // the modulator clock CLK: p1 while high, p2 while low
     input  logic int_rst,  // high holds both integrators in reset (from dsm_ctrl)
@@ -84,6 +88,8 @@ module dsm_model #(
     real v2 = 0.0;          // int2 differential output
     real vin_sampled = 0.0; // Cs1 charge at the end of p1, as a voltage
     real v1_sampled = 0.0;  // Cs2 charge at the end of p1, as a voltage
+    real vg1_old = VOS1;   // int1 virtual ground error at the last p2
+    real vg2_old = VOS2;
     real t_fall = 0.0;
     real t_rise = 0.0;
     real tclk   = 0.0;
@@ -131,15 +137,18 @@ module dsm_model #(
     // ---------------------------------------------------------------- settling
     // Fraction of a linear step left after t, for a two-pole loop with
     // crossover fc and phase margin pm.
+    // A margin of 89 degrees or more is taken as a one-pole loop.
     function automatic real residual(input real t, input real fc, input real pm);
         real wc, p2, k, wn, zeta, wd, s1, s2;
         wc   = 2.0 * PI * fc;
+        if (t <= 0.0)
+            return 1.0;
+        if (pm >= 89.0)
+            return $exp(-wc * t);
         p2   = wc * $tan(pm * PI / 180.0);
         k    = wc * $sqrt(1.0 + (wc / p2) ** 2);
         wn   = $sqrt(k * p2);
         zeta = p2 / (2.0 * wn);
-        if (t <= 0.0)
-            return 1.0;
         if (zeta < 0.999) begin
             wd = wn * $sqrt(1.0 - zeta * zeta);
             return $exp(-zeta * wn * t)
@@ -208,7 +217,8 @@ module dsm_model #(
         return total;
     endfunction
 
-    // op-amp noise held on the virtual ground at the end of p2
+    // op-amp noise on the virtual ground at the end of p2, white over the
+    // closed-loop noise bandwidth
     function automatic real opamp_noise(input integer stage, input real t_sample);
         real sv, fcorner, fc;
         if (stage == 1) begin
@@ -226,6 +236,8 @@ module dsm_model #(
 
     // ---------------------------------------------------------------- p1 ends
     // Cs1 takes the input and Cs2 takes the int1 output, each with its kT/C.
+    // Both are taken as settled, and the kick that Cs2 gives int1 is left
+    // out, so this sampling is ideal apart from its noise.
     always @(negedge clk) begin
         t_fall      = $realtime * 1e-9;
         vin_sampled = vin;
@@ -240,7 +252,7 @@ module dsm_model #(
     // Both integrators move the charge of their Cs, then the comparator
     // decides on the new int2 output as CLK rises.
     always @(posedge clk) begin : p2_end
-        real t_p2, dac, ref_error, in1, in2, vos1, vos2, target1, target2;
+        real t_p2, dac, ref_error, in1, in2, vg1, vg2, target1, target2;
         real threshold;
 
         tclk   = ($realtime * 1e-9) - t_rise;
@@ -253,20 +265,28 @@ module dsm_model #(
         end else if (t_fall > 0.0) begin
             dac = d ? VREF : -VREF;
 
-            // reference drawn through its source
+            // reference drawn through its source by Cs1; the Cs2 share is
+            // left out, so int2 sees an ideal reference
             ref_error = $exp(-t_p2 / ((R_REF + R_REF_SW) * (CS1 + C_BOTTOM)));
 
-            vos1 = VOS1;
-            vos2 = VOS2;
+            // The virtual ground error at the end of p2 adds charge through
+            // Ci, Cs and Cp, and the charge it left at the previous p2 comes
+            // back out through Ci and Cp, so offset and slow noise reach the
+            // input with unit gain.
+            vg1 = VOS1;
+            vg2 = VOS2;
             if (NOISE_ON != 0) begin
-                vos1 = vos1 + opamp_noise(1, tclk);
-                vos2 = vos2 + opamp_noise(2, tclk);
+                vg1 = vg1 + opamp_noise(1, tclk);
+                vg2 = vg2 + opamp_noise(2, tclk);
                 vin_sampled = vin_sampled + ktc(CS1);
                 v1_sampled  = v1_sampled + ktc(CS2);
             end
             in1 = vin_sampled - dac + ref_error * (dac - vin_sampled)
-                  + vos1 * (CS1 + CP1) / CS1;
-            in2 = v1_sampled - dac + vos2 * (CS2 + CP2) / CS2;
+                  + (vg1 * (CI1 + CP1 + CS1) - vg1_old * (CI1 + CP1)) / CS1;
+            in2 = v1_sampled - dac
+                  + (vg2 * (CI2 + CP2 + CS2) - vg2_old * (CI2 + CP2)) / CS2;
+            vg1_old = vg1;
+            vg2_old = vg2;
 
             // gain taken at the output it will reach
             target1 = integrate(v1, in1, CS1, CI1, CP1, gain(v1, 1));
