@@ -5,10 +5,17 @@ int1_loop  first integrator loop gain in both phases
 
 .param speed = 1
 
-* A 10 Gohm shunt on every node lets the operating point converge with the
-* bench's DC loops. It draws 0.1 nA per volt, under 5 % of the smallest bias
-* current in the op-amp (the RLarge replica at speed 0).
-.option rshunt=1e10
+* The kit's PSP103 has no Newton step limiting, and a plain Newton solve
+* from zero wanders for minutes here. The search therefore starts with gmin
+* stepping, whose steps may take more than the default 50 iterations. With
+* the Sparse solver the last step, to no gmin, failed at slow_cold, and KLU
+* solves it.
+.option noopiter itl1=400 itl2=400 klu
+
+* Each op-amp's class-AB node Z is tied to its ibs diode through 1e12 H,
+* beside RLarge, because the search fails at slow_cold at speed 0 without
+* the tie. The tie carries only the gate leakage of the output PMOS and
+* moves Z by less than 0.2 mV.
 
 .include cells/int1_core.spice
 .include cells/ota.spice
@@ -23,7 +30,7 @@ int1_loop  first integrator loop gain in both phases
 * of int1. In p1 the output also carries the second integrator's sampling
 * switch and unit capacitor.
 .subckt ring1 botp botn topp topn vgp vgn outp outn cmc inp inn refp refn
-+ vcmi vcmo vbc vdd vss ph1=1
++ vcmi vcmo vbc vcmo2 vbc2 vdd vss ph1=1
 vg1    g1    vss   {ph1*vdd}
 vg1b   g1b   vss   {(1 - ph1)*vdd}
 vg2    g2    vss   {(1 - ph1)*vdd}
@@ -88,7 +95,7 @@ xwop   outp  vss   cparasitic c=15f
 xwon   outn  vss   cparasitic c=15f
 
 * common-mode DC loop, open above a fraction of a hertz
-ecm    dccm  vss   vol='(v(outp) + v(outn))/2 + v(vbc) - v(vcmo)'
+ecm    dccm  vss   vol='(v(outp) + v(outn))/2 + v(vbc2) - v(vcmo2)'
 lcm    dccm  cmc   1e12
 .ends ring1
 
@@ -117,12 +124,8 @@ llp    dlp   vgp   1e12
 lln    dln   vgn   1e12
 elcm   dlcm  vss   vol='(v(lop) + v(lon))/2 + v(vbc) - v(vcmo)'
 llcm   dlcm  lcmc  1e12
-
-.nodeset v(gn)={vdd/4} v(gp)={vdd/4} v(lop)={vdd/2} v(lon)={vdd/2} v(lcmc)={vdd/4}
-.nodeset v(xload.tail)={vdd/4 + 0.42} v(xload.xp)=0.3 v(xload.xn)=0.3 v(xload.cm)=0.3
-.nodeset v(xload.yp)=0.35 v(xload.yn)=0.35 v(xload.zp)={vdd - 0.45} v(xload.zn)={vdd - 0.45}
-.nodeset v(xload.ap)={vdd - 0.2} v(xload.an)={vdd - 0.2} v(xload.vbpc)={vdd - 0.65}
-.nodeset v(xload.vbn)=0.35 v(xload.vrl)={vdd - 0.8}
+lzlp   xload.zp ibsn 1e12
+lzln   xload.zn ibsn 1e12
 .ends cut1
 
 * ============================================================================
@@ -142,6 +145,11 @@ xbias1 ib1   speed ibf1 ibs1 ibf2 ibs2 vcmi vcmo vbc vdd 0 bias
 ibias2 ib2   0     5u
 rbias2 ib2   0     10meg
 xbias2 ib2   speed ibf3 ibs3 ibf4 ibs4 vcmi2 vcmo2 vbc2 vdd 0 bias
+
+* The DC loops of the bench take their levels from vcmi2, vcmo2 and vbc2,
+* which no switch loads. Taken from vcmi and vcmo, they let the search fail
+* at slow_cold at speed 0.
+
 iloadf5 ibf5 0    {speed > 0.5 ? 2u : 2u/6}
 iloads5 ibs5 0    {speed > 0.5 ? 2u : 2u/6}
 iloadf6 ibf6 0    {speed > 0.5 ? 2u : 2u/6}
@@ -165,31 +173,22 @@ vcm2   cmco2 cmcf2 dc 0 ac 0
 * ============================================================================
 * The gate and plate ports are joined here, as in int1.
 xc1    bp1 bn1 tp1 tn1 vp1 vn1 vp1 vn1 op1 on1 cmco1 ibf1 ibs1 speed vdd vdd 0 int1_core
-xr1    bp1 bn1 tp1 tn1 vp1 vn1 op1 on1 cmcf1 inp inn refp refn vcmi vcmo vbc vdd 0 ring1 ph1=1
-ev1p   dv1p  0     vol='v(op1) + v(vcmi) - v(vcmo)'
-ev1n   dv1n  0     vol='v(on1) + v(vcmi) - v(vcmo)'
+xr1    bp1 bn1 tp1 tn1 vp1 vn1 op1 on1 cmcf1 inp inn refp refn vcmi vcmo vbc vcmo2 vbc2 vdd 0 ring1 ph1=1
+ev1p   dv1p  0     vol='v(op1) + v(vcmi2) - v(vcmo2)'
+ev1n   dv1n  0     vol='v(on1) + v(vcmi2) - v(vcmo2)'
 lv1p   dv1p  vp1   1e12
 lv1n   dv1n  vn1   1e12
+lz1p   xc1.xota.zp ibs1 1e12
+lz1n   xc1.xota.zn ibs1 1e12
 
 xc2    bp2 bn2 tp2 tn2 vp2 vn2 vp2 vn2 op2 on2 cmco2 ibf2 ibs2 speed vdd vdd 0 int1_core
-xr2    bp2 bn2 tp2 tn2 vp2 vn2 op2 on2 cmcf2 inp inn refp refn vcmi vcmo vbc vdd 0 ring1 ph1=0
-ev2p   dv2p  0     vol='v(op2) + v(vcmi) - v(vcmo)'
-ev2n   dv2n  0     vol='v(on2) + v(vcmi) - v(vcmo)'
+xr2    bp2 bn2 tp2 tn2 vp2 vn2 op2 on2 cmcf2 inp inn refp refn vcmi vcmo vbc vcmo2 vbc2 vdd 0 ring1 ph1=0
+ev2p   dv2p  0     vol='v(op2) + v(vcmi2) - v(vcmo2)'
+ev2n   dv2n  0     vol='v(on2) + v(vcmi2) - v(vcmo2)'
 lv2p   dv2p  vp2   1e12
 lv2n   dv2n  vn2   1e12
-
-* starting point for the operating point, which fails without it at some
-* corners
-.nodeset v(op1)={vdd/2} v(on1)={vdd/2} v(vp1)={vdd/4} v(vn1)={vdd/4} v(cmco1)={vdd/4}
-.nodeset v(op2)={vdd/2} v(on2)={vdd/2} v(vp2)={vdd/4} v(vn2)={vdd/4} v(cmco2)={vdd/4}
-.nodeset v(xc1.xota.tail)={vdd/4 + 0.42} v(xc1.xota.xp)=0.3 v(xc1.xota.xn)=0.3 v(xc1.xota.cm)=0.3
-.nodeset v(xc1.xota.yp)=0.35 v(xc1.xota.yn)=0.35 v(xc1.xota.zp)={vdd - 0.45} v(xc1.xota.zn)={vdd - 0.45}
-.nodeset v(xc1.xota.ap)={vdd - 0.2} v(xc1.xota.an)={vdd - 0.2} v(xc1.xota.vbpc)={vdd - 0.65}
-.nodeset v(xc1.xota.vbn)=0.35 v(xc1.xota.vrl)={vdd - 0.8}
-.nodeset v(xc2.xota.tail)={vdd/4 + 0.42} v(xc2.xota.xp)=0.3 v(xc2.xota.xn)=0.3 v(xc2.xota.cm)=0.3
-.nodeset v(xc2.xota.yp)=0.35 v(xc2.xota.yn)=0.35 v(xc2.xota.zp)={vdd - 0.45} v(xc2.xota.zn)={vdd - 0.45}
-.nodeset v(xc2.xota.ap)={vdd - 0.2} v(xc2.xota.an)={vdd - 0.2} v(xc2.xota.vbpc)={vdd - 0.65}
-.nodeset v(xc2.xota.vbn)=0.35 v(xc2.xota.vrl)={vdd - 0.8}
+lz2p   xc2.xota.zp ibs2 1e12
+lz2n   xc2.xota.zn ibs2 1e12
 
 * ============================================================================
 * Differential loops
@@ -197,23 +196,16 @@ lv2n   dv2n  vn2   1e12
 * da1 and dz1 are the gate ports gn and gp, dp1 and dq1 the plate ports vgp
 * and vgn.
 xd1    db1 dn1 dt1 du1 dp1 dq1 dz1 da1 do1 dr1 dc1 ibf3 ibs3 speed vdd vdd 0 int1_core
-xu1    dp1 dq1 dz1 da1 do1 dr1 ibf5 ibs5 speed vcmi vcmo vbc vdd 0 injp injn cut1
-xq1    db1 dn1 dt1 du1 dp1 dq1 do1 dr1 dc1 inp inn refp refn vcmi vcmo vbc vdd 0 ring1 ph1=1
+xu1    dp1 dq1 dz1 da1 do1 dr1 ibf5 ibs5 speed vcmi2 vcmo2 vbc2 vdd 0 injp injn cut1
+xq1    db1 dn1 dt1 du1 dp1 dq1 do1 dr1 dc1 inp inn refp refn vcmi vcmo vbc vcmo2 vbc2 vdd 0 ring1 ph1=1
+lzd1p  xd1.xota.zp ibs3 1e12
+lzd1n  xd1.xota.zn ibs3 1e12
 
 xd2    db2 dn2 dt2 du2 dp2 dq2 dz2 da2 do2 dr2 dc2 ibf4 ibs4 speed vdd vdd 0 int1_core
-xu2    dp2 dq2 dz2 da2 do2 dr2 ibf6 ibs6 speed vcmi vcmo vbc vdd 0 injp injn cut1
-xq2    db2 dn2 dt2 du2 dp2 dq2 do2 dr2 dc2 inp inn refp refn vcmi vcmo vbc vdd 0 ring1 ph1=0
-
-.nodeset v(do1)={vdd/2} v(dr1)={vdd/2} v(dp1)={vdd/4} v(dq1)={vdd/4} v(dc1)={vdd/4}
-.nodeset v(do2)={vdd/2} v(dr2)={vdd/2} v(dp2)={vdd/4} v(dq2)={vdd/4} v(dc2)={vdd/4}
-.nodeset v(xd1.xota.tail)={vdd/4 + 0.42} v(xd1.xota.xp)=0.3 v(xd1.xota.xn)=0.3 v(xd1.xota.cm)=0.3
-.nodeset v(xd1.xota.yp)=0.35 v(xd1.xota.yn)=0.35 v(xd1.xota.zp)={vdd - 0.45} v(xd1.xota.zn)={vdd - 0.45}
-.nodeset v(xd1.xota.ap)={vdd - 0.2} v(xd1.xota.an)={vdd - 0.2} v(xd1.xota.vbpc)={vdd - 0.65}
-.nodeset v(xd1.xota.vbn)=0.35 v(xd1.xota.vrl)={vdd - 0.8}
-.nodeset v(xd2.xota.tail)={vdd/4 + 0.42} v(xd2.xota.xp)=0.3 v(xd2.xota.xn)=0.3 v(xd2.xota.cm)=0.3
-.nodeset v(xd2.xota.yp)=0.35 v(xd2.xota.yn)=0.35 v(xd2.xota.zp)={vdd - 0.45} v(xd2.xota.zn)={vdd - 0.45}
-.nodeset v(xd2.xota.ap)={vdd - 0.2} v(xd2.xota.an)={vdd - 0.2} v(xd2.xota.vbpc)={vdd - 0.65}
-.nodeset v(xd2.xota.vbn)=0.35 v(xd2.xota.vrl)={vdd - 0.8}
+xu2    dp2 dq2 dz2 da2 do2 dr2 ibf6 ibs6 speed vcmi2 vcmo2 vbc2 vdd 0 injp injn cut1
+xq2    db2 dn2 dt2 du2 dp2 dq2 do2 dr2 dc2 inp inn refp refn vcmi vcmo vbc vcmo2 vbc2 vdd 0 ring1 ph1=0
+lzd2p  xd2.xota.zp ibs4 1e12
+lzd2n  xd2.xota.zn ibs4 1e12
 
 .control
 set wr_singlescale
