@@ -13,7 +13,7 @@ int2_loop  second integrator loop gain in both phases
 .option noopiter itl1=400 itl2=400 klu
 
 * Each op-amp's class-AB node Z is tied to its ibs diode through 1e12 H,
-* beside RLarge, because the search fails at slow_cold at speed 0 without
+* beside RLarge, because the search fails at slow_cold at speed 1 without
 * the tie. The tie carries only the gate leakage of the output PMOS and
 * moves Z by less than 0.2 mV.
 
@@ -164,7 +164,7 @@ xbias2 ib2   speed ibf3 ibs3 ibf4 ibs4 vcmi2 vcmo2 vbc2 vdd 0 bias
 
 * The DC loops of the bench take their levels from vcmi2, vcmo2 and vbc2,
 * which no switch loads. Taken from vcmi and vcmo, they let the search fail
-* at slow_cold at speed 0.
+* at slow_cold at speed 1.
 
 iloadf5 ibf5 0    {speed > 0.5 ? 2u : 2u/6}
 iloads5 ibs5 0    {speed > 0.5 ? 2u : 2u/6}
