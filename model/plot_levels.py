@@ -64,17 +64,19 @@ def plot_spectra(data, path):
         bits = sndr.load_bits(bits_file)
         levels = sndr.bits_to_levels(bits)
         power = sndr.spectrum(levels)
-        full_scale = len(levels) / 4        # power of a full-scale tone summed over its lobe
+        window = sndr.blackman_harris(len(levels))
+        full_scale = np.sum(window) ** 2 / (4 * np.sum(window ** 2))   # peak bin of a full-scale tone
         frequency = np.arange(len(power)) / len(levels)
         value, _ = sndr.sndr(levels, tone=53)
         axis.semilogx(frequency[1:], 10 * np.log10(power[1:] / full_scale + 1e-30),
                       linewidth=0.4)
         axis.axvline(1 / (2 * sndr.OSR), color="grey", linewidth=0.8)
-        axis.set_title(f"{SPEED_NAMES[speed]}, typical, SNDR {value:.1f} dB", fontsize=9)
+        axis.set_title(f"{SPEED_NAMES[speed]}, typical, -6 dBFS, SNDR {value:.1f} dB (estimate)",
+                       fontsize=9)
         axis.set_xlabel("frequency / fs")
         axis.set_ylim(-160, 10)
         axis.grid(True, linewidth=0.3)
-    axes[0].set_ylabel("dBFS per bin")
+    axes[0].set_ylabel("dBFS (Blackman-Harris, 65536 points)")
     figure.tight_layout()
     figure.savefig(path, dpi=90)
     plt.close(figure)
