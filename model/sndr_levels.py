@@ -58,9 +58,6 @@ def sweep(out, corner, speed):
         except model_bench.BenchError as error:
             rows.append((corner, speed, level, "", str(error)))
             continue
-        except Exception as error:  # a level too low for a tone is a recorded miss
-            rows.append((corner, speed, level, "", f"{type(error).__name__}: {error}"))
-            continue
         if level == -6:
             (out / f"bits_{corner}_{speed}.txt").write_text(
                 "".join(f"{int(bit)}\n" for bit in record))
