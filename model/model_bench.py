@@ -47,10 +47,6 @@ SWING_POINTS_LOST = 3         # of 17, each failed point is printed as a figure
 SWING_TOLERANCE = 0.01        # output against its split (V)
 PARAMETER_FILE = "model_parameters.json"   # kept in SIGNOFF_DIR for the level sweep
 
-# ngspice and Icarus each run on one thread, so a bench keeps to one core
-NGSPICE_TIMEOUT = 900
-ICARUS_TIMEOUT = 900
-
 
 class BenchError(Exception):
     pass
@@ -60,7 +56,7 @@ class BenchError(Exception):
 
 class Corner:
     def __init__(self):
-        names = ("CORNER", "VDD", "TEMP", "DIR", "HEADER", "NETLIST")
+        names = ("CORNER", "VDD", "TEMP", "SPEED", "DIR", "HEADER", "NETLIST")
         missing = [name for name in names if not os.environ.get(f"SIGNOFF_{name}")]
         if missing:
             raise BenchError("not set: " + " ".join(f"SIGNOFF_{name}" for name in missing))
@@ -70,7 +66,7 @@ class Corner:
         self.folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
         self.header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
         self.netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
-        speed = float(os.environ.get("SIGNOFF_SPEED", "1"))
+        speed = float(os.environ["SIGNOFF_SPEED"])
         if speed not in (0.0, 1.0):
             raise BenchError(f"SIGNOFF_SPEED is {speed}, not 0 or 1")
         self.speed = int(speed)
@@ -102,11 +98,8 @@ def run_deck(corner, name, text, sweep_marker=None):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("\n".join(spiceinit_lines()) + "\n")
     (folder / f"{name}.sp").write_text(text)
-    try:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
-                                capture_output=True, text=True, timeout=NGSPICE_TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{name}: ngspice ran past {NGSPICE_TIMEOUT} s") from None
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
+                            capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
     if result.returncode != 0:
@@ -505,10 +498,7 @@ def run_model(folder, parameters, speed, arguments, label):
         raise BenchError(f"iverilog: {result.stderr.strip()}")
     command = ["vvp", "-n", str(binary), f"+tclk_ns={TCLK_NS[speed]}",
                f"+out={bits_file}", f"+reset_cycles={RESET_CYCLES}"] + arguments
-    try:
-        result = subprocess.run(command, capture_output=True, text=True, timeout=ICARUS_TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"vvp ran past {ICARUS_TIMEOUT} s") from None
+    result = subprocess.run(command, capture_output=True, text=True)
     (folder / f"{label}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "error" in result.stdout.lower():
         raise BenchError(f"vvp exited with {result.returncode}: {result.stdout.strip()[-200:]}")

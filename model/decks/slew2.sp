@@ -12,9 +12,9 @@ slew2  second integrator output slew in a reference step
 .param vstep = 0.3
 .param tmax  = {speed > 0.5 ? 0.2n : 1n}
 
-* A 10 Gohm shunt on every node lets the operating point converge with the
-* DC loops. It draws 0.1 nA per volt, far below the op-amp bias currents.
-.option rshunt=1e10
+* A 1 Tohm shunt on every node lets the operating point converge with the
+* DC loops. It draws 1 pA per volt, far below the gate leakage.
+.option rshunt=1e12
 
 * ---------------------------------------------------------------- supply and bias
 vdd    vdd   0     {vdd}
