@@ -132,13 +132,22 @@ cause and the fix that was made. All runs are on the schematic.
 - Each short deck was compared with the same deck at 1e13 ohm on every
   node, at typical and 2.048 MS/s. int1_step and int1_offset (100 Gohm)
   move Z, Y and the supply current by less than 0.01 %, and opamp_ac and
-  core_ac use a ten times weaker shunt. The 10 Gohm of int1_loop and
-  int2_loop moves the supply current of the loop deck by 1.5 %, Y by 0.6 %
-  and Z by 0.3 %, more than the 1 % that an aid may move. With 1 Tohm in
-  both loop decks, int2_loop finds no operating point at slow_cold and
-  256 kS/s, and int1_loop gives 54.57 degrees there against 56.62 with
-  10 Gohm, below the 55 degree row. The loop decks keep 10 Gohm, and the
-  case stands in the pending list.
+  core_ac use a ten times weaker shunt. The 10 Gohm that int1_loop and
+  int2_loop used to carry moved the loop deck's supply current by 1.5 %, Y
+  by 0.6 % and Z by 0.3 %, more than the 1 % that an aid may move.
+- Both loop decks now find their operating point with no node shunt and no
+  nodeset. Each op-amp's Z is tied to its ibs diode through 1e12 H, and the
+  DC loops take their levels from a second bias cell whose vcmi and vcmo no
+  switch loads. The search starts with gmin stepping (400 iterations a
+  step) on the KLU solver, because a plain Newton solve from zero wandered
+  for minutes (PSP103 has no step limiting) and the Sparse solver failed
+  the last step, to no gmin, at slow_cold. Without the ties, or with the
+  loops taken from the switched vcmi and vcmo, int1_loop failed at
+  slow_cold at 256 kS/s and int2_loop at 2.048 MS/s. Against the same decks
+  without the ties at 1e13 ohm, Z moves by at most 0.015 %, Y by 0.061 %
+  and the supply current by 0.124 % at the locked corners, and the phase
+  margins move by at most 0.26 degrees (int1_loop and int2_loop by hand on
+  the extracted core, all three corners and both speeds).
 
 1.5 Class-AB store and start-up
 -------------------------------
@@ -748,6 +757,20 @@ int1_step settles in 74.99 ns at ss, 85 C, 1.08 V. int1_loop finds no
 operating point at ff, -40 C, 1.32 V and 256 kS/s on the extracted core.
 core_gain is 64.97 dB or more at the four crossings.
 
+With the shunt-free loop deck of section 1.4, int1_loop on the extracted
+core gives 54.82, 59.08 and 67.33 degrees at 2.048 MS/s at the three cold
+crossings (ff and ss at -40 C, 1.32 V, and ss with bcs passives at -40 C,
+1.08 V), and finds no operating point at any of them at 256 kS/s. There
+the last step of gmin stepping meets singular pivots in the speed-0 RCM
+network: the noise node of the off RCM switch and of the second-stage
+NMOS, whose only DC path in PSP103 scales with the channel conductance,
+and the internal nodes of the rppd segments. The point exists, because a
+Newton solve started near it converges without a shunt (90.05 uA of
+supply at ff, -40 C, 1.32 V). With 1e14 ohm on every node, ff, -40 C,
+1.32 V is found (57.25 degrees at 256 kS/s), but both ss crossings are
+then lost at both speeds, so that shunt was not kept (int1.toml's
+int1_loop by hand, all four crossings and both speeds).
+
 3.5 Start-up supply, slew and SPEED changes
 -------------------------------------------
 
@@ -878,3 +901,127 @@ the reset that follows a SPEED change must last at least 4 cycles at
 - A whole-circuit run takes about 23 minutes in CI, against the 6 minutes
   of the plan (section 2.2), so the configuration doubles signoff's
   time-outs.
+
+5 Real-number model
+===================
+
+The model is the Boser-Wooley loop with real-valued integrator outputs.
+Cs1 and Cs2 take their samples when p1 ends, both integrators move their
+charge when p2 ends, and the comparator decides on the new int2 output as
+CLK rises. Each update solves the charge balance at the virtual ground with
+the op-amp gain at the output that the update reaches. The step then slews
+at the edge's rate until the error is small enough for the linear loop, and
+follows a two-pole loop with the p2 crossover and phase margin for the rest
+of p2. Op-amp noise on the virtual ground at the end of p2 enters through
+Ci, Cs and the parasitic capacitance, so offset and slow noise reach the
+input with unit gain. The white part is drawn with the variance
+Sv (pi/2) fc, and the flicker part by 14 one-pole sections, two per decade.
+kT/C of Cs1 and Cs2 is drawn in both phases. Every noise-based figure is an
+estimate from .noise, because ngspice has no periodic noise analysis.
+
+5.1 Block figures
+-----------------
+
+The model bench simulates the blocks at the row's corner and speed with
+int1_core extracted. The table lists the figure that each deck gives the
+model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Deck
+   * - Gain at 17 points over +-0.8 V differential output, fitted in dB to
+       a quartic
+     - model/decks/opamp1.sp (extracted core), opamp2.sp (ota with Ci2)
+   * - Input capacitance at 1 MHz, plus the extracted plate wiring
+     - opamp1.sp, opamp2.sp
+   * - Input-referred white level and 1/f corner
+     - .noise in opamp1.sp, opamp2.sp
+   * - p2 crossover and phase margin
+     - benches/int1_loop.sp, int2_loop.sp
+   * - 20 to 80 % slope of a 0.6 V output step, each edge
+     - slew1.sp, slew2.sp
+   * - Offset and hysteresis from +-1 mV ramps, 20 uV resolution
+     - comparator.sp
+
+The following parts are estimates or left ideal, and the model names each
+one beside its parameter: the p2 non-overlap loss (4 ns), the output clip
+(+-1.1 V differential), the gain beyond the sweep (held at its end value),
+the reference switch resistance (400 ohm) and the bottom-plate wire load
+(15 fF), int2's sampling of int1 (no Cs2 kick), the reference as seen by
+int2, the op-amp offset (systematic part only, no mismatch), and the noise
+of the reference, bias and switches beyond kT/C. The kit's rppd and rhigh
+resistors were checked to make noise in .noise (24.6 nV/rtHz against
+24 nV/rtHz expected).
+
+5.2 What limits the SNDR
+------------------------
+
+The model was run by hand with single noise sources removed (model bench,
+int1_core extracted, seed 1). The table gives SNDR at -6 dBFS in dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - typical, 2.048 MS/s
+     - typical, 256 kS/s
+     - slow_cold, 2.048 MS/s
+     - fast_hot, 2.048 MS/s
+   * - all noise
+     - 75.45
+     - 76.01
+     - 76.48
+     - 74.54
+   * - no noise, every other non-ideality kept
+     - 84.25
+     - 84.75
+     - 85.57
+     - 85.61
+   * - kT/C only
+     - 82.43
+     - 83.74
+     - not run
+     - 82.65
+   * - kT/C and op-amp white noise
+     - 78.68
+     - 78.02
+     - 78.42
+     - 77.87
+   * - int1 flicker noise removed
+     - 78.47
+     - 77.52
+     - 78.67
+     - 77.55
+
+With noise removed the model gives the ideal loop's 84.2 dB or more, so
+gain, settling and slew cost nothing. The first op-amp's white noise (27 to
+84 nV/rtHz differential, sampled over the loop bandwidth) costs 4 to 6 dB
+and its flicker noise (corner 16 to 84 kHz) 1.5 to 3 dB, so the 80 dB
+stretch row is out of reach with the present op-amp. At fast_hot and
+2.048 MS/s seeds 1 to 5 gave 74.54, 74.28, 74.46, 75.60 and 75.14 dB, so
+the estimate moves by about 0.7 dB with the seed.
+
+5.3 Model failures and fixes
+----------------------------
+
+- At slow_cold and 2.048 MS/s int2's margin came out at 94 degrees, the
+  two-pole settling formula returned NaN, and the bitstream was all zeros.
+  Margins of 89 degrees or more now settle as a one-pole loop.
+- Ringing in int2's slew step fooled the first 20 to 80 % measurement
+  (163.6 V/us). Each level is now counted from the last time the output
+  was below it.
+- At slow_cold and 256 kS/s one swing point found no operating point and
+  another landed on a wrong solution (-0.83 V for a -0.6 V split). Such
+  points are dropped and counted, up to 3 of 17.
+- The comparator dithered near its threshold at fast_hot, and the
+  threshold measurement now counts the dither with it. A 'timestep too
+  small' in the comparator deck went away with 1 ns edges and 20 fF on the
+  clock line.
+- A first planted fault (the drain of a bias switch moved to the other
+  op-amp's bias) left the loop deck without an operating point after 7.5
+  minutes, so the row would have failed as not measured rather than by a
+  moved figure. It was replaced by the CMFB sense-capacitor fault, which
+  takes int1's crossover from 17.76 to 10.31 MHz, its margin to 31.0
+  degrees and the SNDR to 55.72 dB at typical and 2.048 MS/s.
