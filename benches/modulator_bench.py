@@ -48,8 +48,11 @@ def main():
     dc_fs = os.environ.get("SIGNOFF_DC_FS", "0.25")
 
     # ------------------------------------------------------------ transistors
-    spicerun.run(ROOT / "benches" / "modulator.sp", header, netlist, folder,
-                 "modulator", TIMEOUT_S)
+    # A Newton iterate that diverges at a clock edge stops a run now and then
+    # with 'timestep too small' (design notes, section 1.4). Such a run is
+    # made once more with a step limit 20 % shorter, and the retry is printed.
+    _, retries = spicerun.run(ROOT / "benches" / "modulator.sp", header, netlist, folder,
+                              "modulator", TIMEOUT_S, retry_scale=0.8)
     measured = figures(python("benches/bitstream.py", str(folder / "modulator.dat"),
                               folder=folder))
 
@@ -64,6 +67,7 @@ def main():
         print(f"{name} = {measured[name]:.6g}")
     print(model_out.strip())
     print(f"ones_delta = {abs(measured['ones'] - model['model_ones']):.6g}")
+    print(f"spice_retries = {retries}")
 
 
 if __name__ == "__main__":

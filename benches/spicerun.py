@@ -72,29 +72,62 @@ def assemble(deck_text, header_path, netlist_path, root=ROOT):
                       f".include {netlist_path}"] + body) + "\n"
 
 
+def shorter_step(deck_text, scale):
+    """The deck with the step limit of its .tran line scaled by scale."""
+    lines = deck_text.splitlines()
+    found = 0
+    for number, line in enumerate(lines):
+        fields = line.split()
+        if fields and fields[0].lower() == ".tran":
+            if len(fields) != 5:
+                raise SpiceRunError(f"the .tran line has no step limit: {line}")
+            fields[4] = "{(%s)*%g}" % (fields[4].strip("{}"), scale)
+            lines[number] = " ".join(fields)
+            found += 1
+    if found != 1:
+        raise SpiceRunError(f"{found} .tran lines, one expected")
+    return "\n".join(lines) + "\n"
+
+
 def spiceinit():
     models = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck"]
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
     lines += [f"osdi {models / name}" for name in OSDI]
     return "\n".join(lines) + "\n"
 
 
-def run(deck_path, header_path, netlist_path, folder, name, timeout):
-    """Run one deck in folder; the log is name.log. Errors raise."""
+def run(deck_path, header_path, netlist_path, folder, name, timeout, retry_scale=None):
+    """Run one deck in folder; the log is name.log. Errors raise.
+
+    With retry_scale, a run that stops with 'timestep too small' runs once
+    more with its step limit scaled by retry_scale, as name_retry.
+    Returns the log text and the number of retries.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit())
+    text = assemble(Path(deck_path).read_text(), header_path, netlist_path)
+    try:
+        return once(text, folder, name, timeout), 0
+    except SpiceRunError as error:
+        if retry_scale is None or "timestep too small" not in str(error):
+            raise
+    return once(shorter_step(text, retry_scale), folder, f"{name}_retry", timeout), 1
+
+
+def once(text, folder, name, timeout):
     deck = folder / f"{name}.sp"
-    deck.write_text(assemble(Path(deck_path).read_text(), header_path, netlist_path))
+    deck.write_text(text)
     log = folder / f"{name}.log"
     with open(log, "w") as out:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out,
                                 stderr=subprocess.STDOUT, timeout=timeout)
     text = log.read_text(errors="replace")
+    if re.search(r"timestep too small", text, re.I):
+        raise SpiceRunError(f"ngspice stopped with 'timestep too small', see {log}")
     if result.returncode != 0:
         raise SpiceRunError(f"ngspice exited with {result.returncode}, see {log}")
-    for pattern in (r"timestep too small", r"^Error", r"simulation\(s\) aborted",
-                    r"doAnalyses: .*failed"):
+    for pattern in (r"^Error", r"simulation\(s\) aborted", r"doAnalyses: .*failed"):
         if re.search(pattern, text, re.M | re.I):
             raise SpiceRunError(f"ngspice reported a failed run, see {log}")
     return text

@@ -61,3 +61,49 @@ def test_empty_deck_fails(inputs):
     header, netlist, root = inputs
     with pytest.raises(spicerun.SpiceRunError):
         spicerun.assemble("", header, netlist, root)
+
+
+def test_step_limit_scaled():
+    text = spicerun.shorter_step("title\n.tran {tclk/100} {tstop} 0 {tclk/100}\n.end\n", 0.8)
+    assert ".tran {tclk/100} {tstop} 0 {(tclk/100)*0.8}" in text
+
+
+@pytest.mark.parametrize("deck", [
+    "title\n.tran {tclk/100} {tstop}\n.end\n",
+    "title\n.end\n",
+    "title\n.tran 1n 1u 0 1n\n.tran 1n 2u 0 1n\n",
+])
+def test_step_limit_needs_one_tran_line(deck):
+    with pytest.raises(spicerun.SpiceRunError):
+        spicerun.shorter_step(deck, 0.8)
+
+
+def test_retry_after_timestep_too_small(inputs, tmp_path, monkeypatch):
+    header, netlist, root = inputs
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.tran {tclk/100} {tstop} 0 {tclk/100}\n.end\n")
+    calls = []
+
+    def once(text, folder, name, timeout):
+        calls.append((name, text))
+        if len(calls) == 1:
+            raise spicerun.SpiceRunError("ngspice stopped with 'timestep too small'")
+        return "ok"
+
+    monkeypatch.setattr(spicerun, "once", once)
+    text, retries = spicerun.run(deck, header, netlist, tmp_path / "run", "deck", 10, 0.8)
+    assert (text, retries) == ("ok", 1)
+    assert calls[1][0] == "deck_retry" and "*0.8}" in calls[1][1]
+
+
+def test_no_retry_for_other_errors(inputs, tmp_path, monkeypatch):
+    header, netlist, root = inputs
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.tran {tclk/100} {tstop} 0 {tclk/100}\n.end\n")
+
+    def once(text, folder, name, timeout):
+        raise spicerun.SpiceRunError("ngspice exited with 1")
+
+    monkeypatch.setattr(spicerun, "once", once)
+    with pytest.raises(spicerun.SpiceRunError):
+        spicerun.run(deck, header, netlist, tmp_path / "run", "deck", 10, 0.8)
