@@ -41,7 +41,11 @@ sign-off run named in the README (typical corner unless stated).
        op-amp noise is 15 to 18 uV, so the 80 dB stretch row fails.
      - medium
      - The first stage takes 6 uA at 2.048 MS/s (3 uA per input device).
-     - sndr rows from the model: not run yet (the model is not built)
+     - sndr rows from the model (noise an estimate from .noise): sndr met
+       at every corner and both speeds (worst 74.68 dB, fast_hot,
+       2.048 MS/s). The 80 dB stretch row is missed (76.64 dB best), and
+       the first op-amp's sampled white and flicker noise limit it
+       (design notes, section 5.2)
    * - R4
      - Scaling only one bias with SPEED breaks the mirror ratio inside the
        op-amp, and a fixed Rc moves the Miller zero into the right half
@@ -98,9 +102,9 @@ sign-off run named in the README (typical corner unless stated).
      - medium
      - transfer_typical shares its +0.25 points with ones_density and
        supply_slow, whole-circuit runs have their step tied to the clock.
-     - run times and CI wall time in the README: CI wall time met; the
-       6-minute budget of one whole-circuit run missed (design notes,
-       section 2.2)
+     - run times and CI wall time in the README: the 30-minute CI and the
+       6-minute budget of one whole-circuit run both missed (a run takes 28
+       to 30 minutes in CI, design notes, section 2.2), listed
    * - R11
      - The model takes one op-amp gain, and opamp_ac measured the gain only
        at vcmo. An output stage whose gain collapses at the swing ends
@@ -110,7 +114,9 @@ sign-off run named in the README (typical corner unless stated).
      - opamp_ac also prints the lowest gain over the whole output swing,
        judged by the project's own opamp_gain_swing row. The model must
        take the gain as a function of output voltage.
-     - opamp_gain_swing row: met at every corner; model: not built yet
+     - opamp_gain_swing row: met at every corner. The model takes the
+       gain over +-0.8 V differential from its own sweep at each corner
+       (design notes, section 5.1)
    * - R12
      - Phase margin was checked in p2 only. In p1 Cs1 leaves the virtual
        ground, the feedback factor rises from 0.63 to 0.91 and the loop
@@ -127,8 +133,7 @@ sign-off run named in the README (typical corner unless stated).
 The landed schematic was run again from a real power-up, over the
 crossings of the specification's ranges and in CI, and the next steps
 were worked through by arithmetic. The table keeps each finding with its
-failing case, the fix and the run that shows it. R18 and R19 belong to the
-control logic, which is not built yet.
+failing case, the fix and the run that shows it.
 
 .. list-table::
    :header-rows: 1
@@ -174,14 +179,18 @@ control logic, which is not built yet.
        reltol 1e-4, where it was seen once in the start-up bench.
      - modulator and startup rows in CI: converged without a shunt. The
        step and offset decks' shunts move the bias by under 0.01 % (met).
-       The loop decks' 10 Gohm moves the supply by 1.5 % (missed, listed)
+       The loop decks now find their operating point without a shunt,
+       and their Z ties move Z, Y and the supply by at most 0.124 % (met).
+       The modulator bench reruns a deck once with a 20 % shorter step
+       limit when ngspice stops with 'timestep too small' (design notes,
+       section 1.4)
    * - R16
      - int1_loop took the differential margin from a copy of the op-amp
        with loose capacitors, which the layout would never reach.
      - high
      - int1_core has separate op-amp gate ports, joined in int1. The loop
        is cut between the gate and plate ports of int1_core itself.
-     - int1_loop on the extracted core in CI: 62.58 to 66.04 degrees at
+     - int1_loop on the extracted core in CI: 62.32 to 65.85 degrees at
        the three corners and both speeds, met
    * - R17
      - Z's target moves with SPEED, and without a restore the output stage
@@ -189,8 +198,33 @@ control logic, which is not built yet.
      - high
      - The restore acts in every integrator reset. An own deck that
        toggles SPEED shows that a reset of 2 us leaves Z within 4 mV.
-     - own SPEED toggle deck (outside CI): met with a 2 us reset.
-       dsm_ctrl, which must hold that reset: not built yet
+     - startup rows, whose bench changes SPEED once after power-up and
+       runs dsm_ctrl as transistors: met at every corner and both speeds
+       (6.12 to 20.72 mV, 136.6 to 152.3 uA and 30.45 to 37.76 uA). Z is
+       within 2 mV after 4 cycles of the 5-cycle hold at slow_cold
+       (design notes, section 3.6)
+   * - R18
+     - Standard-cell flip-flops are some 30 transistors each, clocked every
+       cycle, and about 11 of them would double the devices of a
+       whole-circuit run, past the 30-minute bench limit.
+     - high
+     - dsm_ctrl keeps 8 flip-flops (294 transistors beside 312 MOS devices
+       of the analog part). One whole-circuit run was timed with the
+       synthesised netlist before it entered every deck.
+     - the timing runs of design notes, section 2.2: 2561 to 2802 s with
+       the logic against 1195 s without it, and the slow_cold run stopped
+       by its 60-minute time-out. The modulator bench runs a stand-in of
+       kit inverters for dsm_ctrl, and only the start-up bench runs the
+       logic as transistors (missed, listed)
+   * - R19
+     - Once the sequencer holds the integrators after RST_N, a window
+       counted from RST_N includes reset cycles, and at +0.25 full scale
+       ten stuck bits give 0.594 against the 0.605 minimum.
+     - medium
+     - The modulator bench and the model count from 8 cycles after the
+       internal reset falls.
+     - tests of benches/bitstream.py, with a case in which RST_N and
+       int_rst differ, and model_agreement: met (ones_delta 0 to 0.005)
    * - R20
      - The worst phase margin was 58.7 degrees before layout, and Y slews
        on a fixed 2 uA pull-up.
@@ -199,8 +233,8 @@ control logic, which is not built yet.
        pull-up stays, because the slow edge costs only a common-mode
        excursion that the CMFB removes, and the differential output still
        settles in 61 to 72 ns.
-     - int1_loop on the extracted core in CI: 62.58 degrees or more at the
+     - int1_loop on the extracted core in CI: 62.32 degrees or more at the
        locked corners (60 degree aim met). At the crossings in int1.toml
-       54.89 degrees at ff, -40 C, 1.32 V, 2.048 MS/s (row missed, listed)
-       and no operating point there at 256 kS/s. Slew at slow_cold and at
+       54.82 degrees at ff, -40 C, 1.32 V, 2.048 MS/s (row missed, listed)
+       and no operating point at the three cold crossings at 256 kS/s. Slew at slow_cold and at
        ss, 85 C, 1.08 V: printed in the design notes

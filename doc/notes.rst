@@ -128,6 +128,13 @@ cause and the fix that was made. All runs are on the schematic.
 - The whole-circuit deck no longer sets a node shunt or raises gmin. The
   1 Gohm shunt pulled Z against RLarge and moved the 256 kS/s supply from
   33.1 to 52.9 uA.
+- In the CI run of commit 55c5e7d the modulator run at slow_cold, +0.25
+  full scale and 2.048 MS/s stopped with 'timestep too small' at 0.739 us,
+  on a rising CLK edge inside the reset, after the bench took the stand-in
+  for dsm_ctrl (section 1.7). The same circuit had passed that point in
+  every earlier CI run. The modulator bench now runs a deck that stops this
+  way once more with its step limit 20 % shorter and prints spice_retries,
+  so a retry is never silent. A second stop fails the run.
 
 - Each short deck was compared with the same deck at 1e13 ohm on every
   node, at typical and 2.048 MS/s. int1_step and int1_offset (100 Gohm)
@@ -215,6 +222,38 @@ cause and the fix that was made. All runs are on the schematic.
   extended a track after the tracks were packed. Links are now planned from
   a dry run of every row before any channel is packed.
 - The first floorplan cost 18 to 22 degrees of phase margin (section 2.4).
+
+1.7 Control logic
+-----------------
+
+dsm_ctrl holds 8 flip-flops. Two form the SPEED synchroniser, five form the
+hold chain and one is the DOUT register. A one walks through the hold
+chain after RST_N rises, and int_rst is the inverse of the last stage, so
+it comes from a flip-flop through one inverter and cannot glitch into a
+release. The first two stages of the chain also synchronise the release of
+RST_N. A SPEED change clears the chain on the edge at which speed_sync
+moves. The synchroniser stages have no reset, so that the bias follows the
+SPEED pin while RST_N is low, and the clock must therefore run for 2
+cycles in reset. Yosys maps the design to 8 dfrbpq_1, 4 and2_1, 2 inv_1
+and one xnor2_1 of the kit (294 transistors). The tie cell of the two
+unreset flip-flops is written as a direct connection to VDD.
+
+- Icarus 13 returns 1 from $isunknown on a concatenation of known bits, so
+  the testbench tests each output against 0 and 1 on its own.
+- The first whole-circuit run with the logic stopped its measurement at
+  207 of 208 cycles, because the window now starts 8 cycles after int_rst
+  falls, 4.5 cycles later than after RST_N. The start-up deck runs long
+  enough for its own window.
+- The reset buffer of dsm now takes int_rst, which is high in reset, so its
+  first inverter drives rstb and its second rst.
+- With the logic as transistors a whole-circuit run took 2.1 to 2.2 times
+  as long (section 2.2), and the modulator run at slow_cold was stopped by
+  the 60-minute time-out. The modulator bench therefore gives dsm a
+  stand-in for dsm_ctrl made of kit inverters (RST_N inverted to int_rst,
+  SPEED and the latch output buffered through), which is how the pins
+  drove the blocks before the logic existed. The start-up bench runs the
+  synthesised netlist at every corner and both speeds, and the logic bench
+  runs the RTL around the model. The case stands in the pending list.
 
 2 Attempts at missed limits
 ===========================
@@ -403,6 +442,19 @@ both speeds, and count the runs that aborted with the collapse of section
        merged, the six CI points (kept)
      - 1360 to 1440 at typical, with seven other runs
      - no abort in the six points
+   * - the same at typical, 2.048 MS/s, +0.25 full scale, with dsm_ctrl
+       as 294 standard-cell transistors (218 cycles)
+     - 2561 and 2696
+     - ones 0.625, 143.9 uA
+   * - the same with dsm_ctrl at 256 kS/s
+     - 2802
+     - ones 0.625, 33.02 uA
+   * - the same with dsm_ctrl at slow_cold, 2.048 MS/s
+     - stopped by the 60-minute time-out at 80 of 106 us
+     - none
+   * - the same without dsm_ctrl, beside the runs above (213 cycles)
+     - 1195
+     - ones 0.625, 143.5 uA
 
 Magic's netlist of int1_core holds 109 MOS instances in place of 45,
 because every finger of the common-centroid groups is its own PCell, and
@@ -412,6 +464,13 @@ perimeters added), drops the shorted dummy capacitors and keeps every
 wiring capacitor, 60 rppd segments and every net. The configuration
 simulates that netlist as the project's own extraction, and signoff's LVS
 matches it against the schematic.
+
+The analog part holds 312 MOS devices (with the three two-inverter
+buffers of dsm), 68 rppd segments, 61 cap_cmim and 4 rhigh, and dsm_ctrl
+adds 294 MOS devices. A cycle took 5.6 s without the logic and 11.7 to
+12.4 s with it, 2.1 to 2.2 times as long, close to the ratio of the MOS
+counts (1.94). These runs were made by hand with four to six other
+simulations on the machine.
 
 Three groups of attempts (tolerances, step limit and integration method,
 and a clock generator with fewer stages) left the 6-minute budget missed,
@@ -875,6 +934,52 @@ within 4 mV of its new target at typical and within 3 mV at slow_cold, so
 the reset that follows a SPEED change must last at least 4 cycles at
 2.048 MS/s or 1 cycle at 256 kS/s.
 
+3.6 Hold count after a SPEED change
+-----------------------------------
+
+The start-up bench powers up at the other speed and changes SPEED and the
+clock together 16 cycles after the ramp. The hold count was sized from the
+second op-amp's Z nodes and ibs2 in that run (saved by hand, not by the
+committed deck). At 2.048 MS/s the ibs diode moves by 92.3 mV at typical
+and by 76.7 mV at slow_cold. The table gives Z - ibs in mV at the end of
+each cycle of the hold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - 1 cycle
+     - 2 cycles
+     - 3 cycles
+     - 4 cycles
+   * - typical, to 2.048 MS/s
+     - 6.9
+     - 0.8
+     - 0.1
+     - 0.1
+   * - slow_cold, to 2.048 MS/s
+     - 23.5
+     - 8.0
+     - 3.9
+     - 1.7
+   * - typical, to 256 kS/s
+     - 0.04
+     - 0.01
+     - 0.00
+     - 0.00
+   * - slow_cold, to 256 kS/s
+     - 0.12
+     - 0.04
+     - 0.00
+     - 0.01
+
+After 4 cycles Z is within 2 mV of its target at slow_cold, inside the
+normal cycle-to-cycle movement of Z after the release. The hold is 5
+cycles, one more for margin. The supply current over the first whole
+cycle after the hold is 143.1 uA at typical and 135.4 uA at slow_cold,
+against 144.0 and 136.6 uA over the last 8 cycles of the run, and 32.9
+and 30.3 uA against 33.0 and 30.5 uA after the change to 256 kS/s.
+
 4 Departures from the plan
 ==========================
 
@@ -898,6 +1003,14 @@ the reset that follows a SPEED change must last at least 4 cycles at
 - The whole-circuit benches simulate int1_core from Magic's extraction with
   its parallel fingers merged (section 2.2), not from Magic's netlist as it
   is.
+- The start-up bench powers up at the other speed and changes SPEED and
+  the clock once, 16 cycles after the ramp, so its rows are read after the
+  hold that follows a SPEED change. The error is still read 64 cycles after
+  the ramp.
+- The modulator bench counts its window from 8 cycles after int_rst falls,
+  and runs dsm with a stand-in for dsm_ctrl (section 1.7), so its DOUT is
+  the latch output without the register.
+- DOUT changes after the falling edge of CLK, not after the rising edge.
 - A whole-circuit run takes about 23 minutes in CI, against the 6 minutes
   of the plan (section 2.2), so the configuration doubles signoff's
   time-outs.

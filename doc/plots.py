@@ -59,9 +59,14 @@ def step(dsm_run):
         if not path.is_file():
             raise FileNotFoundError(path)
         rows = np.loadtxt(path)
-        time, output = rows[:, 0], rows[:, 1]
-        axis.plot(time * 1e6, output, label=corner)
-    axis.set_xlabel("time (us)")
+        time, output, phase, reference = rows[:, 0], rows[:, 1], rows[:, 3], rows[:, 5]
+        changed = time[np.nonzero(np.abs(reference - reference[0]) > 0.25)[0][0]]
+        high = phase > 0.5 * phase.max()
+        rises = time[1:][high[1:] & ~high[:-1]]
+        step = rises[rises >= changed][0]
+        keep = (time > step - 50e-9) & (time < step + 300e-9)
+        axis.plot((time[keep] - step) * 1e9, output[keep], label=corner)
+    axis.set_xlabel("time from the rise of p2 after the reference step (ns)")
     axis.set_ylabel("int1 output (V, differential)")
     axis.set_title("int1 step response, 2.048 MS/s, extracted core")
     axis.grid(True, alpha=0.3)
