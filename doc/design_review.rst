@@ -103,8 +103,8 @@ sign-off run named in the README (typical corner unless stated).
      - transfer_typical shares its +0.25 points with ones_density and
        supply_slow, whole-circuit runs have their step tied to the clock.
      - run times and CI wall time in the README: the 30-minute CI and the
-       6-minute budget of one whole-circuit run both missed (a run takes 28
-       to 30 minutes in CI, design notes, section 2.2), listed
+       6-minute budget of one whole-circuit run both missed (a run takes 26
+       to 31 minutes in CI, design notes, section 2.2), listed
    * - R11
      - The model takes one op-amp gain, and opamp_ac measured the gain only
        at vcmo. An output stage whose gain collapses at the swing ends

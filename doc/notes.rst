@@ -1011,7 +1011,7 @@ and 30.3 uA against 33.0 and 30.5 uA after the change to 256 kS/s.
   and runs dsm with a stand-in for dsm_ctrl (section 1.7), so its DOUT is
   the latch output without the register.
 - DOUT changes after the falling edge of CLK, not after the rising edge.
-- A whole-circuit run takes about 23 minutes in CI, against the 6 minutes
+- A whole-circuit run takes 26 to 31 minutes in CI, against the 6 minutes
   of the plan (section 2.2), so the configuration doubles signoff's
   time-outs.
 
