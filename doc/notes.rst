@@ -264,7 +264,7 @@ schematic.
 2.1 Offset
 ----------
 
-The offset row asks for |mean| + 3 sigma of at most 5 mV over 40 mismatch
+The offset row asks for abs(mean) + 3 sigma of at most 5 mV over 40 mismatch
 samples of int1_offset at typical.
 
 .. list-table::
