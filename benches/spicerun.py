@@ -17,7 +17,6 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
 
 class SpiceRunError(Exception):
@@ -90,9 +89,16 @@ def shorter_step(deck_text, scale):
 
 
 def spiceinit():
-    models = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    """Our own .spiceinit: one thread, and the kit's OSDI models from its own file."""
+    kit = PDK_ROOT / "ihp-sg13g2"
+    source = kit / "libs.tech" / "ngspice" / ".spiceinit"
+    if not source.is_file():
+        raise SpiceRunError(f"the kit's {source} is missing")
     lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
-    lines += [f"osdi {models / name}" for name in OSDI]
+    for line in source.read_text().splitlines():
+        if line.strip().startswith("osdi"):
+            lines.append(line.replace("$PDK_ROOT/$PDK", str(kit))
+                         .replace("$PDK_ROOT", str(PDK_ROOT)))
     return "\n".join(lines) + "\n"
 
 

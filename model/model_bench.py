@@ -27,6 +27,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import loop_margin  # noqa: E402
 import sndr as sndr_measure  # noqa: E402
+import spicerun  # noqa: E402
 
 DECKS = ROOT / "model" / "decks"
 MODEL_SOURCES = [ROOT / "model" / "dsm_model.sv", ROOT / "model" / "model_tb.sv"]
@@ -74,20 +75,6 @@ class Corner:
 
 # ---------------------------------------------------------------- ngspice
 
-def spiceinit_lines():
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise BenchError("PDK_ROOT not set")
-    kit = pathlib.Path(pdk_root) / "ihp-sg13g2"
-    source = kit / "libs.tech" / "ngspice" / ".spiceinit"
-    lines = ["set num_threads=1"]
-    for line in source.read_text().splitlines():
-        if line.strip().startswith("osdi"):
-            lines.append(line.replace("$PDK_ROOT/$PDK", str(kit))
-                         .replace("$PDK_ROOT", pdk_root))
-    return lines
-
-
 def run_deck(corner, name, text, sweep_marker=None):
     """Write a deck into its own folder under SIGNOFF_DIR, run it, return the folder and log.
 
@@ -96,7 +83,7 @@ def run_deck(corner, name, text, sweep_marker=None):
     """
     folder = corner.folder / name
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("\n".join(spiceinit_lines()) + "\n")
+    (folder / ".spiceinit").write_text(spicerun.spiceinit())
     (folder / f"{name}.sp").write_text(text)
     result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
                             capture_output=True, text=True)
@@ -121,12 +108,7 @@ def deck_from_template(corner, template):
 
 def deck_from_bench(corner, bench):
     """A loop deck of benches/ with the kit and cells of this corner in place of its own."""
-    lines = (ROOT / "benches" / bench).read_text().splitlines()
-    kept = [line for line in lines
-            if not line.lower().startswith(".include cells/")
-            and not re.match(r"\.param\s+speed\s*=", line, re.IGNORECASE)]
-    text = "\n".join([kept[0], f".include {corner.header}", f".include {corner.netlist}"]
-                     + kept[1:]) + "\n"
+    text = spicerun.assemble((ROOT / "benches" / bench).read_text(), corner.header, corner.netlist)
     return flat_core_nodes(text, corner.netlist)
 
 
