@@ -4,7 +4,7 @@
 
 CORES ?= $(shell nproc)
 
-.PHONY: test gds rules extracted ctrl modulator sndr-levels signoff clean
+.PHONY: test gds rules extracted ctrl modulator sndr-levels plot-tools plots signoff clean
 
 # ---------------------------------------------------------------- tests
 test:
@@ -45,12 +45,28 @@ modulator: extracted ctrl
 
 # ---------------------------------------------------------------- model
 # Model SNDR from -80 to 0 dBFS at both speeds at typical, slow_cold and
-# fast_hot, with the curve and the -6 dBFS spectra drawn into doc/.
-sndr-levels: extracted
+# fast_hot. The table is kept in doc/ for the datasheet curve.
+sndr-levels: extracted plot-tools
 	python3 model/sndr_levels.py --out build/sndr_levels --jobs 2; \
 	status=$$?; \
-	python3 model/plot_levels.py --data build/sndr_levels --doc doc; \
+	cp build/sndr_levels/levels.csv doc/sndr_levels.csv; \
+	python3 model/plot_levels.py --levels doc/sndr_levels.csv --spectra build/sndr_levels --doc doc; \
 	exit $$status
+
+# ---------------------------------------------------------------- plots
+plot-tools:
+	python3 -m pip install --quiet --disable-pip-version-check numpy matplotlib
+
+# Datasheet plots from the outputs of a sign-off run of both configurations
+# (build/signoff/dsm and build/signoff/int1), drawn into PLOTS. CI draws them
+# into build/plots; PLOTS=doc refreshes the committed ones.
+PLOTS  ?= build/plots
+RUN    ?= build/signoff
+
+plots: plot-tools
+	python3 doc/plots.py $(RUN)/int1 $(RUN)/dsm $(PLOTS)
+	python3 model/plot_levels.py --levels doc/sndr_levels.csv --spectra $(RUN)/dsm --doc $(PLOTS)
+	$(PYTHON_EXE) layout/view.py $(PLOTS)/int1_core_layout.png
 
 # ---------------------------------------------------------------- sign-off
 signoff: extracted ctrl

@@ -82,7 +82,9 @@ xwi1n    int1n 0 cparasitic c=15f
 .csparam tfirst = {tfirst}
 .csparam tlast  = {tlast}
 
-.tran 4n {tstop} uic
+* The step limit follows the clock, so that a sample at 256 kS/s costs what
+* one at 2.048 MS/s costs (a fixed 4 ns limit made it eight times the points).
+.tran {tclk/120} {tstop} 0 {tclk/120} uic
 
 .control
 save v(int1p) v(int1n)

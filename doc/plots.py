@@ -2,12 +2,12 @@
 # ============================================================================
 # plots.py  datasheet plots of the op-amp and the first integrator
 # ============================================================================
-"""Usage: plots.py INT1_RUN DSM_RUN
+"""Usage: plots.py INT1_RUN DSM_RUN [OUT]
 
 INT1_RUN and DSM_RUN are the output folders of `signoff run
 signoff/int1.toml` and `signoff run signoff/dsm.toml` (build/signoff/int1
-and build/signoff/dsm in CI). Writes doc/opamp_bode.png and
-doc/int1_step.png.
+and build/signoff/dsm in CI). Writes opamp_bode.png and int1_step.png into
+OUT (default doc/).
 """
 
 import sys
@@ -29,7 +29,7 @@ def table(path):
     return {name: rows[:, column] for column, name in enumerate(names)}
 
 
-def bode(int1_run):
+def bode(int1_run, out):
     figure, (gain_axis, phase_axis) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5))
     for corner in CORNERS:
         for speed, style in ((1, "-"), (0, "--")):
@@ -49,10 +49,10 @@ def bode(int1_run):
     gain_axis.legend(fontsize=6, ncol=2)
     gain_axis.set_title("int1_core op-amp, extracted, open loop with its array")
     figure.tight_layout()
-    figure.savefig(DOC / "opamp_bode.png", dpi=90)
+    figure.savefig(out / "opamp_bode.png", dpi=90)
 
 
-def step(dsm_run):
+def step(dsm_run, out):
     figure, axis = plt.subplots(figsize=(6, 3))
     for corner in CORNERS:
         path = Path(dsm_run) / "spec" / "int1_step" / f"{corner}_speed_1" / "int1_step.txt"
@@ -72,15 +72,17 @@ def step(dsm_run):
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=7)
     figure.tight_layout()
-    figure.savefig(DOC / "int1_step.png", dpi=90)
+    figure.savefig(out / "int1_step.png", dpi=90)
 
 
 def main(argv):
-    if len(argv) != 3:
+    if len(argv) not in (3, 4):
         print(__doc__, file=sys.stderr)
         return 2
-    bode(argv[1])
-    step(argv[2])
+    out = Path(argv[3]) if len(argv) == 4 else DOC
+    out.mkdir(parents=True, exist_ok=True)
+    bode(argv[1], out)
+    step(argv[2], out)
     return 0
 
 

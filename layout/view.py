@@ -11,9 +11,10 @@ import klayout.lay as lay
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 SOURCE = ROOT / "build/gds/int1_core.gds"
-PICTURE = ROOT / "doc/int1_core_layout.png"
+PICTURE = pathlib.Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "doc/int1_core_layout.png"
 LAYER_PROPERTIES = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 
+PICTURE.parent.mkdir(parents=True, exist_ok=True)
 if not SOURCE.is_file():
     sys.exit(f"error: {SOURCE} is missing, run make gds first")
 
@@ -36,4 +37,4 @@ for node in view.each_layer():
 extent = view.cellview(0).cell.dbbox()
 scale = 1280 / max(extent.width(), extent.height())
 view.save_image(str(PICTURE), round(extent.width() * scale) + 10, round(extent.height() * scale) + 10)
-print(f"{PICTURE.relative_to(ROOT)}: {PICTURE.stat().st_size // 1024} kB")
+print(f"{PICTURE}: {PICTURE.stat().st_size // 1024} kB")

@@ -2,7 +2,11 @@
 # ============================================================================
 # plot_levels.py  SNDR-versus-level curve and -6 dBFS spectra
 # ============================================================================
-"""Usage: plot_levels.py [--data build/sndr_levels] [--doc doc]"""
+"""Usage: plot_levels.py [--levels doc/sndr_levels.csv] [--spectra build/sndr_levels] [--doc doc]
+
+The -6 dBFS bitstreams come from a level sweep (bits_typical_1.txt) or from
+the model bench of a sign-off run (spec/model/typical_speed_1/bits.txt).
+"""
 
 import argparse
 import csv
@@ -27,7 +31,8 @@ STYLES = {"typical": "-o", "slow_cold": "--s", "fast_hot": ":^"}
 def read_levels(path):
     curves = {}
     with open(path, newline="") as handle:
-        for row in csv.DictReader(handle):
+        lines = [line for line in handle if not line.startswith("#")]
+        for row in csv.DictReader(lines):
             if not row["sndr_db"]:
                 continue
             key = (row["corner"], int(row["speed"]))
@@ -57,11 +62,19 @@ def plot_levels(curves, path):
     plt.close(figure)
 
 
+def bits_file(data, speed):
+    found = [data / f"bits_typical_{speed}.txt"]
+    found += sorted(data.glob(f"spec/model/typical_speed_{speed}*/bits.txt"))
+    found = [path for path in found if path.is_file()]
+    if not found:
+        raise SystemExit(f"error: no -6 dBFS bitstream at typical, speed {speed}, under {data}")
+    return found[0]
+
+
 def plot_spectra(data, path):
     figure, axes = plt.subplots(1, 2, figsize=(8, 3.2), sharey=True)
     for axis, speed in zip(axes, (1, 0)):
-        bits_file = data / f"bits_typical_{speed}.txt"
-        bits = sndr.load_bits(bits_file)
+        bits = sndr.load_bits(bits_file(data, speed))
         levels = sndr.bits_to_levels(bits)
         power = sndr.spectrum(levels)
         window = sndr.blackman_harris(len(levels))
@@ -84,13 +97,14 @@ def plot_spectra(data, path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("--data", default="build/sndr_levels")
+    parser.add_argument("--levels", default="doc/sndr_levels.csv")
+    parser.add_argument("--spectra", default="build/sndr_levels")
     parser.add_argument("--doc", default="doc")
     options = parser.parse_args(argv)
-    data = ROOT / options.data
     doc = ROOT / options.doc
-    plot_levels(read_levels(data / "levels.csv"), doc / "model_sndr_levels.png")
-    plot_spectra(data, doc / "model_spectrum.png")
+    doc.mkdir(parents=True, exist_ok=True)
+    plot_levels(read_levels(ROOT / options.levels), doc / "model_sndr_levels.png")
+    plot_spectra(ROOT / options.spectra, doc / "model_spectrum.png")
     return 0
 
 

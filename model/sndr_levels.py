@@ -80,6 +80,7 @@ def main(argv=None):
             rows.extend(result)
 
     with open(out / "levels.csv", "w", newline="") as handle:
+        handle.write("# written by model/sndr_levels.py (make sndr-levels), model SNDR, noise estimated\n")
         writer = csv.writer(handle)
         writer.writerow(["corner", "speed", "level_dbfs", "sndr_db", "error"])
         writer.writerows(rows)
