@@ -38,7 +38,9 @@ def assemble(deck_text, header_path, netlist_path, root=ROOT):
 
     Includes of cells that the netlist holds are dropped, the others get
     absolute paths, and .param lines that the header sets are dropped so
-    that the row's value is the one simulated.
+    that the row's value is the one simulated. $ROOT stands for the
+    project's root, as in a deck that signoff runs, and an included file
+    that names it is written into the deck with the path filled in.
     """
     header_path = Path(header_path)
     netlist_path = Path(netlist_path)
@@ -59,16 +61,24 @@ def assemble(deck_text, header_path, netlist_path, root=ROOT):
                 path = root / path
             if not path.is_file():
                 raise SpiceRunError(f"deck includes a missing file {path}")
-            body.append(f".include {path}")
+            text = path.read_text()
+            if "$ROOT" in text:
+                body.extend(rooted(text, root).splitlines())
+            else:
+                body.append(f".include {path}")
             continue
         param = re.match(r"^\s*\.param\s+(\w+)\s*=", line, re.I)
         if param and param.group(1).lower() in fixed:
             continue
-        body.append(line)
+        body.append(rooted(line, root))
 
     return "\n".join([lines[0],
                       f".include {header_path}",
                       f".include {netlist_path}"] + body) + "\n"
+
+
+def rooted(text, root):
+    return text.replace("$ROOT", str(Path(root).resolve()))
 
 
 def shorter_step(deck_text, scale):
@@ -89,12 +99,17 @@ def shorter_step(deck_text, scale):
 
 
 def spiceinit():
-    """Our own .spiceinit: one thread, and the kit's OSDI models from its own file."""
+    """Our own .spiceinit: one thread, and the kit's OSDI models from its own file.
+
+    Any XSPICE device (the bridges and d_cosim of dsm_ctrl) makes ngspice
+    cut trtol from 7 to 1 for the whole circuit and multiply the analog time
+    points. xtrtol keeps the default.
+    """
     kit = PDK_ROOT / "ihp-sg13g2"
     source = kit / "libs.tech" / "ngspice" / ".spiceinit"
     if not source.is_file():
         raise SpiceRunError(f"the kit's {source} is missing")
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set xtrtol=7"]
     for line in source.read_text().splitlines():
         if line.strip().startswith("osdi"):
             lines.append(line.replace("$PDK_ROOT/$PDK", str(kit))
@@ -136,4 +151,6 @@ def once(text, folder, name, timeout):
     for pattern in (r"^Error", r"simulation\(s\) aborted", r"doAnalyses: .*failed"):
         if re.search(pattern, text, re.M | re.I):
             raise SpiceRunError(f"ngspice reported a failed run, see {log}")
+    if re.search(r"Reducing trtol", text):
+        raise SpiceRunError(f"ngspice cut trtol for XSPICE devices, see {log}")
     return text

@@ -2,6 +2,7 @@
 # test_spicerun.py  deck assembly of the command benches
 # ============================================================================
 
+import subprocess
 import sys
 from pathlib import Path
 
@@ -49,6 +50,20 @@ def test_title_first_and_netlist_cells_dropped(inputs):
     assert lines[2] == f".include {netlist}"
     assert f".include {root / 'cells' / 'dsm.spice'}" in lines
     assert not any("ota.spice" in line for line in lines)
+
+
+def test_root_filled_in_deck_and_included_file(inputs):
+    header, netlist, root = inputs
+    (root / "cells" / "logic.spice").write_text(
+        '.subckt logic a\n.model m d_cosim(sim_args=["$ROOT/build/logic.vvp"])\n.ends\n')
+    deck = DECK.replace(".include cells/ota.spice",
+                        ".include cells/logic.spice\n* image $ROOT/build/logic.vvp")
+    lines = spicerun.assemble(deck, header, netlist, root).splitlines()
+    image = f"{root.resolve()}/build/logic.vvp"
+    assert f'.model m d_cosim(sim_args=["{image}"])' in lines
+    assert f"* image {image}" in lines
+    assert not any("logic.spice" in line or "$ROOT" in line for line in lines)
+    assert f".include {root / 'cells' / 'dsm.spice'}" in lines
 
 
 def test_missing_include_fails(inputs):
@@ -107,3 +122,32 @@ def test_no_retry_for_other_errors(inputs, tmp_path, monkeypatch):
     monkeypatch.setattr(spicerun, "once", once)
     with pytest.raises(spicerun.SpiceRunError):
         spicerun.run(deck, header, netlist, tmp_path / "run", "deck", 10, 0.8)
+
+
+# ---------------------------------------------------------------- XSPICE time points
+
+def test_spiceinit_keeps_trtol(tmp_path, monkeypatch):
+    kit = tmp_path / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    kit.mkdir(parents=True)
+    (kit / ".spiceinit").write_text("osdi '$PDK_ROOT/$PDK/libs.tech/ngspice/osdi/psp103.osdi'\n")
+    monkeypatch.setattr(spicerun, "PDK_ROOT", tmp_path)
+    lines = spicerun.spiceinit().splitlines()
+    assert "set xtrtol=7" in lines and "set num_threads=1" in lines
+    assert f"osdi '{tmp_path}/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi'" in lines
+
+
+@pytest.mark.parametrize("message, fails", [
+    ("Override trtol to 7 for xspice 'A' devices", False),
+    ("Reducing trtol to 1 for xspice 'A' devices", True),
+])
+def test_run_with_trtol_cut_fails(tmp_path, monkeypatch, message, fails):
+    def ngspice(command, cwd, stdout, stderr, timeout):
+        stdout.write(f"{message}\nNo. of Data Rows : 10\n")
+        return subprocess.CompletedProcess(command, 0)
+
+    monkeypatch.setattr(spicerun.subprocess, "run", ngspice)
+    if fails:
+        with pytest.raises(spicerun.SpiceRunError, match="trtol"):
+            spicerun.once("title\n.end\n", tmp_path, "deck", 10)
+    else:
+        assert message in spicerun.once("title\n.end\n", tmp_path, "deck", 10)
