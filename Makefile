@@ -27,8 +27,9 @@ extracted: gds
 	$(PYTHON_EXE) layout/merge_fingers.py build/extracted/int1_core.spice build/extracted/int1_core_merged.spice
 
 # ---------------------------------------------------------------- logic
-# dsm_ctrl in the kit's standard cells, and a copy of the cells' transistor
-# netlists, which the whole-circuit decks include
+# dsm_ctrl in the kit's standard cells: a SPICE netlist with a copy of the
+# cells' transistor netlists, and an Icarus image of the gate netlist for
+# d_cosim, which the whole-circuit decks include
 STDCELL_SPICE = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 ctrl:

@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 # ============================================================================
-# ctrl_netlist.py  synthesise dsm_ctrl and write its SPICE netlist
+# ctrl_netlist.py  synthesise dsm_ctrl to SPICE and an Icarus image
 # ============================================================================
 """Synthesise rtl/dsm_ctrl.sv to the kit's standard cells with Yosys and
-write the gate netlist as a SPICE subcircuit of kit cell instances.
+write the gate netlist as a SPICE subcircuit of kit cell instances, and as
+Verilog compiled with the kit's cell models into a vvp image for d_cosim.
 
 Usage: ctrl_netlist.py OUTPUT.spice
 """
@@ -18,6 +19,8 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 SOURCE = ROOT / "rtl" / "dsm_ctrl.sv"
 TOP = "dsm_ctrl"
+CELLS_SUBCKT = "dsm_ctrl"
+COSIM_TOP = "dsm_ctrl_cosim"
 PORTS = ("clk", "rst_n", "speed", "bit_in", "int_rst", "speed_sync", "dout")
 SUPPLIES = ("vdd", "vss")
 
@@ -55,7 +58,7 @@ def subcircuit_pins(spice_path):
 
 # ---------------------------------------------------------------- synthesis
 
-def synthesise(liberty, json_path, log_path):
+def synthesise(liberty, json_path, verilog_path, log_path):
     script = "; ".join([
         f"read_verilog -sv {SOURCE}",
         f"hierarchy -top {TOP}",
@@ -67,6 +70,7 @@ def synthesise(liberty, json_path, log_path):
         "opt_clean",
         f"stat -liberty {liberty}",
         f"write_json {json_path}",
+        f"write_verilog -noattr {verilog_path}",
     ])
     with open(log_path, "w") as log:
         result = subprocess.run(["yosys", "-p", script], stdout=log, stderr=subprocess.STDOUT)
@@ -146,10 +150,72 @@ def write_netlist(json_path, pins, output):
         "* library. Cells: " + ", ".join(f"{count} {kind.removeprefix('sg13g2_')}"
                                        for kind, count in sorted(counts.items())) + ".",
         "",
-        f".subckt {TOP} {' '.join(PORTS + SUPPLIES)}",
+        f".subckt {CELLS_SUBCKT} {' '.join(PORTS + SUPPLIES)}",
     ]
-    output.write_text("\n".join(header + lines + [f".ends {TOP}", ""]))
+    output.write_text("\n".join(header + lines + [f".ends {CELLS_SUBCKT}", ""]))
     return counts
+
+
+# ---------------------------------------------------------------- Icarus image
+
+def write_top(json_path, output):
+    """Top module of the image, the ports of dsm_ctrl in their order.
+
+    d_cosim maps its input vector and then its output vector onto the top
+    module's ports in order, so every input must come before every output.
+    """
+    design = json.loads(json_path.read_text())
+    module = design["modules"].get(TOP)
+    if module is None:
+        raise NetlistError(f"no module {TOP} in the synthesis result")
+    ports = module["ports"]
+    if tuple(ports) != PORTS:
+        raise NetlistError(f"ports {tuple(ports)}, expected {PORTS}")
+    directions = [ports[name]["direction"] for name in PORTS]
+    if any(direction not in ("input", "output") for direction in directions):
+        raise NetlistError(f"port directions {directions}, only input and output expected")
+    if "input" in directions[directions.index("output"):]:
+        raise NetlistError("an input of dsm_ctrl follows an output")
+
+    width = max(len(name) for name in PORTS)
+    declarations = ",\n".join(f"    {direction:<6} wire {name}"
+                               for name, direction in zip(PORTS, directions))
+    connections = ",\n".join(f"        .{name:<{width}} ({name})" for name in PORTS)
+    # Without a timescale of its own the image starts with no events at all,
+    # and every output stays 0 inside ngspice.
+    output.write_text("\n".join([
+        "`timescale 1ns/1ps",
+        "// " + "=" * 76,
+        f"// {output.name}  dsm_ctrl gate netlist as the d_cosim top",
+        "// " + "=" * 76,
+        "// Written by rtl/ctrl_netlist.py.",
+        "",
+        f"module {COSIM_TOP} (",
+        declarations,
+        ");",
+        "",
+        f"    {TOP} gates (",
+        connections,
+        "    );",
+        "",
+        "endmodule",
+        "",
+    ]))
+
+
+def compile_image(top, gates, cell_models, image, log_path):
+    """Compile the top module, the gate netlist and the kit's cell models.
+
+    iverilog prints 'sorry: ifnone ...' for the specify blocks of the kit's
+    flip-flops and still builds the image, so only its exit status counts.
+    """
+    image.unlink(missing_ok=True)
+    command = ["iverilog", "-o", str(image), "-s", COSIM_TOP,
+               str(top), str(gates)] + [str(path) for path in cell_models]
+    with open(log_path, "w") as log:
+        result = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT)
+    if result.returncode != 0 or not image.is_file():
+        raise NetlistError(f"iverilog failed, see {log_path}")
 
 
 def main(argv):
@@ -163,12 +229,20 @@ def main(argv):
         liberty = folder / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
         pins = subcircuit_pins(folder / "spice" / "sg13g2_stdcell.spice")
         json_path = output.with_suffix(".json")
-        synthesise(liberty, json_path, output.with_suffix(".yosys.log"))
+        gates = output.with_name(f"{TOP}_gates.v")
+        synthesise(liberty, json_path, gates, output.with_suffix(".yosys.log"))
         counts = write_netlist(json_path, pins, output)
+
+        top = output.with_name(f"{COSIM_TOP}.v")
+        image = output.with_suffix(".vvp")
+        write_top(json_path, top)
+        models = [folder / "verilog" / "sg13g2_stdcell.v", folder / "verilog" / "sg13g2_udp.v"]
+        compile_image(top, gates, models, image, output.with_suffix(".iverilog.log"))
     except (NetlistError, OSError, json.JSONDecodeError) as error:
         print(f"ctrl_netlist.py: {error}", file=sys.stderr)
         return 1
     print(f"{output}: " + ", ".join(f"{count} {kind}" for kind, count in sorted(counts.items())))
+    print(f"{image}: {top.name}, {gates.name} and the kit's cell models")
     return 0
 
 

@@ -5,6 +5,7 @@
 import importlib.util
 import json
 import pathlib
+import re
 
 import pytest
 
@@ -81,3 +82,50 @@ def test_garbled_design_fails(tmp_path):
     path.write_text('{"modules": {"dsm_ctrl": ')
     with pytest.raises(json.JSONDecodeError):
         ctrl_netlist.write_netlist(path, PINS, tmp_path / "dsm_ctrl.spice")
+
+
+# ---------------------------------------------------------------- Icarus image
+
+def test_top_module_ports_in_order(tmp_path):
+    top = tmp_path / "dsm_ctrl_cosim.v"
+    ctrl_netlist.write_top(CASES / "ctrl_netlist_small.json", top)
+    text = top.read_text()
+    assert text.startswith("`timescale 1ns/1ps\n")
+    declared = re.findall(r"^\s+(input|output)\s+wire\s+(\w+)", text, re.M)
+    assert declared == [("input", "clk"), ("input", "rst_n"), ("input", "speed"),
+                        ("input", "bit_in"), ("output", "int_rst"), ("output", "speed_sync"),
+                        ("output", "dout")]
+    assert re.findall(r"\.(\w+)\s+\((\w+)\)", text) == [(name, name)
+                                                       for name in ctrl_netlist.PORTS]
+    assert "dsm_ctrl gates (" in text
+
+
+@pytest.mark.parametrize("port, direction", [("clk", "output"), ("dout", "inout")])
+def test_top_module_needs_inputs_before_outputs(tmp_path, port, direction):
+    design = json.loads((CASES / "ctrl_netlist_small.json").read_text())
+    design["modules"]["dsm_ctrl"]["ports"][port]["direction"] = direction
+    path = tmp_path / "design.json"
+    path.write_text(json.dumps(design))
+    with pytest.raises(ctrl_netlist.NetlistError, match="input|direction"):
+        ctrl_netlist.write_top(path, tmp_path / "dsm_ctrl_cosim.v")
+
+
+def test_image_compiles(tmp_path):
+    top = tmp_path / "dsm_ctrl_cosim.v"
+    image = tmp_path / "dsm_ctrl.vvp"
+    ctrl_netlist.write_top(CASES / "ctrl_netlist_small.json", top)
+    ctrl_netlist.compile_image(top, CASES / "ctrl_gates_small.v", [CASES / "ctrl_cells_small.v"],
+                               image, tmp_path / "iverilog.log")
+    assert image.is_file()
+    assert "dsm_ctrl_cosim" in image.read_text(errors="replace")
+
+
+def test_missing_cell_model_fails_and_leaves_no_image(tmp_path):
+    top = tmp_path / "dsm_ctrl_cosim.v"
+    image = tmp_path / "dsm_ctrl.vvp"
+    image.write_text("an image of an earlier build\n")
+    ctrl_netlist.write_top(CASES / "ctrl_netlist_small.json", top)
+    with pytest.raises(ctrl_netlist.NetlistError, match="iverilog"):
+        ctrl_netlist.compile_image(top, CASES / "ctrl_gates_small.v", [], image,
+                                   tmp_path / "iverilog.log")
+    assert not image.exists()
