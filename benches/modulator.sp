@@ -7,11 +7,13 @@ modulator  whole circuit, ones-density and supply current
 .param dc_fs    = 0.25
 .param cm_shift = 0
 .param tclk     = {speed > 0.5 ? 488.28125n : 3.90625u}
-.param treset   = {4*tclk}
-.param tstop    = {treset + 209*tclk}
+.param treset   = {8*tclk}
+.param tstop    = {treset + 214.5*tclk}
 
-* The bitstream is counted from 8 cycles after the integrator reset falls,
-* for 200 cycles.
+* RST_N is held low for 8 cycles. dsm_ctrl releases the integrators on the
+* 5th rising CLK edge after RST_N rises, and the bitstream is counted from 8
+* cycles after that, for 200 cycles. The count ends on the 214th rising edge
+* after RST_N rises, and the run goes on for one more cycle.
 
 .include cells/dsm.spice
 .include cells/int1.spice
@@ -23,24 +25,13 @@ modulator  whole circuit, ones-density and supply current
 .include cells/clkgen.spice
 .include cells/dacgate.spice
 .include cells/bias.spice
+.include cells/dsm_ctrl_cosim.spice
 
-* ---------------------------------------------------------------- logic stand-in
-* With dsm_ctrl's flip-flops as transistors one run takes 2.2 times as long,
-* past the bench's 30 minutes, so this bench gives dsm a stand-in for it.
-* RST_N drives the integrator reset and SPEED the speed lines through
-* inverters, and DOUT follows the latch without the register, as the pins
-* did before the logic existed. The start-up bench runs the real netlist.
+* ---------------------------------------------------------------- logic
+* dsm_ctrl runs as its gate netlist in Icarus, which costs less time than
+* its flip-flops as the kit's transistors. The start-up bench runs those.
 .subckt dsm_ctrl clk rst_n speed bit_in int_rst speed_sync dout vdd vss
-xrn    int_rst rst_n  vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xrp    int_rst rst_n  vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1
-xsn1   speedb  speed  vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xsp1   speedb  speed  vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1
-xsn2   speed_sync speedb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xsp2   speed_sync speedb vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1
-xdn1   bitb    bit_in vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xdp1   bitb    bit_in vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1
-xdn2   dout    bitb   vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xdp2   dout    bitb   vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1
+xgates  clk rst_n speed bit_in int_rst speed_sync dout vdd vss dsm_ctrl_cosim
 .ends dsm_ctrl
 
 * ---------------------------------------------------------------- supply
