@@ -21,6 +21,7 @@ SOURCE = ROOT / "rtl" / "dsm_ctrl.sv"
 TOP = "dsm_ctrl"
 CELLS_SUBCKT = "dsm_ctrl"
 COSIM_TOP = "dsm_ctrl_cosim"
+INVERTED = ("int_rst",)
 PORTS = ("clk", "rst_n", "speed", "bit_in", "int_rst", "speed_sync", "dout")
 SUPPLIES = ("vdd", "vss")
 
@@ -163,6 +164,10 @@ def write_top(json_path, output):
 
     d_cosim maps its input vector and then its output vector onto the top
     module's ports in order, so every input must come before every output.
+    d_cosim holds every output at 0 until the logic runs, and that includes
+    the analog operating point, so int_rst leaves the image inverted (as
+    int_rst_b) and its subcircuit turns it back, which keeps the integrators
+    in reset there.
     """
     design = json.loads(json_path.read_text())
     module = design["modules"].get(TOP)
@@ -177,10 +182,13 @@ def write_top(json_path, output):
     if "input" in directions[directions.index("output"):]:
         raise NetlistError("an input of dsm_ctrl follows an output")
 
-    width = max(len(name) for name in PORTS)
+    outer = [f"{name}_b" if name in INVERTED else name for name in PORTS]
     declarations = ",\n".join(f"    {direction:<6} wire {name}"
-                               for name, direction in zip(PORTS, directions))
+                               for name, direction in zip(outer, directions))
+    width = max(len(name) for name in PORTS)
     connections = ",\n".join(f"        .{name:<{width}} ({name})" for name in PORTS)
+    inverted = [f"    wire {name};" for name in INVERTED] + [""] + \
+               [f"    assign {name}_b = ~{name};" for name in INVERTED]
     # Without a timescale of its own the image starts with no events at all,
     # and every output stays 0 inside ngspice.
     output.write_text("\n".join([
@@ -193,6 +201,8 @@ def write_top(json_path, output):
         f"module {COSIM_TOP} (",
         declarations,
         ");",
+        "",
+    ] + inverted + [
         "",
         f"    {TOP} gates (",
         connections,

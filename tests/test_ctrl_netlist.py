@@ -93,11 +93,12 @@ def test_top_module_ports_in_order(tmp_path):
     assert text.startswith("`timescale 1ns/1ps\n")
     declared = re.findall(r"^\s+(input|output)\s+wire\s+(\w+)", text, re.M)
     assert declared == [("input", "clk"), ("input", "rst_n"), ("input", "speed"),
-                        ("input", "bit_in"), ("output", "int_rst"), ("output", "speed_sync"),
+                        ("input", "bit_in"), ("output", "int_rst_b"), ("output", "speed_sync"),
                         ("output", "dout")]
     assert re.findall(r"\.(\w+)\s+\((\w+)\)", text) == [(name, name)
                                                        for name in ctrl_netlist.PORTS]
     assert "dsm_ctrl gates (" in text
+    assert re.findall(r"assign\s+(\w+)\s*=\s*(.+);", text) == [("int_rst_b", "~int_rst")]
 
 
 @pytest.mark.parametrize("port, direction", [("clk", "output"), ("dout", "inout")])
