@@ -35,6 +35,20 @@ startup  supply ramp from 0 V, integrator output common mode
 .include cells/bias.spice
 .include build/ctrl/dsm_ctrl.spice
 .include build/ctrl/sg13g2_stdcell.spice
+.include cells/dsm_ctrl_cosim.spice
+
+* ---------------------------------------------------------------- logic
+* dsm_ctrl is the kit's transistors at 2.048 MS/s, and its gate netlist in
+* Icarus at 256 kS/s, where a run costs more time. ngspice's .if keeps every
+* .subckt of both branches, included or not, so the choice is made here on
+* the instance.
+.subckt dsm_ctrl clk rst_n speed bit_in int_rst speed_sync dout vdd vss
+.if (speed < 0.5)
+xgates  clk rst_n speed bit_in int_rst speed_sync dout vdd vss dsm_ctrl_cosim
+.else
+xcells  clk rst_n speed bit_in int_rst speed_sync dout vdd vss dsm_ctrl_cells
+.endif
+.ends dsm_ctrl
 
 * ---------------------------------------------------------------- supply
 vdd      vdd 0 pwl(0 0 {tramp} {vdd})
@@ -73,7 +87,7 @@ rbias    ibias 0 10meg
 xdut     vdd 0 clk speed rst_n inp inn vrefp vrefn ibias dout dsm
 cdout    dout 0 50f
 
-.save v(vdd) v(clk) v(xdut.int_rst) v(xdut.int1p) v(xdut.int1n) v(xdut.int2p) v(xdut.int2n) v(xdut.vcmo) i(vdd)
+.save v(vdd) v(clk) v(xdut.int_rst) v(xdut.int1p) v(xdut.int1n) v(xdut.int2p) v(xdut.int2n) v(xdut.vcmo) v(xdut.d) v(dout) i(vdd)
 * The step limit is the 2.048 MS/s one at both speeds. With tclk/100 at
 * 256 kS/s a run at fast_hot aborted at a clock edge that followed 39 ns
 * steps (design notes, section 1.4).
@@ -83,7 +97,7 @@ cdout    dout 0 50f
 set wr_singlescale
 set wr_vecnames
 run
-wrdata startup.dat v(vdd) v(clk) v(xdut.int_rst) v(xdut.int1p) v(xdut.int1n) v(xdut.int2p) v(xdut.int2n) v(xdut.vcmo) i(vdd)
+wrdata startup.dat v(vdd) v(clk) v(xdut.int_rst) v(xdut.int1p) v(xdut.int1n) v(xdut.int2p) v(xdut.int2n) v(xdut.vcmo) v(xdut.d) v(dout) i(vdd)
 .endc
 
 .end

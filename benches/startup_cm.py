@@ -2,7 +2,8 @@
 # ============================================================================
 # startup_cm.py  integrator common-mode error after power-up
 # ============================================================================
-"""Read startup.dat from the run folder and print cm_error_mv and idd_ua.
+"""Read startup.dat from the run folder and print cm_error_mv, idd_ua and
+dout_errors.
 
 Usage: startup_cm.py [FILE]   (default $SIGNOFF_DIR/startup.dat)
 """
@@ -16,9 +17,10 @@ import wrdata
 
 SETTLE_CYCLES = 64
 SUPPLY_CYCLES = 8
+DOUT_CYCLES = 32
 RAMP_DONE = 0.99
 COLUMNS = ("time", "v(vdd)", "v(clk)", "v(xdut.int_rst)", "v(xdut.int1p)", "v(xdut.int1n)",
-           "v(xdut.int2p)", "v(xdut.int2n)", "v(xdut.vcmo)", "i(vdd)")
+           "v(xdut.int2p)", "v(xdut.int2n)", "v(xdut.vcmo)", "v(xdut.d)", "v(dout)", "i(vdd)")
 INTEGRATORS = {"int1": ("v(xdut.int1p)", "v(xdut.int1n)"),
                "int2": ("v(xdut.int2p)", "v(xdut.int2n)")}
 
@@ -38,6 +40,10 @@ def rising_crossings(time, value, level):
     index = np.nonzero(below[:-1] & ~below[1:])[0]
     fraction = (level - value[index]) / (value[index + 1] - value[index])
     return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def falling_crossings(time, value, level):
+    return rising_crossings(time, -value, -level)
 
 
 # ---------------------------------------------------------------- measurement
@@ -88,13 +94,43 @@ def measure(data):
     return errors, idd
 
 
+def dout_errors(data):
+    """Cycles among the last 32 whole clock cycles in which DOUT differs from
+    the comparator decision that its register takes at the falling CLK edge.
+
+    The latch output d changes just after CLK rises, so each decision is read
+    halfway through the high phase, and DOUT halfway through the low phase
+    that follows, when the register has taken it.
+    """
+    time = data["time"]
+    clk = data["v(clk)"]
+    level = 0.5 * data["v(vdd)"][-1]
+    rises = rising_crossings(time, clk, level)
+    falls = falling_crossings(time, clk, level)
+    if rises.size < DOUT_CYCLES + 1:
+        raise StartupError(f"only {max(rises.size - 1, 0)} clk cycles, {DOUT_CYCLES} needed "
+                           "for DOUT")
+
+    errors = 0
+    for start, stop in zip(rises[-DOUT_CYCLES - 1:-1], rises[-DOUT_CYCLES:]):
+        inside = falls[(falls > start) & (falls < stop)]
+        if inside.size != 1:
+            raise StartupError(f"cycle at {start:.4g} s has {inside.size} falling clk edges")
+        decision = np.interp(0.5 * (start + inside[0]), time, data["v(xdut.d)"]) > level
+        dout = np.interp(0.5 * (inside[0] + stop), time, data["v(dout)"]) > level
+        errors += int(decision != dout)
+    return errors
+
+
 def main(argv):
     if len(argv) > 1:
         path = argv[1]
     else:
         path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "startup.dat")
     try:
-        errors, idd = measure(load(path))
+        data = load(path)
+        errors, idd = measure(data)
+        register = dout_errors(data)
     except (StartupError, wrdata.WrdataError) as error:
         print(f"startup_cm.py: {error}", file=sys.stderr)
         return 1
@@ -102,6 +138,7 @@ def main(argv):
     print(f"int2_cm_error_mv = {errors['int2']:.4g}")
     print(f"cm_error_mv = {max(errors.values()):.4g}")
     print(f"idd_ua = {idd:.4g}")
+    print(f"dout_errors = {register}")
     return 0
 
 

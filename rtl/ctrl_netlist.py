@@ -19,7 +19,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 SOURCE = ROOT / "rtl" / "dsm_ctrl.sv"
 TOP = "dsm_ctrl"
-CELLS_SUBCKT = "dsm_ctrl"
+CELLS_SUBCKT = "dsm_ctrl_cells"
 COSIM_TOP = "dsm_ctrl_cosim"
 INVERTED = ("int_rst",)
 PORTS = ("clk", "rst_n", "speed", "bit_in", "int_rst", "speed_sync", "dout")

@@ -40,7 +40,7 @@ def test_pins_in_kit_order_and_ties_on_supply(tmp_path):
                                                       "vdd", "vss", "sg13g2_dfrbpq_1"]
     assert lines["sg13g2_inv_1int_rst"][1:3] == ["int_rst", "rst_n"]
     assert lines["sg13g2_inv_1dout"][1:3] == ["dout", "vss"]
-    assert ".subckt dsm_ctrl clk rst_n speed bit_in int_rst speed_sync dout vdd vss" \
+    assert ".subckt dsm_ctrl_cells clk rst_n speed bit_in int_rst speed_sync dout vdd vss" \
         in output.read_text()
 
 

@@ -24,7 +24,8 @@ EDGE = 1e-9
 VDD = 1.2
 RAMP = 10e-6
 HEADER = (" time            v(vdd)          v(clk)          v(xdut.int_rst) v(xdut.int1p)"
-          "   v(xdut.int1n)   v(xdut.int2p)   v(xdut.int2n)   v(xdut.vcmo)    i(vdd)\n")
+          "   v(xdut.int1n)   v(xdut.int2p)   v(xdut.int2n)   v(xdut.vcmo)    v(xdut.d)"
+          "       v(dout)         i(vdd)\n")
 
 # supply current in the last 8 cycles (clk high, clk low) and before them
 SUPPLY_HIGH = 100e-6
@@ -34,8 +35,12 @@ SUPPLY_EARLY = 900e-6
 
 # ---------------------------------------------------------------- waveform writer
 
+def decision(cycle):
+    return VDD if cycle % 3 == 0 else 0.0
+
+
 def write_dat(path, cycles=70, int1=(0.012, -0.020), int2=(0.007, 0.004), ramp=True,
-              sign=-1, held=range(0, 24)):
+              sign=-1, held=range(0, 24), flipped=(), rising_register=False):
     """Write an ngspice-style wrdata file.
 
     The clock starts at the end of the supply ramp. Each integrator's output
@@ -44,6 +49,11 @@ def write_dat(path, cycles=70, int1=(0.012, -0.020), int2=(0.007, 0.004), ramp=T
     current differs between clock phases in the last 8 cycles and is far
     higher before them, so a misplaced or short window shows. int_rst is
     high in the cycles listed in held.
+
+    The comparator decides just after each rising edge, one in three cycles
+    high. DOUT takes the decision at the falling edge, or at the rising edge
+    with rising_register, and shows the wrong level after the falling edge
+    of the cycles listed in flipped.
     """
     vcmo = VDD / 2
     rows = []
@@ -58,16 +68,25 @@ def write_dat(path, cycles=70, int1=(0.012, -0.020), int2=(0.007, 0.004), ramp=T
             supply = SUPPLY_EARLY
             if cycle >= cycles - 9:
                 supply = SUPPLY_HIGH if clk else SUPPLY_LOW
+            comparator = decision(cycle) if offset else decision(cycle - 1)
+            if rising_register:
+                dout = decision(cycle - 1) if offset else decision(cycle - 2)
+            elif offset > PERIOD / 2:
+                dout = decision(cycle)
+                if cycle in flipped:
+                    dout = VDD - dout
+            else:
+                dout = decision(cycle - 1)
             rows.append([time, VDD, clk, VDD if cycle in held else 0,
                          vcmo + shift[0][0] + 0.15, vcmo + shift[0][0] - 0.15,
                          vcmo + shift[1][0] - 0.1, vcmo + shift[1][0] + 0.1, vcmo,
-                         sign * supply])
+                         comparator, dout, sign * supply])
     table = np.array(rows)
     ramp_rows = []
     for time in np.linspace(0, RAMP, 11):
         level = VDD * time / RAMP if ramp else VDD
         ramp_rows.append([time, level, 0, level, level / 2, level / 2, level / 2, level / 2,
-                          level / 2, sign * SUPPLY_EARLY])
+                          level / 2, 0, 0, sign * SUPPLY_EARLY])
     table = np.vstack((ramp_rows, table))
     with open(path, "w") as handle:
         handle.write(HEADER)
@@ -130,6 +149,44 @@ def test_worst_phase_both_orders(tmp_path, capsys):
         assert figures["int1_cm_error_mv"] == pytest.approx(worst, abs=0.01)
 
 
+# ---------------------------------------------------------------- DOUT register
+# The last 32 whole cycles of a 70-cycle record are cycles 37 to 68.
+
+def test_dout_register_without_errors(tmp_path, capsys):
+    code, figures, _ = run_main(write_dat(tmp_path / "startup.dat"), capsys)
+    assert code == 0
+    assert figures["dout_errors"] == 0
+
+
+def test_dout_known_count(tmp_path, capsys):
+    path = write_dat(tmp_path / "startup.dat", flipped=(20, 37, 50, 68, 69))
+    code, figures, _ = run_main(path, capsys)
+    assert code == 0
+    assert figures["dout_errors"] == 3
+
+
+def test_dout_window_starts_at_cycle_37(tmp_path, capsys):
+    path = write_dat(tmp_path / "startup.dat", flipped=(36, 60))
+    code, figures, _ = run_main(path, capsys)
+    assert code == 0
+    assert figures["dout_errors"] == 1
+
+
+def test_dout_window_follows_run_length(tmp_path, capsys):
+    path = write_dat(tmp_path / "startup.dat", cycles=75, flipped=(41, 42, 73))
+    code, figures, _ = run_main(path, capsys)
+    assert code == 0
+    assert figures["dout_errors"] == 2
+
+
+def test_register_on_rising_edge_is_counted(tmp_path, capsys):
+    # every change of decision shows: 21 of the 32 cycles
+    path = write_dat(tmp_path / "startup.dat", rising_register=True)
+    code, figures, _ = run_main(path, capsys)
+    assert code == 0
+    assert figures["dout_errors"] == 21
+
+
 def test_environment_folder(tmp_path):
     write_dat(tmp_path / "startup.dat")
     result = subprocess.run([sys.executable, str(SCRIPT)], capture_output=True, text=True,
@@ -145,7 +202,8 @@ def test_missing_file_fails(tmp_path, capsys):
     assert code != 0 and not figures and "no such file" in error
 
 
-@pytest.mark.parametrize("name", ["startup_garbled.dat", "startup_no_vcmo.dat"])
+@pytest.mark.parametrize("name", ["startup_garbled.dat", "startup_no_vcmo.dat",
+                                  "startup_garbled_dout.dat"])
 def test_garbled_file_fails(name, capsys):
     code, figures, error = run_main(CASES / name, capsys)
     assert code != 0 and not figures and error
@@ -154,6 +212,20 @@ def test_garbled_file_fails(name, capsys):
 def test_missing_supply_current_fails(capsys):
     code, figures, error = run_main(CASES / "startup_no_idd.dat", capsys)
     assert code != 0 and not figures and "i(vdd)" in error
+
+
+def test_missing_comparator_fails(capsys):
+    code, figures, error = run_main(CASES / "startup_no_d.dat", capsys)
+    assert code != 0 and not figures and "v(xdut.d)" in error
+
+
+def test_missing_dout_fails(tmp_path, capsys):
+    path = write_dat(tmp_path / "startup.dat")
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(" ".join(line.split()[:10] + line.split()[11:]) for line in lines)
+                    + "\n")
+    code, figures, error = run_main(path, capsys)
+    assert code != 0 and not figures and "v(dout)" in error
 
 
 def test_supply_sourcing_current_fails(tmp_path, capsys):
