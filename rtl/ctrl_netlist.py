@@ -176,10 +176,10 @@ def write_top(json_path, output):
     ports = module["ports"]
     if tuple(ports) != PORTS:
         raise NetlistError(f"ports {tuple(ports)}, expected {PORTS}")
-    directions = [ports[name]["direction"] for name in PORTS]
+    directions = [ports[name].get("direction") for name in PORTS]
     if any(direction not in ("input", "output") for direction in directions):
         raise NetlistError(f"port directions {directions}, only input and output expected")
-    if "input" in directions[directions.index("output"):]:
+    if directions != sorted(directions):
         raise NetlistError("an input of dsm_ctrl follows an output")
 
     outer = [f"{name}_b" if name in INVERTED else name for name in PORTS]

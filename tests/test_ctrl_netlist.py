@@ -101,10 +101,13 @@ def test_top_module_ports_in_order(tmp_path):
     assert re.findall(r"assign\s+(\w+)\s*=\s*(.+);", text) == [("int_rst_b", "~int_rst")]
 
 
-@pytest.mark.parametrize("port, direction", [("clk", "output"), ("dout", "inout")])
+@pytest.mark.parametrize("port, direction", [("clk", "output"), ("dout", "inout"),
+                                             ("speed_sync", "input"), ("speed", None)])
 def test_top_module_needs_inputs_before_outputs(tmp_path, port, direction):
     design = json.loads((CASES / "ctrl_netlist_small.json").read_text())
     design["modules"]["dsm_ctrl"]["ports"][port]["direction"] = direction
+    if direction is None:
+        del design["modules"]["dsm_ctrl"]["ports"][port]["direction"]
     path = tmp_path / "design.json"
     path.write_text(json.dumps(design))
     with pytest.raises(ctrl_netlist.NetlistError, match="input|direction"):
