@@ -248,12 +248,36 @@ unreset flip-flops is written as a direct connection to VDD.
   first inverter drives rstb and its second rst.
 - With the logic as transistors a whole-circuit run took 2.1 to 2.2 times
   as long (section 2.2), and the modulator run at slow_cold was stopped by
-  the 60-minute time-out. The modulator bench therefore gives dsm a
-  stand-in for dsm_ctrl made of kit inverters (RST_N inverted to int_rst,
-  SPEED and the latch output buffered through), which is how the pins
-  drove the blocks before the logic existed. The start-up bench runs the
-  synthesised netlist at every corner and both speeds, and the logic bench
-  runs the RTL around the model. The case stands in the pending list.
+  the 60-minute time-out. The modulator bench gave dsm a stand-in of kit
+  inverters for a while. It now runs dsm_ctrl as Yosys's gate netlist with
+  the kit's cell models in Icarus through d_cosim (cells/dsm_ctrl_cosim.spice),
+  behind dsm's own transistor buffers, and the comparator output keeps the
+  1.42 fF of the register's D pin. The start-up bench keeps the kit's
+  transistors at 2.048 MS/s and takes the d_cosim netlist at 256 kS/s.
+- d_cosim holds every output at 0 until the logic runs, and that includes
+  the operating point. With int_rst at 0 the modulator deck found no
+  operating point (dynamic gmin, true gmin and source stepping failed, and
+  ngspice went on from a transient one). The Icarus image now gives int_rst
+  inverted and a controlled source turns it back from VDD, so the
+  integrators sit in reset at the operating point, and dynamic gmin
+  stepping converges in 4.5 s.
+- ngspice's .if keeps the .subckt definitions of both branches, included or
+  not, and the first one wins, so it cannot choose between two files that
+  both define dsm_ctrl. The transistor netlist is written as
+  dsm_ctrl_cells, and the start-up deck chooses the instance inside its own
+  dsm_ctrl.
+- XSPICE parts default to 1 ns each, which would put 3 ns between a CLK
+  edge and an output. The input bridge takes 10 ps, the logic 0.2 ns (the
+  clock-to-Q of dfrbpq_1 in the kit's typical library is 0.16 to 0.22 ns)
+  and the output edges 0.1 ns.
+- In a 52-cycle modulator run (typical, 2.048 MS/s) RST_N rises at
+  3.9068 us, the next five rising CLK edges fall at 4.1509, 4.6392,
+  5.1275, 5.6157 and 6.1040 us, and int_rst falls at 6.1043 us, 0.27 ns
+  after the fifth. Over the 38 cycles after the release DOUT never differs
+  from the decision it registers.
+- ``signoff sim ... --at dc_fs=0.25,speed=1`` sweeps dc_fs over 0.25 and
+  the text "speed=1", and started four runs. Two parameters take two --at
+  options.
 
 2 Attempts at missed limits
 ===========================
@@ -455,6 +479,18 @@ both speeds, and count the runs that aborted with the collapse of section
    * - the same without dsm_ctrl, beside the runs above (213 cycles)
      - 1195
      - ones 0.625, 143.5 uA
+   * - dsm_ctrl through d_cosim, RST_N low for 8 cycles, 222.5 cycles,
+       with the model, typical, 2.048 MS/s, +0.25 full scale
+     - 1813 (ngspice 1608)
+     - ones 0.625, 143.59 uA
+   * - 52 cycles, d_cosim against the inverter stand-in, side by side, two
+       pairs
+     - 369 against 346, 391 against 360
+     - the same time points within 0.6 %, 143.59 against 143.57 uA
+   * - start-up at 256 kS/s, typical, dsm_ctrl through d_cosim against the
+       kit's transistors
+     - 476 against 974
+     - 6.151 against 6.121 mV, 32.98 against 33.02 uA
 
 Magic's netlist of int1_core holds 109 MOS instances in place of 45,
 because every finger of the common-centroid groups is its own PCell, and
