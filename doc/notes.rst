@@ -1044,8 +1044,9 @@ and 30.3 uA against 33.0 and 30.5 uA after the change to 256 kS/s.
   hold that follows a SPEED change. The error is still read 64 cycles after
   the ramp.
 - The modulator bench counts its window from 8 cycles after int_rst falls,
-  and runs dsm with a stand-in for dsm_ctrl (section 1.7), so its DOUT is
-  the latch output without the register.
+  and runs dsm_ctrl as its gate netlist in Icarus through d_cosim, not as
+  the kit's transistors (section 1.7). The start-up bench runs the
+  transistors at 2.048 MS/s and the gate netlist at 256 kS/s.
 - DOUT changes after the falling edge of CLK, not after the rising edge.
 - A whole-circuit run takes 26 to 31 minutes in CI, against the 6 minutes
   of the plan (section 2.2), so the configuration doubles signoff's
