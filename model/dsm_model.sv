@@ -3,7 +3,7 @@
 // ============================================================================
 // Defaults are the typical corner at 2.048 MS/s, from the model bench's own
 // block decks (model/decks) unless a comment says otherwise. The bench
-// overrides every simulated one at its corner.
+// overrides every simulated one at its corner and writes the gain tables.
 
 `timescale 1ns / 1ps
 
@@ -20,15 +20,11 @@ module dsm_model #(
     parameter real    T_NONOVERLAP = 4e-9,       // estimate: p2 lost to the gap and delayed edges
 
     // ---------------------------------------------------------------- op-amp gain
-    // Differential gain in dB against differential output v:
-    // G0 + G1 v + G2 v^2 + G3 v^3 + G4 v^4, fitted to the swing sweep of
-    // opamp1.sp and opamp2.sp and held at its end values beyond SWING.
-    parameter real    G1_0 = 68.52,  parameter real G1_1 = 0.0,  parameter real G1_2 = -1.362,
-    parameter real    G1_3 = 0.0,    parameter real G1_4 = -3.273,
-    parameter real    SWING1       = 0.80,       // end of the int1 sweep (V, differential)
-    parameter real    G2_0 = 68.47,  parameter real G2_1 = 0.0,  parameter real G2_2 = -1.363,
-    parameter real    G2_3 = 0.0,    parameter real G2_4 = -3.272,
-    parameter real    SWING2       = 0.80,       // end of the int2 sweep (V, differential)
+    // Differential gain in dB against differential output, one "v dB" pair a
+    // line, from the swing sweep of opamp1.sp and opamp2.sp. The bench writes
+    // both tables at its corner, and there is no default.
+    parameter         GAIN1_TABLE  = "",
+    parameter         GAIN2_TABLE  = "",
     parameter real    CLIP1        = 1.1,        // estimate: int1 differential output limit
     parameter real    CLIP2        = 1.1,        // estimate: int2 differential output limit
 
@@ -122,16 +118,76 @@ module dsm_model #(
     endfunction
 
     // ---------------------------------------------------------------- op-amp gain
-    function automatic real gain(input real v, input integer stage);
-        real x, db;
-        if (stage == 1) begin
-            x  = (v > SWING1) ? SWING1 : ((v < -SWING1) ? -SWING1 : v);
-            db = G1_0 + x * (G1_1 + x * (G1_2 + x * (G1_3 + x * G1_4)));
-        end else begin
-            x  = (v > SWING2) ? SWING2 : ((v < -SWING2) ? -SWING2 : v);
-            db = G2_0 + x * (G2_1 + x * (G2_2 + x * (G2_3 + x * G2_4)));
+    // Linear in dB between the swept points and held at the end points.
+    localparam integer GAIN_POINTS_MAX = 64;
+    real    gain1_v  [0:GAIN_POINTS_MAX-1];
+    real    gain1_db [0:GAIN_POINTS_MAX-1];
+    real    gain2_v  [0:GAIN_POINTS_MAX-1];
+    real    gain2_db [0:GAIN_POINTS_MAX-1];
+    integer gain1_points = 0;
+    integer gain2_points = 0;
+
+    task automatic read_gain(input string path, input integer stage);
+        integer handle, points;
+        real v, db, v_last;
+        points = 0;
+        if (path == "") begin
+            $display("error: no gain table for int%0d", stage);
+            $finish(1);
         end
-        return 10.0 ** (db / 20.0);
+        handle = $fopen(path, "r");
+        if (handle == 0) begin
+            $display("error: cannot open %s", path);
+            $finish(1);
+        end
+        while (points < GAIN_POINTS_MAX && $fscanf(handle, "%f %f\n", v, db) == 2) begin
+            if (points > 0 && v <= v_last) begin
+                $display("error: %s is not in rising order", path);
+                $finish(1);
+            end
+            if (stage == 1) begin
+                gain1_v[points] = v;  gain1_db[points] = db;
+            end else begin
+                gain2_v[points] = v;  gain2_db[points] = db;
+            end
+            v_last = v;
+            points++;
+        end
+        $fclose(handle);
+        if (points < 2) begin
+            $display("error: %s holds %0d gain points", path, points);
+            $finish(1);
+        end
+        if (stage == 1)
+            gain1_points = points;
+        else
+            gain2_points = points;
+    endtask
+
+    initial begin
+        read_gain(GAIN1_TABLE, 1);
+        read_gain(GAIN2_TABLE, 2);
+    end
+
+    function automatic real table_db(input real v, input integer stage);
+        integer last, k;
+        real v0, v1, db0, db1;
+        last = (stage == 1) ? gain1_points - 1 : gain2_points - 1;
+        for (k = 0; k < last; k++) begin
+            v0  = (stage == 1) ? gain1_v[k]      : gain2_v[k];
+            v1  = (stage == 1) ? gain1_v[k + 1]  : gain2_v[k + 1];
+            db0 = (stage == 1) ? gain1_db[k]     : gain2_db[k];
+            db1 = (stage == 1) ? gain1_db[k + 1] : gain2_db[k + 1];
+            if (k == 0 && v <= v0)
+                return db0;
+            if (v <= v1)
+                return db0 + (db1 - db0) * (v - v0) / (v1 - v0);
+        end
+        return (stage == 1) ? gain1_db[last] : gain2_db[last];
+    endfunction
+
+    function automatic real gain(input real v, input integer stage);
+        return 10.0 ** (table_db(v, stage) / 20.0);
     endfunction
 
     // ---------------------------------------------------------------- settling

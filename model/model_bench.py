@@ -39,9 +39,12 @@ RESET_CYCLES = 16
 SKIP_CYCLES = 256             # dropped after the reset before the record
 TONE_BIN = 53
 SEED = 1
-FIT_ORDER = 4
-COMPARATOR_CYCLES = 100       # decisions on each ramp of comparator.sp
-COMPARATOR_SPAN = 1e-3        # its ramp runs from -SPAN to +SPAN (V)
+# Mismatch can put the comparator threshold tens of mV off, so a coarse
+# pair of ramps finds it first and a fine pair, centred there, resolves it.
+COARSE_CYCLES = 40            # decisions on each ramp of the coarse run
+COARSE_SPAN = 60e-3           # its ramps run SPAN either side of zero (V)
+COMPARATOR_CYCLES = 100       # decisions on each ramp of the fine run
+COMPARATOR_SPAN = 2e-3        # SPAN either side of the coarse threshold (V)
 SWEEP_MARKER = "swing_sweep"
 SWING_POINTS = 17
 SWING_POINTS_LOST = 3         # of 17, each failed point is printed as a figure
@@ -156,15 +159,23 @@ def read_table(path):
 
 # ---------------------------------------------------------------- op-amp figures
 
-def fit_gain(points):
-    """Least-squares polynomial of gain (dB) in differential output (V)."""
-    swing = np.array([point[0] for point in points])
-    gain = np.array([point[1] for point in points])
-    coefficients = np.polyfit(swing, gain, FIT_ORDER)[::-1]
-    worst = float(np.max(np.abs(np.polyval(coefficients[::-1], swing) - gain)))
-    if worst > 0.5:
-        raise BenchError(f"gain fit misses a swing point by {worst:.2f} dB")
-    return coefficients, float(np.max(np.abs(swing)))
+def gain_table(points):
+    """Swept points as (output V, gain dB) pairs in rising order of output,
+    which the model interpolates and holds beyond the ends."""
+    table = sorted((float(swing), float(gain)) for swing, gain in points)
+    if len(table) < 2:
+        raise BenchError(f"{len(table)} swing points, at least 2 needed")
+    if any(later[0] - earlier[0] < 1e-4 for earlier, later in zip(table, table[1:])):
+        raise BenchError("two swing points at the same output")
+    if not all(math.isfinite(value) for point in table for value in point):
+        raise BenchError("non-finite swing point")
+    return table
+
+
+def table_gain(table, output):
+    swing = [point[0] for point in table]
+    gain = [point[1] for point in table]
+    return float(np.interp(output, swing, gain))
 
 
 def noise_fit(frequency, density):
@@ -188,15 +199,14 @@ def opamp_figures(corner, stage):
     operating = read_table(folder / "opamp_op.dat")
 
     points, failed = swing_points(log, name)
-    coefficients, swing = fit_gain(points)
+    table = gain_table(points)
 
     noise = read_table(folder / "opamp_noise.dat")
     white, flicker_corner = noise_fit(noise["frequency"], noise["inoise_spectrum"])
     cin = float(read_table(folder / "opamp_cin.dat")["cin"][0])
     return {
-        "gain": coefficients,
-        "swing": swing,
-        "gain_db": float(np.polyval(coefficients[::-1], 0.0)),
+        "gain": table,
+        "gain_db": table_gain(table, 0.0),
         "gain_min_db": min(point[1] for point in points),
         "vos": float(operating["vos"][0]),
         "cm_error": float(operating["cm_error"][0]),
@@ -321,12 +331,28 @@ def comparator_thresholds(time, q, ramp, tclk, cycles, vdd):
     return 0.5 * (rising + falling), rising - falling
 
 
+def ramp_deck(text, cycles, span, centre):
+    """The comparator deck with its ramp's decisions, span and centre set."""
+    for name, value in (("cycles", f"{cycles}"), ("vspan", f"{span:.9g}"),
+                        ("vcentre", f"{centre:.9g}")):
+        text, found = re.subn(rf"^\.param\s+{name}\s*=.*$", f".param {name} = {value}",
+                              text, flags=re.MULTILINE)
+        if found != 1:
+            raise BenchError(f"comparator deck has {found} .param {name} lines")
+    return text
+
+
 def comparator_figures(corner):
-    folder, _ = run_deck(corner, "comparator", deck_from_template(corner, "comparator.sp"))
-    table = read_table(folder / "comparator.dat")
-    offset, hysteresis = comparator_thresholds(
-        table["time"], table["v(q)"], table["v(ramp)"], TCLK_NS[corner.speed] * 1e-9,
-        COMPARATOR_CYCLES, corner.vdd)
+    template = deck_from_template(corner, "comparator.sp")
+    tclk = TCLK_NS[corner.speed] * 1e-9
+    centre = 0.0
+    for name, cycles, span in (("comparator_coarse", COARSE_CYCLES, COARSE_SPAN),
+                               ("comparator", COMPARATOR_CYCLES, COMPARATOR_SPAN)):
+        folder, _ = run_deck(corner, name, ramp_deck(template, cycles, span, centre))
+        table = read_table(folder / "comparator.dat")
+        offset, hysteresis = comparator_thresholds(
+            table["time"], table["v(q)"], table["v(ramp)"], tclk, cycles, corner.vdd)
+        centre = offset
     return {"offset": offset, "hysteresis": hysteresis}
 
 
@@ -392,8 +418,8 @@ def model_parameters(corner, figures, noise):
     parameters = {
         "CP1": cp1,
         "CP2": cp2,
-        "SWING1": opamp1["swing"],
-        "SWING2": opamp2["swing"],
+        "GAIN1_TABLE": opamp1["gain"],
+        "GAIN2_TABLE": opamp2["gain"],
         "FC1": figures["loop1"]["fc"],
         "PM1": figures["loop1"]["pm"],
         "FC2": figures["loop2"]["fc"],
@@ -414,9 +440,6 @@ def model_parameters(corner, figures, noise):
         "NOISE_ON": 1 if noise else 0,
         "SEED": SEED,
     }
-    for stage, opamp in ((1, opamp1), (2, opamp2)):
-        for order, value in enumerate(opamp["gain"]):
-            parameters[f"G{stage}_{order}"] = float(value)
     return parameters
 
 
@@ -456,9 +479,15 @@ def printed_figures(figures):
 # ---------------------------------------------------------------- Icarus
 
 def write_parameters(path, parameters):
+    """A module of defparams; a table goes to a file of its own beside it."""
+    path = pathlib.Path(path)
     lines = ["module corner_parameters;"]
     for name, value in parameters.items():
-        if isinstance(value, int):
+        if isinstance(value, (list, tuple)):
+            table = path.with_name(f"{path.stem}_{name.lower()}.txt")
+            table.write_text("".join(f"{row[0]:.9e} {row[1]:.9e}\n" for row in value))
+            lines.append(f'    defparam model_tb.dut.{name} = "{table}";')
+        elif isinstance(value, int):
             lines.append(f"    defparam model_tb.dut.{name} = {value};")
         else:
             lines.append(f"    defparam model_tb.dut.{name} = {value:.9e};")
@@ -517,7 +546,7 @@ def print_figures(figures):
     for name, value in printed_figures(figures):
         print(f"{name} = {value:.4g}")
     print(f"# comparator thresholds are resolved to {2e6 * COMPARATOR_SPAN / COMPARATOR_CYCLES:.0f}"
-          " uV, the ramp's step")
+          " uV, the fine ramp's step")
 
 
 def command_sndr(corner, options):

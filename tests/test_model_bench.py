@@ -73,21 +73,30 @@ def test_noise_fit_known_spectrum():
     assert fitted_corner == pytest.approx(corner, rel=0.05)
 
 
-def test_gain_fit_follows_an_uneven_curve():
-    swing = np.linspace(-0.8, 0.8, 17)
+def test_gain_table_follows_the_points_in_order():
+    swing = np.linspace(0.8, -0.8, 17)
     gain = 68.0 + 0.8 * swing - 3.0 * swing ** 2
-    coefficients, limit = model_bench.fit_gain(list(zip(swing, gain)))
-    assert limit == pytest.approx(0.8)
-    assert coefficients[0] == pytest.approx(68.0, abs=1e-6)
-    assert coefficients[1] == pytest.approx(0.8, abs=1e-6)
-    assert coefficients[2] == pytest.approx(-3.0, abs=1e-6)
+    table = model_bench.gain_table(list(zip(swing, gain)))
+    assert [point[0] for point in table] == pytest.approx(sorted(swing))
+    assert model_bench.table_gain(table, 0.0) == pytest.approx(68.0)
+    assert model_bench.table_gain(table, 0.05) == pytest.approx(
+        0.5 * (68.0 + 68.0 + 0.08 - 0.03))
 
 
-def test_gain_fit_rejects_a_step():
+def test_gain_table_keeps_a_step_and_holds_the_ends():
     swing = np.linspace(-0.8, 0.8, 17)
     gain = np.where(swing > 0.5, 40.0, 68.0)
+    table = model_bench.gain_table(list(zip(swing, gain)))
+    assert model_bench.table_gain(table, 0.7) == pytest.approx(40.0)
+    assert model_bench.table_gain(table, 1.0) == pytest.approx(40.0)
+    assert model_bench.table_gain(table, -1.0) == pytest.approx(68.0)
+
+
+def test_gain_table_needs_distinct_points():
     with pytest.raises(model_bench.BenchError):
-        model_bench.fit_gain(list(zip(swing, gain)))
+        model_bench.gain_table([(0.0, 68.0)])
+    with pytest.raises(model_bench.BenchError):
+        model_bench.gain_table([(0.0, 68.0), (0.0, 67.0), (0.4, 66.0)])
 
 
 # ---------------------------------------------------------------- netlist
