@@ -6,7 +6,10 @@
 
 Prints ones, ones_error and idd_ua of the transistors, model_ones of the
 real-number model (block figures simulated here, at the same corner, input,
-speed and counted window) and ones_delta, their difference.
+speed and counted window) and ones_delta, their difference. The model then
+runs without noise from the transistors' integrator states at their first
+p2 end after the release, and state_cycles, int1_state_rms and
+int2_state_rms compare the two cycle by cycle.
 """
 
 import os
@@ -17,6 +20,8 @@ from pathlib import Path
 
 import bitstream
 import spicerun
+import state_match
+import wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 TIMEOUT_S = 3600
@@ -55,18 +60,32 @@ def main():
                               "modulator", TIMEOUT_S, retry_scale=0.8)
     measured = figures(python("benches/bitstream.py", str(folder / "modulator.dat"),
                               folder=folder))
+    transistor = state_match.transistor_record(state_match.load(folder / "modulator.dat"))
+    state_cycles = len(transistor["bits"]) - 1
 
     # ------------------------------------------------------------ model
+    states_file = folder / "model" / "model_states.txt"
     model_out = python("model/model_bench.py", "ones", "--dc-fs", dc_fs,
                        "--skip", str(bitstream.SKIP_CYCLES),
                        "--count", str(bitstream.COUNT_CYCLES),
+                       "--start", f"{transistor['v1'][0]:.9e}", f"{transistor['v2'][0]:.9e}",
+                       str(int(transistor["bits"][0])),
+                       "--states", str(states_file), "--state-cycles", str(state_cycles),
                        folder=folder / "model")
     model = figures(model_out)
+    agreement = state_match.compare(transistor,
+                                    state_match.load_model(states_file, state_cycles))
 
     for name in ("ones", "ones_error", "idd_ua"):
         print(f"{name} = {measured[name]:.6g}")
     print(model_out.strip())
     print(f"ones_delta = {abs(measured['ones'] - model['model_ones']):.6g}")
+    print(f"# model without noise from the transistors' states at cycle 0, "
+          f"{state_cycles} cycles compared")
+    print(f"start_int1_v = {transistor['v1'][0]:.6g}")
+    print(f"start_int2_v = {transistor['v2'][0]:.6g}")
+    for name, value in agreement.items():
+        print(f"{name} = {value:.6g}")
     print(f"spice_retries = {retries}")
 
 
@@ -74,6 +93,7 @@ if __name__ == "__main__":
     try:
         main()
     except (KeyError, ValueError, RuntimeError, spicerun.SpiceRunError,
+            state_match.StateError, bitstream.BitstreamError, wrdata.WrdataError,
             subprocess.TimeoutExpired) as error:
         print(f"modulator_bench.py: {error}", file=sys.stderr)
         sys.exit(1)

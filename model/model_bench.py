@@ -5,6 +5,7 @@
 """Usage:
     model_bench.py sndr [--amplitude V] [--no-noise] [--keep-bits FILE]
     model_bench.py ones --dc-fs X --skip N --count M
+                        [--start V1 V2 BIT --states FILE --state-cycles K]
 
 Runs at the corner in SIGNOFF_* (signoff sets them) and prints name = value
 lines for every block figure the model takes.
@@ -579,6 +580,16 @@ def command_ones(corner, options):
     ones = float(np.mean(bits[options.skip:]))
     print("# ones-density of the model, with its noise an estimate")
     print(f"model_ones = {ones:.4f}")
+
+    # noiseless run from the transistors' states at their first p2 end
+    if options.states:
+        quiet = dict(parameters, NOISE_ON=0)
+        v1, v2, bit = options.start
+        run_model(corner.folder, quiet, corner.speed,
+                  ["+mode=dc", f"+dc={options.dc_fs * FULL_SCALE}",
+                   f"+cycles={options.state_cycles}", f"+states={options.states}",
+                   f"+v1_start={v1:.9e}", f"+v2_start={v2:.9e}", f"+d_start={int(bit)}"],
+                  "states")
     return 0
 
 
@@ -594,6 +605,10 @@ def main(argv=None):
     dc.add_argument("--dc-fs", type=float, required=True)
     dc.add_argument("--skip", type=int, required=True)
     dc.add_argument("--count", type=int, required=True)
+    dc.add_argument("--start", type=float, nargs=3, metavar=("V1", "V2", "BIT"),
+                    help="integrator states (V, differential) and decision to start from")
+    dc.add_argument("--states", help="file for the states of the run from --start")
+    dc.add_argument("--state-cycles", type=int, default=0)
     options = parser.parse_args(argv)
 
     try:
@@ -602,6 +617,9 @@ def main(argv=None):
             return command_sndr(corner, options)
         if options.count <= 0 or options.skip < 0:
             raise BenchError("--count must be positive and --skip not negative")
+        if options.states and (options.start is None or options.state_cycles <= 0
+                               or options.start[2] not in (0.0, 1.0)):
+            raise BenchError("--states needs --start V1 V2 BIT (0 or 1) and --state-cycles")
         return command_ones(corner, options)
     except (BenchError, OSError) as problem:
         print(f"error: {problem}", file=sys.stderr)

@@ -4,6 +4,9 @@
 // Plusargs: +tclk_ns=  +mode=sine|dc  +amplitude= or +dc= (V, differential)
 // +tone_bin= and +tone_cycles= (tone frequency in cycles)  +cycles=
 // +reset_cycles=  +out=FILE
+// +states=FILE with +v1_start= +v2_start= +d_start= starts the loop from
+// these states at the end of the reset and writes v1, v2 and the bit of
+// every later cycle.
 
 `timescale 1ns / 1ps
 
@@ -19,6 +22,11 @@ module model_tb;
     integer sine_mode    = 1;
     string  mode         = "sine";
     string  out_file     = "bits.txt";
+    string  states_file  = "";
+    real    v1_start     = 0.0;
+    real    v2_start     = 0.0;
+    integer d_start      = 0;
+    integer states       = 0;
 
     localparam real PI = 3.14159265358979;
 
@@ -46,6 +54,9 @@ module model_tb;
         void'($value$plusargs("cycles=%d", cycles));
         void'($value$plusargs("reset_cycles=%d", reset_cycles));
         void'($value$plusargs("out=%s", out_file));
+        void'($value$plusargs("v1_start=%f", v1_start));
+        void'($value$plusargs("v2_start=%f", v2_start));
+        void'($value$plusargs("d_start=%d", d_start));
         if ($value$plusargs("mode=%s", mode)) begin
             if (mode == "dc")
                 sine_mode = 0;
@@ -88,14 +99,35 @@ module model_tb;
             $display("error: cannot open %s", out_file);
             $finish(1);
         end
+        if ($value$plusargs("states=%s", states_file)) begin
+            states = $fopen(states_file, "w");
+            if (states == 0) begin
+                $display("error: cannot open %s", states_file);
+                $finish(1);
+            end
+        end
         repeat (reset_cycles) @(posedge clk);
-        #1 int_rst = 1'b0;
+
+        // start state: the integrators and the decision at this p2 end
+        #1;
+        if (states != 0) begin
+            dut.v1      = v1_start;
+            dut.v2      = v2_start;
+            dut.d       = (d_start != 0);
+            dut.bit_out = (d_start != 0);
+        end
+        int_rst = 1'b0;
+
         for (cycle = 0; cycle < cycles; cycle++) begin
             @(posedge clk);
             @(negedge clk);
             $fdisplay(handle, "%0d", bit_out);
+            if (states != 0)
+                $fdisplay(states, "%.9e %.9e %0d", dut.v1, dut.v2, bit_out);
         end
         $fclose(handle);
+        if (states != 0)
+            $fclose(states);
         $display("v1_end = %f", dut.v1);
         $display("v2_end = %f", dut.v2);
         $finish(0);
