@@ -15,6 +15,8 @@ module dsm_model #(
     parameter real    CI1_UNITS    = 12.0,
     parameter real    CS2_UNITS    = 1.0,
     parameter real    CI2_UNITS    = 2.0,
+    parameter real    CS1_WIRE     = 4.50e-15,   // extracted wiring beside Cs1, differential
+    parameter real    CI1_WIRE     = 12.46e-15,  // extracted wiring beside Ci1, differential
     parameter real    CP1          = 201.6e-15,  // opamp1 input, extracted plate wiring, switches
     parameter real    CP2          = 175.2e-15,  // opamp2 input, switches, wire estimate
     parameter real    T_NONOVERLAP = 4e-9,       // estimate: p2 lost to the gap and delayed edges
@@ -73,8 +75,8 @@ module dsm_model #(
     localparam integer FLICKER_SECTIONS = 14;
 
     // ---------------------------------------------------------------- capacitors
-    localparam real CS1 = CS1_UNITS * C_UNIT;
-    localparam real CI1 = CI1_UNITS * C_UNIT;
+    localparam real CS1 = CS1_UNITS * C_UNIT + CS1_WIRE;
+    localparam real CI1 = CI1_UNITS * C_UNIT + CI1_WIRE;
     localparam real CS2 = CS2_UNITS * C_UNIT;
     localparam real CI2 = CI2_UNITS * C_UNIT;
     localparam real KT  = K_BOLTZMANN * (TEMP_C + 273.15);

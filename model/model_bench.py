@@ -381,6 +381,32 @@ def plate_wiring(netlist, plate="vgp", skip=("outp", "topp", "gp")):
     return total
 
 
+def wire_between(netlist, first, second):
+    """Extracted wiring capacitance of int1_core between two nets, in F."""
+    total = 0.0
+    for line in core_body(netlist).splitlines():
+        fields = line.split()
+        if len(fields) < 4 or not fields[0].lower().startswith("c"):
+            continue
+        if {fields[1].lower(), fields[2].lower()} == {first, second}:
+            total += spice_number(fields[3])
+    return total
+
+
+def ratio_wiring(netlist):
+    """Extracted wiring in parallel with Cs1 and Ci1 for a differential
+    charge, each the mean of both sides less the coupling across, in F.
+
+    The wiring beside Ci1 slows the integrator and the wiring beside Cs1
+    speeds it, so the model takes both into the capacitor ratio.
+    """
+    sampling = 0.5 * (wire_between(netlist, "topp", "botp") + wire_between(netlist, "topn", "botn")
+                      - wire_between(netlist, "topp", "botn") - wire_between(netlist, "topn", "botp"))
+    integrating = 0.5 * (wire_between(netlist, "vgp", "outp") + wire_between(netlist, "vgn", "outn")
+                         - wire_between(netlist, "vgp", "outn") - wire_between(netlist, "vgn", "outp"))
+    return sampling, integrating
+
+
 def spice_number(text):
     suffixes = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
     match = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]*)", text)
@@ -403,6 +429,7 @@ def block_figures(corner):
         figures[f"slew{stage}"] = slew_figures(corner, stage)
     figures["comparator"] = comparator_figures(corner)
     figures["cp1_wire"] = plate_wiring(corner.netlist)
+    figures["cs1_wire"], figures["ci1_wire"] = ratio_wiring(corner.netlist)
     return figures
 
 
@@ -419,6 +446,8 @@ def model_parameters(corner, figures, noise):
     parameters = {
         "CP1": cp1,
         "CP2": cp2,
+        "CS1_WIRE": figures["cs1_wire"],
+        "CI1_WIRE": figures["ci1_wire"],
         "GAIN1_TABLE": opamp1["gain"],
         "GAIN2_TABLE": opamp2["gain"],
         "FC1": figures["loop1"]["fc"],
@@ -453,6 +482,8 @@ def printed_figures(figures):
         ("int1_swing_points_failed", opamp1["swing_failed"]),
         ("int1_cin_ff", 1e15 * opamp1["cin"]),
         ("int1_plate_wire_ff", 1e15 * figures["cp1_wire"]),
+        ("int1_cs_wire_ff", 1e15 * figures["cs1_wire"]),
+        ("int1_ci_wire_ff", 1e15 * figures["ci1_wire"]),
         ("int1_crossover_mhz", figures["loop1"]["fc"] / 1e6),
         ("int1_pm_deg", figures["loop1"]["pm"]),
         ("int1_slew_rise_v_per_us", figures["slew1"]["rise"] / 1e6),

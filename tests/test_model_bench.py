@@ -213,3 +213,9 @@ def test_comparator_dither_counts_with_the_threshold():
     q[(time >= stray + 2e-9) & (time < stray + tclk)] = 1.2
     offset, hysteresis = model_bench.comparator_thresholds(time, q, ramp, tclk, 100, 1.2)
     assert hysteresis == pytest.approx(40e-6, abs=25e-6)
+
+
+def test_ratio_wiring_takes_the_coupling_across_off():
+    sampling, integrating = model_bench.ratio_wiring(CASES / "model_ratio_caps.spice")
+    assert sampling == pytest.approx(0.5 * (6.1 + 6.2 - 1.6 - 1.7) * 1e-15)
+    assert integrating == pytest.approx(0.5 * (13.7 + 13.9 - 1.5 - 1.1) * 1e-15)
