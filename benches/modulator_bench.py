@@ -64,11 +64,13 @@ def main():
     state_cycles = len(transistor["bits"]) - 1
 
     # ------------------------------------------------------------ model
+    # The start states go in fixed point, because argparse takes a negative
+    # number with an exponent for an option.
     states_file = folder / "model" / "model_states.txt"
     model_out = python("model/model_bench.py", "ones", "--dc-fs", dc_fs,
                        "--skip", str(bitstream.SKIP_CYCLES),
                        "--count", str(bitstream.COUNT_CYCLES),
-                       "--start", f"{transistor['v1'][0]:.9e}", f"{transistor['v2'][0]:.9e}",
+                       "--start", f"{transistor['v1'][0]:.9f}", f"{transistor['v2'][0]:.9f}",
                        str(int(transistor["bits"][0])),
                        "--states", str(states_file), "--state-cycles", str(state_cycles),
                        folder=folder / "model")

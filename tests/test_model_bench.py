@@ -219,3 +219,13 @@ def test_ratio_wiring_takes_the_coupling_across_off():
     sampling, integrating = model_bench.ratio_wiring(CASES / "model_ratio_caps.spice")
     assert sampling == pytest.approx(0.5 * (6.1 + 6.2 - 1.6 - 1.7) * 1e-15)
     assert integrating == pytest.approx(0.5 * (13.7 + 13.9 - 1.5 - 1.1) * 1e-15)
+
+
+def test_negative_start_states_parse(monkeypatch, capsys):
+    for name in ("CORNER", "VDD", "TEMP", "SPEED", "DIR", "HEADER", "NETLIST"):
+        monkeypatch.delenv(f"SIGNOFF_{name}", raising=False)
+    code = model_bench.main(["ones", "--dc-fs", "0.25", "--skip", "8", "--count", "200",
+                             "--start", "-0.123456789", "-0.000012345", "1",
+                             "--states", "states.txt", "--state-cycles", "40"])
+    assert code == 1
+    assert "SIGNOFF_CORNER" in capsys.readouterr().err
