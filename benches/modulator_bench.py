@@ -77,6 +77,7 @@ def main():
     model = figures(model_out)
     agreement = state_match.compare(transistor,
                                     state_match.load_model(states_file, state_cycles))
+    agreement["int1_cm_move_mv"] = state_match.cm_move(transistor)
 
     for name in ("ones", "ones_error", "idd_ua"):
         print(f"{name} = {measured[name]:.6g}")

@@ -8,7 +8,9 @@ Cycle 0 is the first p2 end after the integrator reset falls, where the
 model starts from the transistors' states and decision. Prints state_cycles,
 the first later cycle whose bits differ, and int1_state_rms and
 int2_state_rms, the rms state difference over the cycles up to it (at most
-the first 32) as a fraction of the reference.
+the first 32) as a fraction of the reference. int1_cm_move_mv is how far
+the first integrator's output common mode moves from cycle 0 to cycle 32,
+which the model does not follow.
 """
 
 import math
@@ -38,7 +40,8 @@ def load(path):
 
 def transistor_record(data):
     """States at every p2 end from the first after the release, and the bit
-    decided at each, as arrays v1, v2 (V, differential) and bits.
+    decided at each, as arrays v1, v2 (V, differential), cm1 (V, int1
+    common mode) and bits.
 
     p2 ends a few gate delays after CLK rises (clkgen's NAND of the inverted
     CLK), so the state is read just before the rising CLK crossing. DOUT is
@@ -80,7 +83,16 @@ def transistor_record(data):
     read = rises[:-1] - READ_BEFORE
     v1 = np.interp(read, time, data["v(xdut.int1p)"] - data["v(xdut.int1n)"])
     v2 = np.interp(read, time, data["v(xdut.int2p)"] - data["v(xdut.int2n)"])
-    return {"v1": v1, "v2": v2, "bits": np.array(bits, dtype=int)}
+    cm1 = np.interp(read, time, 0.5 * (data["v(xdut.int1p)"] + data["v(xdut.int1n)"]))
+    return {"v1": v1, "v2": v2, "cm1": cm1, "bits": np.array(bits, dtype=int)}
+
+
+def cm_move(transistor):
+    """Move of int1's output common mode from cycle 0 to cycle 32, in mV."""
+    cm1 = transistor["cm1"]
+    if len(cm1) <= RMS_CYCLES or not np.all(np.isfinite(cm1[:RMS_CYCLES + 1])):
+        raise StateError("no int1 common mode over the first cycles")
+    return 1000 * (cm1[RMS_CYCLES] - cm1[0])
 
 
 # ---------------------------------------------------------------- model
@@ -148,6 +160,7 @@ def main(argv):
         transistor = transistor_record(load(argv[1]))
         model = load_model(argv[2], len(transistor["bits"]) - 1)
         figures = compare(transistor, model)
+        figures["int1_cm_move_mv"] = cm_move(transistor)
     except (StateError, bitstream.BitstreamError, wrdata.WrdataError) as error:
         print(f"state_match.py: {error}", file=sys.stderr)
         return 1

@@ -114,7 +114,7 @@ def test_model_file_cut_short_or_garbled_fails(name):
 
 # ---------------------------------------------------------------- transistor waveforms
 
-def write_dat(path, cycles=60, states=None):
+def write_dat(path, cycles=60, states=None, cm=None):
     """An ngspice-style wrdata file with CLK rising at (k + 1/2) T.
 
     Each p2 (CLK low) holds the state that the rising edge ending it reads,
@@ -133,12 +133,13 @@ def write_dat(path, cycles=60, states=None):
             a, b = v1[cycle], v2[cycle]
         else:
             a, b = 0.5, -0.4
+        common = 0.6 if cm is None or not 0 <= cycle < len(v1) or not p2 else cm[cycle]
         bit_cycle = (half - RESET_HALVES - 2) // 2
         bit = bits[bit_cycle] if 0 <= bit_cycle < len(bits) else 0
         if not p2:
             bit = 1 - bit
         row = [0.0 if p2 else VDD, VDD if half < RESET_HALVES else 0.0, bit * VDD,
-               -100e-6, 0.6 + a / 2, 0.6 - a / 2, 0.6 + b / 2, 0.6 - b / 2]
+               -100e-6, common + a / 2, common - a / 2, 0.6 + b / 2, 0.6 - b / 2]
         for moment in (start + EDGE, start + PERIOD / 2 - EDGE):
             times.append(moment)
             columns.append(row)
@@ -157,6 +158,16 @@ def test_transistor_states_at_each_p2_end(tmp_path):
     assert np.allclose(found["v1"], v1, atol=1e-9)
     assert np.allclose(found["v2"], v2, atol=1e-9)
     assert np.array_equal(found["bits"], bits)
+
+
+@pytest.mark.parametrize("start", [0.8, 0.4])
+def test_common_mode_move_over_32_cycles(tmp_path, start):
+    cycles = np.arange(61)
+    cm = 0.6 + (start - 0.6) * np.exp(-cycles / 4.0)
+    write_dat(tmp_path / "modulator.dat", cm=cm)
+    found = state_match.transistor_record(state_match.load(tmp_path / "modulator.dat"))
+    assert np.allclose(found["v1"], known_states(60)[0], atol=1e-9)
+    assert state_match.cm_move(found) == pytest.approx(1000 * (cm[32] - cm[0]), abs=1e-6)
 
 
 def test_whole_script_on_equal_records(tmp_path):
