@@ -529,7 +529,7 @@ def write_parameters(path, parameters):
 
 def run_model(folder, parameters, speed, arguments, label):
     """Compile and run model_tb with the corner's parameters, return the bits."""
-    folder = pathlib.Path(folder)
+    folder = pathlib.Path(folder).resolve()
     parameter_file = folder / f"{label}_parameters.sv"
     write_parameters(parameter_file, parameters)
     binary = folder / f"{label}.vvp"
@@ -541,7 +541,9 @@ def run_model(folder, parameters, speed, arguments, label):
         raise BenchError(f"iverilog: {result.stderr.strip()}")
     command = ["vvp", "-n", str(binary), f"+tclk_ns={TCLK_NS[speed]}",
                f"+out={bits_file}", f"+reset_cycles={RESET_CYCLES}"] + arguments
-    result = subprocess.run(command, capture_output=True, text=True)
+    # vvp runs in the folder, so that a model stopped at time zero leaves no
+    # default bits file in the project.
+    result = subprocess.run(command, capture_output=True, text=True, cwd=folder)
     (folder / f"{label}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "error" in result.stdout.lower():
         raise BenchError(f"vvp exited with {result.returncode}: {result.stdout.strip()[-200:]}")
