@@ -5,6 +5,7 @@
 """Usage:
     model_bench.py sndr [--amplitude V] [--no-noise] [--keep-bits FILE]
     model_bench.py ones --dc-fs X --skip N --count M
+                        [--start V1 V2 BIT --states FILE --state-cycles K]
 
 Runs at the corner in SIGNOFF_* (signoff sets them) and prints name = value
 lines for every block figure the model takes.
@@ -39,9 +40,12 @@ RESET_CYCLES = 16
 SKIP_CYCLES = 256             # dropped after the reset before the record
 TONE_BIN = 53
 SEED = 1
-FIT_ORDER = 4
-COMPARATOR_CYCLES = 100       # decisions on each ramp of comparator.sp
-COMPARATOR_SPAN = 1e-3        # its ramp runs from -SPAN to +SPAN (V)
+# Mismatch can put the comparator threshold tens of mV off, so a coarse
+# pair of ramps finds it first and a fine pair, centred there, resolves it.
+COARSE_CYCLES = 40            # decisions on each ramp of the coarse run
+COARSE_SPAN = 60e-3           # its ramps run SPAN either side of zero (V)
+COMPARATOR_CYCLES = 100       # decisions on each ramp of the fine run
+COMPARATOR_SPAN = 2e-3        # SPAN either side of the coarse threshold (V)
 SWEEP_MARKER = "swing_sweep"
 SWING_POINTS = 17
 SWING_POINTS_LOST = 3         # of 17, each failed point is printed as a figure
@@ -156,15 +160,23 @@ def read_table(path):
 
 # ---------------------------------------------------------------- op-amp figures
 
-def fit_gain(points):
-    """Least-squares polynomial of gain (dB) in differential output (V)."""
-    swing = np.array([point[0] for point in points])
-    gain = np.array([point[1] for point in points])
-    coefficients = np.polyfit(swing, gain, FIT_ORDER)[::-1]
-    worst = float(np.max(np.abs(np.polyval(coefficients[::-1], swing) - gain)))
-    if worst > 0.5:
-        raise BenchError(f"gain fit misses a swing point by {worst:.2f} dB")
-    return coefficients, float(np.max(np.abs(swing)))
+def gain_table(points):
+    """Swept points as (output V, gain dB) pairs in rising order of output,
+    which the model interpolates and holds beyond the ends."""
+    table = sorted((float(swing), float(gain)) for swing, gain in points)
+    if len(table) < 2:
+        raise BenchError(f"{len(table)} swing points, at least 2 needed")
+    if any(later[0] - earlier[0] < 1e-4 for earlier, later in zip(table, table[1:])):
+        raise BenchError("two swing points at the same output")
+    if not all(math.isfinite(value) for point in table for value in point):
+        raise BenchError("non-finite swing point")
+    return table
+
+
+def table_gain(table, output):
+    swing = [point[0] for point in table]
+    gain = [point[1] for point in table]
+    return float(np.interp(output, swing, gain))
 
 
 def noise_fit(frequency, density):
@@ -188,15 +200,14 @@ def opamp_figures(corner, stage):
     operating = read_table(folder / "opamp_op.dat")
 
     points, failed = swing_points(log, name)
-    coefficients, swing = fit_gain(points)
+    table = gain_table(points)
 
     noise = read_table(folder / "opamp_noise.dat")
     white, flicker_corner = noise_fit(noise["frequency"], noise["inoise_spectrum"])
     cin = float(read_table(folder / "opamp_cin.dat")["cin"][0])
     return {
-        "gain": coefficients,
-        "swing": swing,
-        "gain_db": float(np.polyval(coefficients[::-1], 0.0)),
+        "gain": table,
+        "gain_db": table_gain(table, 0.0),
         "gain_min_db": min(point[1] for point in points),
         "vos": float(operating["vos"][0]),
         "cm_error": float(operating["cm_error"][0]),
@@ -321,12 +332,28 @@ def comparator_thresholds(time, q, ramp, tclk, cycles, vdd):
     return 0.5 * (rising + falling), rising - falling
 
 
+def ramp_deck(text, cycles, span, centre):
+    """The comparator deck with its ramp's decisions, span and centre set."""
+    for name, value in (("cycles", f"{cycles}"), ("vspan", f"{span:.9g}"),
+                        ("vcentre", f"{centre:.9g}")):
+        text, found = re.subn(rf"^\.param\s+{name}\s*=.*$", f".param {name} = {value}",
+                              text, flags=re.MULTILINE)
+        if found != 1:
+            raise BenchError(f"comparator deck has {found} .param {name} lines")
+    return text
+
+
 def comparator_figures(corner):
-    folder, _ = run_deck(corner, "comparator", deck_from_template(corner, "comparator.sp"))
-    table = read_table(folder / "comparator.dat")
-    offset, hysteresis = comparator_thresholds(
-        table["time"], table["v(q)"], table["v(ramp)"], TCLK_NS[corner.speed] * 1e-9,
-        COMPARATOR_CYCLES, corner.vdd)
+    template = deck_from_template(corner, "comparator.sp")
+    tclk = TCLK_NS[corner.speed] * 1e-9
+    centre = 0.0
+    for name, cycles, span in (("comparator_coarse", COARSE_CYCLES, COARSE_SPAN),
+                               ("comparator", COMPARATOR_CYCLES, COMPARATOR_SPAN)):
+        folder, _ = run_deck(corner, name, ramp_deck(template, cycles, span, centre))
+        table = read_table(folder / "comparator.dat")
+        offset, hysteresis = comparator_thresholds(
+            table["time"], table["v(q)"], table["v(ramp)"], tclk, cycles, corner.vdd)
+        centre = offset
     return {"offset": offset, "hysteresis": hysteresis}
 
 
@@ -354,6 +381,32 @@ def plate_wiring(netlist, plate="vgp", skip=("outp", "topp", "gp")):
     return total
 
 
+def wire_between(netlist, first, second):
+    """Extracted wiring capacitance of int1_core between two nets, in F."""
+    total = 0.0
+    for line in core_body(netlist).splitlines():
+        fields = line.split()
+        if len(fields) < 4 or not fields[0].lower().startswith("c"):
+            continue
+        if {fields[1].lower(), fields[2].lower()} == {first, second}:
+            total += spice_number(fields[3])
+    return total
+
+
+def ratio_wiring(netlist):
+    """Extracted wiring in parallel with Cs1 and Ci1 for a differential
+    charge, each the mean of both sides less the coupling across, in F.
+
+    The wiring beside Ci1 slows the integrator and the wiring beside Cs1
+    speeds it, so the model takes both into the capacitor ratio.
+    """
+    sampling = 0.5 * (wire_between(netlist, "topp", "botp") + wire_between(netlist, "topn", "botn")
+                      - wire_between(netlist, "topp", "botn") - wire_between(netlist, "topn", "botp"))
+    integrating = 0.5 * (wire_between(netlist, "vgp", "outp") + wire_between(netlist, "vgn", "outn")
+                         - wire_between(netlist, "vgp", "outn") - wire_between(netlist, "vgn", "outp"))
+    return sampling, integrating
+
+
 def spice_number(text):
     suffixes = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
     match = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]*)", text)
@@ -376,6 +429,7 @@ def block_figures(corner):
         figures[f"slew{stage}"] = slew_figures(corner, stage)
     figures["comparator"] = comparator_figures(corner)
     figures["cp1_wire"] = plate_wiring(corner.netlist)
+    figures["cs1_wire"], figures["ci1_wire"] = ratio_wiring(corner.netlist)
     return figures
 
 
@@ -392,8 +446,10 @@ def model_parameters(corner, figures, noise):
     parameters = {
         "CP1": cp1,
         "CP2": cp2,
-        "SWING1": opamp1["swing"],
-        "SWING2": opamp2["swing"],
+        "CS1_WIRE": figures["cs1_wire"],
+        "CI1_WIRE": figures["ci1_wire"],
+        "GAIN1_TABLE": opamp1["gain"],
+        "GAIN2_TABLE": opamp2["gain"],
         "FC1": figures["loop1"]["fc"],
         "PM1": figures["loop1"]["pm"],
         "FC2": figures["loop2"]["fc"],
@@ -414,9 +470,6 @@ def model_parameters(corner, figures, noise):
         "NOISE_ON": 1 if noise else 0,
         "SEED": SEED,
     }
-    for stage, opamp in ((1, opamp1), (2, opamp2)):
-        for order, value in enumerate(opamp["gain"]):
-            parameters[f"G{stage}_{order}"] = float(value)
     return parameters
 
 
@@ -429,6 +482,8 @@ def printed_figures(figures):
         ("int1_swing_points_failed", opamp1["swing_failed"]),
         ("int1_cin_ff", 1e15 * opamp1["cin"]),
         ("int1_plate_wire_ff", 1e15 * figures["cp1_wire"]),
+        ("int1_cs_wire_ff", 1e15 * figures["cs1_wire"]),
+        ("int1_ci_wire_ff", 1e15 * figures["ci1_wire"]),
         ("int1_crossover_mhz", figures["loop1"]["fc"] / 1e6),
         ("int1_pm_deg", figures["loop1"]["pm"]),
         ("int1_slew_rise_v_per_us", figures["slew1"]["rise"] / 1e6),
@@ -456,9 +511,15 @@ def printed_figures(figures):
 # ---------------------------------------------------------------- Icarus
 
 def write_parameters(path, parameters):
+    """A module of defparams; a table goes to a file of its own beside it."""
+    path = pathlib.Path(path)
     lines = ["module corner_parameters;"]
     for name, value in parameters.items():
-        if isinstance(value, int):
+        if isinstance(value, (list, tuple)):
+            table = path.with_name(f"{path.stem}_{name.lower()}.txt")
+            table.write_text("".join(f"{row[0]:.9e} {row[1]:.9e}\n" for row in value))
+            lines.append(f'    defparam model_tb.dut.{name} = "{table}";')
+        elif isinstance(value, int):
             lines.append(f"    defparam model_tb.dut.{name} = {value};")
         else:
             lines.append(f"    defparam model_tb.dut.{name} = {value:.9e};")
@@ -468,7 +529,7 @@ def write_parameters(path, parameters):
 
 def run_model(folder, parameters, speed, arguments, label):
     """Compile and run model_tb with the corner's parameters, return the bits."""
-    folder = pathlib.Path(folder)
+    folder = pathlib.Path(folder).resolve()
     parameter_file = folder / f"{label}_parameters.sv"
     write_parameters(parameter_file, parameters)
     binary = folder / f"{label}.vvp"
@@ -480,7 +541,9 @@ def run_model(folder, parameters, speed, arguments, label):
         raise BenchError(f"iverilog: {result.stderr.strip()}")
     command = ["vvp", "-n", str(binary), f"+tclk_ns={TCLK_NS[speed]}",
                f"+out={bits_file}", f"+reset_cycles={RESET_CYCLES}"] + arguments
-    result = subprocess.run(command, capture_output=True, text=True)
+    # vvp runs in the folder, so that a model stopped at time zero leaves no
+    # default bits file in the project.
+    result = subprocess.run(command, capture_output=True, text=True, cwd=folder)
     (folder / f"{label}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "error" in result.stdout.lower():
         raise BenchError(f"vvp exited with {result.returncode}: {result.stdout.strip()[-200:]}")
@@ -517,7 +580,7 @@ def print_figures(figures):
     for name, value in printed_figures(figures):
         print(f"{name} = {value:.4g}")
     print(f"# comparator thresholds are resolved to {2e6 * COMPARATOR_SPAN / COMPARATOR_CYCLES:.0f}"
-          " uV, the ramp's step")
+          " uV, the fine ramp's step")
 
 
 def command_sndr(corner, options):
@@ -550,6 +613,16 @@ def command_ones(corner, options):
     ones = float(np.mean(bits[options.skip:]))
     print("# ones-density of the model, with its noise an estimate")
     print(f"model_ones = {ones:.4f}")
+
+    # noiseless run from the transistors' states at their first p2 end
+    if options.states:
+        quiet = dict(parameters, NOISE_ON=0)
+        v1, v2, bit = options.start
+        run_model(corner.folder, quiet, corner.speed,
+                  ["+mode=dc", f"+dc={options.dc_fs * FULL_SCALE}",
+                   f"+cycles={options.state_cycles}", f"+states={options.states}",
+                   f"+v1_start={v1:.9e}", f"+v2_start={v2:.9e}", f"+d_start={int(bit)}"],
+                  "states")
     return 0
 
 
@@ -565,6 +638,10 @@ def main(argv=None):
     dc.add_argument("--dc-fs", type=float, required=True)
     dc.add_argument("--skip", type=int, required=True)
     dc.add_argument("--count", type=int, required=True)
+    dc.add_argument("--start", type=float, nargs=3, metavar=("V1", "V2", "BIT"),
+                    help="integrator states (V, differential) and decision to start from")
+    dc.add_argument("--states", help="file for the states of the run from --start")
+    dc.add_argument("--state-cycles", type=int, default=0)
     options = parser.parse_args(argv)
 
     try:
@@ -573,6 +650,9 @@ def main(argv=None):
             return command_sndr(corner, options)
         if options.count <= 0 or options.skip < 0:
             raise BenchError("--count must be positive and --skip not negative")
+        if options.states and (options.start is None or options.state_cycles <= 0
+                               or options.start[2] not in (0.0, 1.0)):
+            raise BenchError("--states needs --start V1 V2 BIT (0 or 1) and --state-cycles")
         return command_ones(corner, options)
     except (BenchError, OSError) as problem:
         print(f"error: {problem}", file=sys.stderr)
