@@ -71,14 +71,14 @@ cdout    dout 0 50f
 * the class-AB stores to their levels before the counted window.
 .ic v(xdut.xint1.cmc)=0 v(xdut.xint2.cmc)=0
 
-.save v(clk) v(xdut.int_rst) v(dout) i(vdd) v(xdut.int1p) v(xdut.int1n) v(xdut.int2p) v(xdut.int2n)
+.save v(clk) v(rst_n) v(xdut.int_rst) v(dout) i(vdd) v(xdut.int1p) v(xdut.int1n) v(xdut.int2p) v(xdut.int2n)
 .tran {tclk/100} {tstop} 0 {tclk/100}
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata modulator.dat v(clk) v(xdut.int_rst) v(dout) i(vdd) v(xdut.int1p) v(xdut.int1n) v(xdut.int2p) v(xdut.int2n)
+wrdata modulator.dat v(clk) v(rst_n) v(xdut.int_rst) v(dout) i(vdd) v(xdut.int1p) v(xdut.int1n) v(xdut.int2p) v(xdut.int2n)
 .endc
 
 .end

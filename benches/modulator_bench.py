@@ -60,6 +60,8 @@ def main():
                               "modulator", TIMEOUT_S, retry_scale=0.8)
     measured = figures(python("benches/bitstream.py", str(folder / "modulator.dat"),
                               folder=folder))
+    measured.update(figures(python("benches/release_edge.py", str(folder / "modulator.dat"),
+                                   folder=folder)))
     transistor = state_match.transistor_record(state_match.load(folder / "modulator.dat"))
     state_cycles = len(transistor["bits"]) - 1
 
@@ -79,7 +81,7 @@ def main():
                                     state_match.load_model(states_file, state_cycles))
     agreement["int1_cm_move_mv"] = state_match.cm_move(transistor)
 
-    for name in ("ones", "ones_error", "idd_ua"):
+    for name in ("ones", "ones_error", "idd_ua", "release_edges"):
         print(f"{name} = {measured[name]:.6g}")
     print(model_out.strip())
     print(f"ones_delta = {abs(measured['ones'] - model['model_ones']):.6g}")

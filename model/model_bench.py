@@ -590,8 +590,11 @@ def command_sndr(corner, options):
     print_figures(figures)
     value, tone, states, record = sine_sndr(corner.folder, parameters, corner.speed,
                                             options.amplitude)
+    # The bitstream stays in the run folder for the datasheet's spectrum.
+    bits_text = "".join(f"{int(b)}\n" for b in record)
+    (corner.folder / "bits.txt").write_text(bits_text)
     if options.keep_bits:
-        pathlib.Path(options.keep_bits).write_text("".join(f"{int(b)}\n" for b in record))
+        pathlib.Path(options.keep_bits).write_text(bits_text)
     print(f"int1_peak_v = {states.get('v1_peak', float('nan')):.4g}")
     print(f"int2_peak_v = {states.get('v2_peak', float('nan')):.4g}")
     print(f"tone_bin = {tone}")
