@@ -151,6 +151,11 @@ def once(text, folder, name, timeout):
     for pattern in (r"^Error", r"simulation\(s\) aborted", r"doAnalyses: .*failed"):
         if re.search(pattern, text, re.M | re.I):
             raise SpiceRunError(f"ngspice reported a failed run, see {log}")
+    # A co-simulation whose image cannot be loaded leaves its outputs at 0
+    # and the transient goes on, so its messages fail the run.
+    for pattern in (r"Unable to open input file", r"mismatched XSPICE/co-simulator"):
+        if re.search(pattern, text, re.I):
+            raise SpiceRunError(f"the logic co-simulation did not start, see {log}")
     if re.search(r"Reducing trtol", text):
         raise SpiceRunError(f"ngspice cut trtol for XSPICE devices, see {log}")
     return text

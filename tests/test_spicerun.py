@@ -151,3 +151,18 @@ def test_run_with_trtol_cut_fails(tmp_path, monkeypatch, message, fails):
             spicerun.once("title\n.end\n", tmp_path, "deck", 10)
     else:
         assert message in spicerun.once("title\n.end\n", tmp_path, "deck", 10)
+
+
+@pytest.mark.parametrize("message", [
+    "/work/build/ctrl/dsm_ctrl.vvp: Unable to open input file.",
+    "Instance: a.xdut.xctrl.xgates.alogic   Message: Warning: mismatched XSPICE/co-simulator "
+    "input counts: 4/0.",
+])
+def test_run_without_logic_image_fails(tmp_path, monkeypatch, message):
+    def ngspice(command, cwd, stdout, stderr, timeout):
+        stdout.write(f"{message}\nNo. of Data Rows : 10\n")
+        return subprocess.CompletedProcess(command, 0)
+
+    monkeypatch.setattr(spicerun.subprocess, "run", ngspice)
+    with pytest.raises(spicerun.SpiceRunError, match="co-simulation"):
+        spicerun.once("title\n.end\n", tmp_path, "deck", 10)
