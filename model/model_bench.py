@@ -103,6 +103,7 @@ def run_deck(corner, name, text, sweep_marker=None):
 def deck_from_template(corner, template):
     text = (DECKS / template).read_text()
     text = text.replace("@HEADER@", str(corner.header)).replace("@NETLIST@", str(corner.netlist))
+    text = text.replace("@ROOT@", str(ROOT))
     return flat_core_nodes(text, corner.netlist)
 
 

@@ -3,6 +3,7 @@
 # ============================================================================
 
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -117,6 +118,17 @@ def test_flat_core_nodes_only_for_extracted(tmp_path):
     assert "v(xload.xota.tail)" in extracted
     schematic = model_bench.flat_core_nodes(deck, ROOT / "cells" / "int1_core.spice")
     assert schematic == deck
+
+
+def test_templates_include_only_existing_files(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.2\n")
+    corner = type("Corner", (), {"header": header, "netlist": ROOT / "cells" / "int1_core.spice"})()
+    for template in sorted((ROOT / "model" / "decks").glob("*.sp")):
+        text = model_bench.deck_from_template(corner, template.name)
+        assert "@" not in text, template.name
+        for path in re.findall(r"^\s*\.include\s+(\S+)", text, re.MULTILINE | re.IGNORECASE):
+            assert pathlib.Path(path).is_file(), f"{template.name} includes {path}"
 
 
 # ---------------------------------------------------------------- comparator

@@ -24,6 +24,10 @@ vclk   clks  0     pulse(0 {vdd} {tedge} 1n 1n {tclk/2 - 1n} {tclk})
 rclk   clks  clk   50
 xwclk  clk   0     cparasitic c=20f
 
+* breakpoints 0.5 ns after every clock edge, as in the whole-circuit decks
+.include @ROOT@/benches/clock_guard.spice
+xclockguard 0 clock_guard delay={tedge} period={tclk}
+
 * ---------------------------------------------------------------- input
 * The second integrator's output drives the comparator, so the input comes
 * through 1 kohm a side at mid-rail.
