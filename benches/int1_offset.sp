@@ -49,6 +49,10 @@ rspeed   speed_src speed 50
 rrst     rst_src rst 50
 rrstb    rstb_src rstb 50
 
+* breakpoints 0.5 ns after every clock edge (design notes, section 1.4)
+.include benches/clock_guard.spice
+xclockguard 0 clock_guard delay={tstart} period={tclk}
+
 * ---------------------------------------------------------------- bias current
 ibias    ibias 0 pwl(0 0 {tramp} 5u)
 rbias    ibias 0 10meg

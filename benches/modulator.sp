@@ -58,6 +58,10 @@ rclk     clk_src clk 50
 rspeed   speed_src speed 50
 rrst     rst_src rst_n 50
 
+* breakpoints 0.5 ns after every clock edge (design notes, section 1.4)
+.include benches/clock_guard.spice
+xclockguard 0 clock_guard delay={tclk/2} period={tclk}
+
 * ---------------------------------------------------------------- bias current
 ibias    ibias 0 5u
 rbias    ibias 0 10meg

@@ -78,6 +78,11 @@ rclk     clk_src clk 50
 rspeed   speed_src speed 50
 rrst     rst_src rst_n 50
 
+* breakpoints 0.5 ns after every clock edge (design notes, section 1.4)
+.include benches/clock_guard.spice
+xclockguard1 0 clock_guard delay={tramp + tfirst/2} period={tfirst} pulses=16
+xclockguard2 0 clock_guard delay={ttoggle + tclk/2} period={tclk}
+
 * ---------------------------------------------------------------- bias current
 * The sink ramps too, or it would pull IBIAS below ground at 0 V supply.
 ibias    ibias 0 pwl(0 0 {tramp} 5u)

@@ -238,3 +238,102 @@ failing case, the fix and the run that shows it.
        54.82 degrees at ff, -40 C, 1.32 V, 2.048 MS/s (row missed, listed)
        and no operating point at the three cold crossings at 256 kS/s. Slew at slow_cold and at
        ss, 85 C, 1.08 V: printed in the design notes
+
+3 Findings on the second landing
+================================
+
+The drawn core, the model, the logic and the datasheet were read as
+netlists and scripts, CI was run on a clean clone, and runs outside CI
+checked what the rows do not. The table keeps each finding with its
+failing case, the fix and the run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 7 28 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by, status
+   * - R21
+     - In reset nothing holds Y, so CBAT is charged at a Y that is not the
+       operating one. With mismatch Z was up to 18.5 mV off the ibs diode
+       8 cycles after the release.
+     - medium
+     - not built yet
+     - open
+   * - R22
+     - The offset row ran at 2.048 MS/s only, with 4.77 mV against 5 mV.
+     - medium
+     - The row runs at both speeds. The offset deck's step limit follows
+       the clock (tclk/120), so a sample at 256 kS/s takes as long as one
+       at 2.048 MS/s (53 and 54 s at typical, against 90 s with the fixed
+       4 ns limit). The 4.0 mV aim is not worked on yet.
+     - offset row at both speeds: STATUS_R22
+   * - R23
+     - A step into the swing end was expected to slew on Y's 2 uA pull-up
+       for 165 ns or more at ss, 85 C, 1.08 V.
+     - none
+     - none: refuted by the runs of the review (73.8 and 82.8 ns)
+     - refuted
+   * - R24
+     - The model met the transistors only on the DC ones-density, which any
+       stable loop meets. The planted CMFB fault takes the model's int1
+       crossover from 17.8 to 10.3 MHz and its SNDR to 55.7 dB, while the
+       ones-density cannot tell.
+     - high
+     - The modulator bench reads both integrators' states at the end of
+       every p2 and runs the model without noise from the transistors'
+       states at the first p2 end after the release. The model's Cs1/Ci1
+       ratio now takes the extracted wiring beside both capacitors.
+     - own rows int1_state_agreement and int2_state_agreement: STATUS_R24.
+       The model with the fault's block figures against the transistors
+       without it gives 0.0173 and 0.0515 at typical (design notes,
+       section 5.4)
+   * - R25
+     - The modulator bench ran a stand-in of inverters for dsm_ctrl, so no
+       run that counts the bitstream had the logic in it.
+     - high
+     - dsm_ctrl runs as its gate netlist in Icarus through d_cosim in the
+       modulator bench, behind dsm's own buffers, with xtrtol=7. The
+       start-up bench keeps the kit's transistors at 2.048 MS/s.
+     - own rows reset_release (5 rising CLK edges from RST_N to the
+       release) and startup_dout: STATUS_R25
+   * - R26
+     - The extracted core gives 54.82 degrees at ff, -40 C, 1.32 V and no
+       operating point at three cold crossings at 256 kS/s.
+     - medium
+     - not built yet
+     - open, listed
+   * - R27
+     - A Newton iterate diverges at CLK edges, which keeps every deck at
+       reltol 1e-4 and CI at about an hour.
+     - high
+     - FIX_R27
+     - STATUS_R27
+   * - R28
+     - The plan named chopping as the way to the 80 dB stretch row, but
+       kT/C and the first op-amp's white noise alone give 78 dB at
+       256 kS/s.
+     - plan
+     - The levers are the capacitance and the op-amp's noise excess.
+       Chopping serves offset and flicker noise.
+     - plan correction, no run
+   * - R29
+     - At ss, 85 C, 1.08 V the model's quartic gain fit missed a swing
+       point by 0.94 dB and the bench stopped, and with mismatch the
+       comparator deck's +-1 mV ramps did not reach the offset.
+     - medium
+     - The model interpolates the measured swing sweep, linear in dB and
+       held at its ends. The comparator deck finds the threshold with a
+       +-60 mV ramp pair first, then a +-2 mV pair around it.
+     - the model bench at the crossings and on four mismatch seeds,
+       outside CI (design notes, section 5.5): 74.53 to 76.92 dB where
+       int1_loop finds an operating point
+   * - R30
+     - The plot scripts import matplotlib, which nothing installed.
+     - medium
+     - CI and the plot targets install it, and CI draws every datasheet
+       plot from its own sign-off run into build/plots.
+     - CI log: STATUS_R30
