@@ -136,6 +136,49 @@ cause and the fix that was made. All runs are on the schematic.
   way once more with its step limit 20 % shorter and prints spice_retries,
   so a retry is never silent. A second stop fails the run.
 
+- The stop at a rising CLK edge was traced again on an overload deck (the
+  modulator deck at 1.2 full scale for 64 cycles, slow_cold, 256 kS/s,
+  reltol 1e-4, extracted core), which stopped at 52.73 us. A preloaded
+  library logged every Newton iterate through the OSDI evaluation, and
+  floating-point traps were armed outside the device evaluations. The step
+  that lands on the CLK-edge breakpoint converges in two iterations with a
+  finite solution. Its time point lies a few ULPs before the edge, so
+  ngspice's pulse source places it in the previous period and asks for a
+  breakpoint at the edge again instead of at the end of the ramp. The next
+  step is then 3.906 ns (0.1 times the 39 ns step limit), where every
+  earlier edge took 0.1 ns or less, and it spans the CLK ramp and the
+  clkgen cascade. Newton walks down the chain one stage per two iterations
+  and overshoots at each stage (clkb to -5.1 V, p2 to -9.9 V, db3 to p2d
+  between -4 and -10.5 V), because PSP103 has no voltage limiting, and
+  reaches 3e52 V after about 33 iterations. PSP103 then takes the square
+  root of a negative number, and the next solve spreads NaN over 1366 of
+  1696 unknowns. No linear solve raised a floating-point exception, so no
+  pivot goes non-finite from finite entries, and the reading that the
+  landing step's solve returns NaN does not hold in this deck. ngspice
+  raises every iteration limit below 100 to 100, so itl4 has no effect,
+  and it starts each shorter retry from the last (NaN) iterate.
+- Every deck that runs a clock into clkgen or the comparator now includes
+  benches/clock_guard.spice, a pulse source on a node that no device sees,
+  whose edges follow each clock edge by 0.5 ns. The step after an edge is
+  then bounded whether or not the clock source's breakpoint is lost, and no
+  bias point moves. The overload deck passes with it at reltol 1e-4 (ones
+  1.0, 21.60 uA over 40 cycles). Two whole-circuit runs at reltol 1e-4 with
+  the guard gave the figures of the CI run of commit 2fa7172 (typical,
+  +0.25 full scale, 2.048 MS/s: 0.625, 143.555 uA, model 0.625; slow_cold:
+  0.625, 135.862 uA, model 0.625). int1_step needs no guard, because its
+  0.5 ns step limit bounds the step after an edge. The model's comparator
+  deck stopped the same way at reltol 1e-3 and carries the guard too. The
+  guard works round the simulator, so it stands in the pending list as a
+  tool row.
+- At reltol 1e-3 a second divergence remains. About 5 ns after a rising CLK
+  edge, where the comparator regenerates, a step of about 0.55 ns lets the
+  iterates run through the latch, its SR latch and the DOUT buffer to
+  1e94 V and then NaN, and every retry starts from there. With the guard it
+  stopped 7 of 9 whole-circuit runs that ran to the end or to a stop, the
+  overload deck at both clock phases, and 2 of 4 start-up runs (section
+  2.2). trtol 3 did not remove it, and at 256 kS/s the model's comparator
+  deck loses its threshold at reltol 1e-3. The decks keep reltol 1e-4.
+
 - Each short deck was compared with the same deck at 1e13 ohm on every
   node, at typical and 2.048 MS/s. int1_step and int1_offset (100 Gohm)
   move Z, Y and the supply current by less than 0.01 %, and opamp_ac and
@@ -514,6 +557,87 @@ so it stands in the pending list with its best figure. reltol 1e-3 would
 meet it on the first-cut cells, but it aborts in some runs, and signoff
 voids a run whose log shows an abort, so a rerun inside the deck cannot
 rescue it.
+
+With the clock guard of section 1.4, every whole-circuit point of the
+configuration was run again at reltol 1e-3, at two clock phases (the
+second delays CLK and the guard by a further 0.0731 of a period), with the
+overload deck beside them. These runs are on the extracted core with the
+logic stand-in, with five to eight other simulations on the machine, and
+a retry counts as an abort. The table gives the transistor part of each
+run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 18 30
+
+   * - Point, setting
+     - Phase
+     - Time (s)
+     - Result
+   * - slow_cold, +0.25, 2.048 MS/s, 1e-3 and guard
+     - a, b
+     - 1079 with retry, 834
+     - abort at 2.69 us, then the retry passed; b passes (0.625,
+       135.81 uA, model 0.625)
+   * - typical, -0.5, 256 kS/s, 1e-3 and guard
+     - a
+     - not timed
+     - abort at 400.4 us (b stopped by hand before its end)
+   * - fast_hot, +0.25, 2.048 MS/s, 1e-3 and guard
+     - a, b
+     - 513, 287
+     - abort at 69.10 us, abort at 37.39 us
+   * - typical, +0.25, 2.048 MS/s, 1e-3 and guard
+     - a
+     - 679
+     - abort at 96.44 us (b not run)
+   * - typical, -0.5, 2.048 MS/s, 1e-3 and guard
+     - a, b
+     - 481, 379
+     - abort at 69.10 us, abort at 54.00 us
+   * - typical, +0.25, 256 kS/s, 1e-3 and guard
+     - a
+     - 758
+     - transistors pass (0.625, 32.977 uA), the model's comparator deck
+       loses its threshold (b not run)
+   * - slow_cold, +0.25, 2.048 MS/s and typical, -0.5, 256 kS/s, 1e-3,
+       guard and trtol 3
+     - a
+     - 1028, not timed
+     - pass (0.625, 135.861 uA), abort at 95.71 us
+   * - overload, 1e-4, no guard
+     - a
+     - 105
+     - abort at 52.73 us
+   * - overload, 1e-4 and guard
+     - a
+     - 499
+     - pass (ones 1.0, 21.598 uA over 40 cycles)
+   * - overload, 1e-3 and guard
+     - a, b
+     - 23, 91
+     - abort at 17.58 us, abort at 92.09 us
+   * - overload, 1e-3, guard and trtol 1, 3, 3
+     - a, a, b
+     - 414, 294, 312
+     - all pass (21.598, 21.596, 21.596 uA)
+   * - slow_cold, +0.25, 2.048 MS/s, 1e-4 and guard (reference)
+     - a
+     - 1690
+     - 0.625, 135.862 uA, model 0.625
+   * - typical, +0.25, 2.048 MS/s, 1e-4 and guard (reference)
+     - a
+     - 1476
+     - 0.625, 143.555 uA, model 0.625
+
+Start-up runs at reltol 1e-3 with the guard passed at slow_cold and
+fast_hot at 2.048 MS/s (453 and 442 s, 20.75 and 14.18 mV, 136.6 and
+152.5 uA) and aborted at both at 256 kS/s (at 11.71 us, 5 ns after a CLK
+edge, and at 6.58 us, inside the supply ramp, which was not traced). Eight
+offset samples at reltol 1e-3 (slow_cold and fast_hot, both speeds) did
+not abort and moved the offset by at most 8 uV against 1e-4, in about half
+the time, which is too few samples to rest a row on. reltol 1e-3 is kept
+for no deck.
 
 2.3 Op-amp bandwidth and phase margin
 -------------------------------------
@@ -1059,7 +1183,9 @@ The model is the Boser-Wooley loop with real-valued integrator outputs.
 Cs1 and Cs2 take their samples when p1 ends, both integrators move their
 charge when p2 ends, and the comparator decides on the new int2 output as
 CLK rises. Each update solves the charge balance at the virtual ground with
-the op-amp gain at the output that the update reaches. The step then slews
+the op-amp gain at the output that the update reaches. The gain follows the
+swing sweep as measured, linear in dB between its points and held at its
+ends. The step then slews
 at the edge's rate until the error is small enough for the linear loop, and
 follows a two-pole loop with the p2 crossover and phase margin for the rest
 of p2. Op-amp noise on the virtual ground at the end of p2 enters through
@@ -1081,8 +1207,8 @@ model.
 
    * - Figure
      - Deck
-   * - Gain at 17 points over +-0.8 V differential output, fitted in dB to
-       a quartic
+   * - Gain at 17 points over +-0.8 V differential output, interpolated
+       linearly in dB
      - model/decks/opamp1.sp (extracted core), opamp2.sp (ota with Ci2)
    * - Input capacitance at 1 MHz, plus the extracted plate wiring
      - opamp1.sp, opamp2.sp
@@ -1092,8 +1218,13 @@ model.
      - benches/int1_loop.sp, int2_loop.sp
    * - 20 to 80 % slope of a 0.6 V output step, each edge
      - slew1.sp, slew2.sp
-   * - Offset and hysteresis from +-1 mV ramps, 20 uV resolution
-     - comparator.sp
+   * - Offset and hysteresis from a coarse pair of +-60 mV ramps (40
+       decisions each), then a fine pair of +-2 mV ramps (100 each) around
+       the coarse threshold, 40 uV resolution
+     - comparator.sp, run twice
+   * - Wiring beside Cs1 and Ci1 (each side's own less the coupling
+       across), 4.50 and 12.46 fF at typical
+     - extracted int1_core netlist
 
 The following parts are estimates or left ideal, and the model names each
 one beside its parameter: the p2 non-overlap loss (4 ns), the output clip
@@ -1175,3 +1306,129 @@ the estimate moves by about 0.7 dB with the seed.
   moved figure. It was replaced by the CMFB sense-capacitor fault, which
   takes int1's crossover from 17.76 to 10.31 MHz, its margin to 31.0
   degrees and the SNDR to 55.72 dB at typical and 2.048 MS/s.
+- At ss, 85 C, 1.08 V and 2.048 MS/s the quartic fitted to the swing sweep
+  missed a point by 0.94 dB and the bench stopped. The model now
+  interpolates the measured points, so no fit can fail. The sweep's lowest
+  gain there is 56.6 dB at +-0.8 V, and the SNDR 74.53 dB.
+- With mismatch the comparator's offset (up to 8.4 mV on four seeds) lay
+  outside the +-1 mV ramps, and the bench stopped with "comparator
+  decisions do not turn on a ramp". A coarse +-60 mV ramp pair now finds
+  it first, at 1.4 times the deck's former cycles.
+- At slow_cold the int2 start state was negative, and the command-line
+  parser took -1.2e-01 for an option, which stopped the bench after its
+  transistor run. Start states are passed in fixed point.
+- A model run that stopped at time zero left an empty bits.txt in the
+  project's root. vvp now runs in the model's own folder.
+
+5.4 State agreement
+-------------------
+
+The modulator bench reads both integrators' differential outputs 1 ns
+before every rising CLK edge, where p2 ends, with the bit of each cycle.
+The model runs without noise from the transistors' states and decision at
+the first p2 end after int_rst falls (cycle 0), at the same input, speed
+and corner. state_cycles is the first later cycle whose bits differ, and
+int1_state_rms and int2_state_rms are the rms state differences over the
+cycles up to and including it (at most 32), as a fraction of the 0.5 V
+reference. The cycle where the bits part is counted, because its states
+still follow the same decisions, and a part at cycle 1 would otherwise
+leave nothing to average. The bench also prints int1_cm_move_mv, how far
+int1's output common mode moves from cycle 0 to cycle 32, because the
+model has no common mode.
+
+The attempts below ran at +0.25 full scale and 2.048 MS/s with int1_core
+extracted and the inverter stand-in for dsm_ctrl, whose RST_N reset lasted
+4 cycles.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 42 50
+
+   * - Attempt
+     - Change
+     - Figure (state_cycles, int1, int2)
+   * - 1
+     - first cut, 60-cycle deck at typical
+     - 31, 0.0012, 0.0118. Every int1 step of the model was 0.1 % longer
+       than the transistors'.
+   * - 2
+     - the model's Cs1/Ci1 ratio takes the extracted wiring beside each
+       capacitor (4.5 fF beside Cs1, 12.5 fF beside Ci1)
+     - typical 47, 0.00078, 0.0081. fast_hot 15, 0.00046, 0.0032.
+       slow_cold 44, 0.0033, 0.0265 (missed)
+   * - 3
+     - slow_cold only, the same deck with a 16-cycle reset (a study of
+       the cause, not a change of the bench)
+     - 59 (no differing bit in 58 cycles), 0.00032, 0.0020
+
+At slow_cold int1 gathers 1.9 mV over its first 15 cycles, and int2
+integrates it at 0.95 mV a cycle. Over those cycles int1's output common
+mode fell from 784 to 548 mV, because the 4-cycle reset released the
+integrators before the CMFB had settled, and the model has no common mode.
+The modulator bench now holds RST_N low for 8 cycles and dsm_ctrl adds its
+5-cycle hold, 13 cycles in all. The CI figures are in the design review
+table.
+
+With the planted CMFB fault's block figures against the transistors
+without it (typical), state_cycles is 15, int1_state_rms 0.0173 and
+int2_state_rms 0.0515, while ones_delta stays 0. The int2 row catches the
+fault, and the int1 row alone would not. The fault's SNDR is 55.68 dB.
+
+5.5 SNDR at the crossings and with mismatch
+-------------------------------------------
+
+The model bench was run once outside CI at the four crossings of the
+int1_core configuration and on four mismatch seeds at typical, with
+int1_core extracted. Every figure is an estimate from .noise. Where
+int1_loop finds no operating point the model has no crossover and gives
+no SNDR. The table gives SNDR in dB at -6 dBFS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - 2.048 MS/s
+     - 256 kS/s
+   * - typical
+     - 75.44
+     - not run
+   * - ff, -40 C, 1.32 V
+     - 76.92
+     - none, int1_loop has no operating point
+   * - ss, -40 C, 1.32 V
+     - none, int1_loop has no operating point
+     - none, int1_loop has no operating point
+   * - ss with bcs passives, -40 C, 1.08 V
+     - none, int1_loop has no operating point
+     - 76.62
+   * - ss, 85 C, 1.08 V
+     - 74.53
+     - 74.66
+
+Mismatch samples at typical, 2.048 MS/s, gave the comparator offsets and
+SNDR below. The fourth sample's int1_loop found no operating point
+(dynamic gmin stepping failed).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Comparator offset
+     - Hysteresis
+     - SNDR (dB)
+   * - 1
+     - -8.42 mV
+     - 34.7 uV
+     - 75.73
+   * - 2
+     - +7.46 mV
+     - 30.3 uV
+     - 75.70
+   * - 3
+     - -5.24 mV
+     - 73.8 uV
+     - 75.59
+   * - 4
+     - not found
+     - not found
+     - none
