@@ -7,9 +7,14 @@ set -euo pipefail
 work=${SIGNOFF_DIR:-build/ctrl_tb}
 mkdir -p "$work"
 
+# ---------------------------------------------------------------- model gain
+# 68.5 dB over the whole swing, the typical op-amp gain at mid-swing.
+printf '%s\n' "-0.8 68.5" "0.8 68.5" > "$work/gain.txt"
+
 # ---------------------------------------------------------------- compile
 # The testbench comes first so that its timescale reaches the other files.
-iverilog -g2012 -o "$work/ctrl_tb.vvp" rtl/ctrl_tb.sv rtl/dsm_ctrl.sv model/dsm_model.sv
+iverilog -g2012 -Pctrl_tb.GAIN_TABLE="\"$work/gain.txt\"" -o "$work/ctrl_tb.vvp" \
+    rtl/ctrl_tb.sv rtl/dsm_ctrl.sv model/dsm_model.sv
 
 # ---------------------------------------------------------------- simulate
 vvp -n "$work/ctrl_tb.vvp" > "$work/ctrl_tb.log"

@@ -4,7 +4,9 @@
 
 `timescale 1ns / 1ps
 
-module ctrl_tb;
+module ctrl_tb #(
+    parameter GAIN_TABLE = "build/ctrl_tb/gain.txt"
+);
 
     // ------------------------------------------------------------ settings
     localparam int unsigned HOLD_CYCLES = 5;
@@ -36,7 +38,12 @@ module ctrl_tb;
         .dout       (dout)
     );
 
-    dsm_model model (
+    // The checks need a stable loop, not a corner's gain, so both op-amps
+    // take the flat gain table that ctrl_tb.sh writes.
+    dsm_model #(
+        .GAIN1_TABLE (GAIN_TABLE),
+        .GAIN2_TABLE (GAIN_TABLE)
+    ) model (
         .clk     (clk),
         .int_rst (int_rst),
         .vin     (vin),
