@@ -822,6 +822,59 @@ speed 0 must stay clear of the loop crossing at ff and -40 C. That costs
 about 1.4 dB of gain at 256 kS/s, and the gain rows keep 63.0 dB or more.
 Settling at ss, 85 C, 1.08 V is 75.0 ns on the extracted core.
 
+2.6 CI time
+-----------
+
+CI should take under 30 minutes on 8 cores and at most 200 core-minutes,
+so that it still ends within 120 minutes on 2 cores. A clean-clone run of
+commit 3a87ef6 with an empty HOME took 67 min 15 s and 410 core-minutes
+(user of ``time .ci/run``), with both configurations side by side. The
+table gives the wall minutes summed over each bench's runs in that run,
+with up to 16 simulations on the 8 cores, so they add up to more than the
+CPU time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20 30
+
+   * - Bench
+     - Runs
+     - Minutes
+   * - modulator (whole circuit, dsm_ctrl through d_cosim, with the model)
+     - 6
+     - 178
+   * - int1_offset, both speeds
+     - 80
+     - 103
+   * - startup (dsm_ctrl as transistors at 2.048 MS/s)
+     - 6
+     - 68
+   * - int1_loop at the crossings of int1.toml
+     - 6
+     - 57, of which 33 in the three searches that fail at 256 kS/s
+   * - model, and its run again for the CMFB fault
+     - 12
+     - 38
+   * - int1_step in both configurations
+     - 4
+     - 19
+   * - opamp_ac, int1_loop and int2_loop of dsm.toml, core_ac, logic
+     - 35
+     - 10
+
+Three levers were taken against the run of commit 2fa7172 (392
+core-minutes for 40 offset samples). The offset deck's step follows the
+clock, which cut a 256 kS/s sample from 90 to 54 s and kept the 40 samples
+that the row now adds at 256 kS/s to the cost of those at 2.048 MS/s. The
+start-up bench runs dsm_ctrl through d_cosim at 256 kS/s (476 s against
+974 s as transistors at typical). The modulator bench runs d_cosim in
+place of the stand-in, which cost 7 to 9 % more than the stand-in in side
+by side runs, while its reset grew from 4 to 8 cycles. reltol 1e-3, which
+halves a whole-circuit run, still aborts at a comparator decision
+(section 1.4). The remaining levers are a deck that converges at the cold
+crossings, which would remove 33 minutes of failing searches, reltol 1e-3
+once that divergence is removed, and cheaper offset samples.
+
 3 Runs outside CI
 =================
 

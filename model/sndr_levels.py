@@ -2,12 +2,13 @@
 # ============================================================================
 # sndr_levels.py  model SNDR over input level at three corners
 # ============================================================================
-"""Usage: sndr_levels.py [--out build/sndr_levels] [--jobs 2]
+"""Usage: sndr_levels.py [--out build/sndr_levels] [--jobs 2] [--from-run build/signoff/dsm]
 
 Runs the model bench once per corner and speed through signoff sim, which
 simulates the blocks and leaves the model parameters in its run folder, then
-sweeps the input level with those parameters in Icarus. Writes levels.csv
-and the -6 dBFS bitstreams into the output folder.
+sweeps the input level with those parameters in Icarus. With --from-run it
+takes the parameters that the model bench of a sign-off run left instead.
+Writes levels.csv and the -6 dBFS bitstreams into the output folder.
 """
 
 import argparse
@@ -42,9 +43,20 @@ def block_run(out, corner, speed):
     return json.loads(found[0].read_text()), None
 
 
-def sweep(out, corner, speed):
+def signoff_parameters(run, corner, speed):
+    """The model parameters that a sign-off run's model bench left, or an error text."""
+    path = run / "spec" / "model" / f"{corner}_speed_{speed}" / model_bench.PARAMETER_FILE
+    if not path.is_file():
+        return None, f"no model parameters in {path}"
+    return json.loads(path.read_text()), None
+
+
+def sweep(out, corner, speed, run=None):
     rows = []
-    parameters, problem = block_run(out, corner, speed)
+    if run is None:
+        parameters, problem = block_run(out, corner, speed)
+    else:
+        parameters, problem = signoff_parameters(run, corner, speed)
     if parameters is None:
         return [(corner, speed, level, "", problem) for level in LEVELS_DBFS]
     folder = out / "model" / f"{corner}_{speed}"
@@ -69,14 +81,17 @@ def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--out", default="build/sndr_levels")
     parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--from-run", help="take the block figures from this sign-off run "
+                                          "of dsm.toml instead of simulating the blocks again")
     options = parser.parse_args(argv)
+    run = (ROOT / options.from_run).resolve() if options.from_run else None
     out = (ROOT / options.out).resolve()
     out.mkdir(parents=True, exist_ok=True)
 
     cases = [(corner, speed) for corner in CORNERS for speed in SPEEDS]
     rows = []
     with concurrent.futures.ThreadPoolExecutor(max_workers=options.jobs) as pool:
-        for result in pool.map(lambda case: sweep(out, *case), cases):
+        for result in pool.map(lambda case: sweep(out, *case, run=run), cases):
             rows.extend(result)
 
     with open(out / "levels.csv", "w", newline="") as handle:

@@ -60,3 +60,16 @@ def test_plots_fail_without_run(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert not (tmp_path / "out" / "opamp_bode.png").exists()
+
+
+# ---------------------------------------------------------------- level sweep parameters
+
+def test_level_sweep_reads_signoff_parameters(tmp_path):
+    import sndr_levels
+    folder = tmp_path / "spec" / "model" / "typical_speed_1"
+    folder.mkdir(parents=True)
+    (folder / "model_parameters.json").write_text('{"CS1_UNITS": 6.0}\n')
+    parameters, problem = sndr_levels.signoff_parameters(tmp_path, "typical", 1)
+    assert parameters == {"CS1_UNITS": 6.0} and problem is None
+    parameters, problem = sndr_levels.signoff_parameters(tmp_path, "typical", 0)
+    assert parameters is None and "no model parameters" in problem

@@ -47,11 +47,14 @@ RST_N, SPEED -> [ dsm_ctrl ] int_rst, speed_sync, DOUT register <---------------
 ## 2 Results
 
 The figures below come from the sign-off run of CI (`.ci/run` on a clean
-clone of commit 2fa7172, fixed seeds), `signoff run signoff/dsm.toml` and
+clone of commit CI_COMMIT, fixed seeds), `signoff run signoff/dsm.toml` and
 `signoff run signoff/int1.toml`. int1_core is simulated from its extracted
 layout (Magic's netlist with the parallel fingers merged, matched against
-the schematic by LVS). Every other cell is the schematic, with junction
-areas and estimated wire loads. SNDR comes from the real-number model, whose
+the schematic by LVS). Every other analog cell is the schematic, with
+junction areas and estimated wire loads. In the modulator bench dsm_ctrl
+runs as Yosys's gate netlist with the kit's cell models in Icarus, inside
+the ngspice transient (d_cosim), and in the start-up bench at 2.048 MS/s
+as the kit's transistors. SNDR comes from the real-number model, whose
 block figures are simulated in the same bench at the same corner with
 int1_core extracted, and its noise is an estimate from .noise. The logic
 rows come from the RTL in Icarus and from the stock OpenROAD flow. The
@@ -70,16 +73,19 @@ names.
 | cm_margin_int2 | >= 45 deg | 122.7 deg | fast_hot, 256 kS/s | schematic | met |
 | settling | <= 150 ns | 68.27 ns | slow_cold | extracted | met |
 | crossing_settling (own row, int1.toml) | <= 150 ns | 74.99 ns | ss, 85 C, 1.08 V | extracted | met |
-| offset, 40 samples | +-5 mV | 4.77 mV (mean 0.23 mV, sigma 1.51 mV) | typical | extracted | met |
-| ones_density at +0.25 | 0.605 to 0.645 | 0.625 | all three corners | extracted core, logic stand-in | met |
-| transfer_typical | <= 0.02 | 0 | typical, -0.5 and +0.25, both speeds | extracted core, logic stand-in | met |
-| supply_fast | <= 300 uA | 143.55 uA | typical | extracted core, logic stand-in | met |
-| supply_slow | <= 60 uA | 32.97 uA | typical | extracted core, logic stand-in | met |
+| offset, 40 samples at each speed | +-5 mV | 4.77 mV at 2.048 MS/s (mean 0.23 mV, sigma 1.51 mV), 4.68 mV at 256 kS/s (mean 0.22 mV, sigma 1.48 mV) | typical | extracted | met |
+| ones_density at +0.25 | 0.605 to 0.645 | 0.625 | all three corners | extracted core, dsm_ctrl in Icarus | met |
+| transfer_typical | <= 0.02 | 0.005 | typical, -0.5 full scale, 2.048 MS/s | extracted core, dsm_ctrl in Icarus | met |
+| supply_fast | <= 300 uA | 143.59 uA | typical | extracted core, dsm_ctrl in Icarus | met |
+| supply_slow | <= 60 uA | 32.97 uA | typical | extracted core, dsm_ctrl in Icarus | met |
+| reset_release (own row) | 5 edges | 5 | all three corners | extracted core, dsm_ctrl in Icarus | met |
 | startup | <= 50 mV | 20.72 mV | slow_cold, 2.048 MS/s | extracted core, dsm_ctrl as transistors | met |
-| startup_supply_fast, startup_supply_slow (own rows) | <= 300 uA, <= 60 uA | 152.3 uA, 37.76 uA | fast_hot | extracted core, dsm_ctrl as transistors | met |
-| sndr | >= 72 dB | 74.68 dB (estimate) | fast_hot, 2.048 MS/s | model | met |
-| sndr_stretch | >= 80 dB | 74.76 dB, best 76.64 dB (estimate) | fast_hot, 256 kS/s | model | missed (stretch, gates nothing) |
-| model_agreement | <= 0.015 | 0 | all three corners, 2.048 MS/s | model against extracted core | met |
+| startup_supply_fast, startup_supply_slow (own rows) | <= 300 uA, <= 60 uA | 152.3 uA, 37.43 uA | fast_hot | extracted core, dsm_ctrl as transistors (in Icarus at 256 kS/s) | met |
+| startup_dout (own row) | 0 | 0 | every corner and speed | extracted core, dsm_ctrl as transistors (in Icarus at 256 kS/s) | met |
+| sndr | >= 72 dB | 74.70 dB (estimate) | fast_hot, 2.048 MS/s | model | met |
+| sndr_stretch | >= 80 dB | 74.82 dB, best 76.94 dB (estimate) | fast_hot, 256 kS/s | model | missed (stretch, gates nothing) |
+| model_agreement | <= 0.015 | 0.005 | slow_cold, 2.048 MS/s | model against extracted core | met |
+| int1_state_agreement, int2_state_agreement (own rows) | <= 0.02 | 0.00028, 0.00182 | fast_hot, 2.048 MS/s | model against extracted core | met |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | RTL | Icarus | met |
 | logic_route | 0 | 0 | routed dsm_ctrl | OpenROAD flow | met |
 | logic_slack_slow, logic_slack_fast | >= 0 ns | 2.099 ns, 0.332 ns | 1.08 V 125 C and 1.32 V -40 C libraries, 5 % derate | OpenROAD flow | met |
@@ -87,21 +93,28 @@ names.
 
 Some figures above need a caveat.
 
-- The modulator bench runs dsm with a stand-in for dsm_ctrl, made of kit
-  inverters, because with the synthesised logic as transistors one run took
-  2.1 to 2.2 times as long and the slow_cold run was stopped by its
-  60-minute time-out (design notes, sections 1.7 and 2.2). The start-up
-  bench runs the synthesised netlist at every corner and both speeds, and
-  the logic bench runs the RTL around the model. The case stands in
-  `signoff/pending`.
+- Every deck that runs a clock into clkgen or the comparator carries a
+  clock guard, breakpoints 0.5 ns after each clock edge on a node that no
+  device sees, because ngspice's pulse source can lose the breakpoint at
+  the end of a clock ramp, and the long step that follows makes Newton
+  diverge in clkgen (design notes, section 1.4). It moves no figure at
+  reltol 1e-4 and stands in `signoff/pending` as a tool row. The decks
+  stay at reltol 1e-4, because at 1e-3 a second divergence at the
+  comparator decision stopped 7 of 9 whole-circuit runs.
 - The modulator bench reruns a deck once with a 20 % shorter step limit
-  when ngspice stops with 'timestep too small', and prints spice_retries
-  (design notes, section 1.4). In the CI run it reran the slow_cold run at +0.25 full scale once, after a stop at 0.739 us, and the rerun completed.
+  when ngspice stops with 'timestep too small', and prints spice_retries.
+  No run of the CI run needed it.
+- The state-agreement rows compare the model without noise, started from
+  the transistors' integrator states at the first p2 end after the
+  release, with the transistors cycle by cycle until the bitstreams part
+  (at most 32 cycles). With the planted CMFB fault's block figures the int2
+  figure is 0.0515 at typical (design notes, section 5.4).
 - int1_loop and int2_loop find their operating point without a node
   shunt. At the three cold crossings of int1.toml at 256 kS/s int1_loop
   finds none, and at ff, -40 C, 1.32 V and 2.048 MS/s its margin misses
   the row by 0.18 degrees (design notes, sections 1.4 and 3.4). Both
-  cases are in `signoff/pending`.
+  cases are in `signoff/pending`, and so is the model's SNDR at the
+  crossings where it has no value for the same reason.
 - opamp_ac and core_ac still give nodeset starting guesses, listed in
   `signoff/pending`.
 
@@ -114,8 +127,9 @@ block decks, and sndr fails. In `tests/faults/dsm_ctrl_hold_short.patch`
 int_rst is taken one stage early from the hold chain, and logic_bench
 fails. In `tests/faults/int1_core_dummy_joint.patch` the loop that joins
 the dummy capacitors of the array starts one pair late, so a dummy plate
-floats, and LVS of int1.toml fails. The run of dsm.toml ends SIGNOFF PASS, and
-int1.toml ends SIGNOFF OPEN with its failing item in `signoff/pending`.
+floats, and LVS of int1.toml fails. The run of dsm.toml ends DSM_VERDICT,
+and int1.toml ends SIGNOFF OPEN with its failing item in
+`signoff/pending`.
 
 ![int1_core layout](doc/int1_core_layout.png)
 
@@ -144,32 +158,41 @@ The tests of the measurement, layout and flow scripts run with:
 measures the two kit rules of our own on it (LU.b and the wide-metal
 spacing), and `make extracted` writes Magic's netlist of the core with its
 parallel fingers merged, which `signoff/dsm.toml` simulates. `make ctrl`
-synthesises dsm_ctrl with Yosys to the kit's standard cells and writes
+synthesises dsm_ctrl with Yosys to the kit's standard cells. It writes
 `build/ctrl/dsm_ctrl.spice` with a copy of the kit's standard-cell SPICE,
-which the start-up bench includes. `make sndr-levels` runs the model from
--80 to 0 dBFS at both speeds at typical, slow_cold and fast_hot and draws
-the curves into `doc/` (section 4 of the datasheet). CI runs `.ci/run`,
-which installs pytest, numpy and klayout, checks for the other tools, runs
-`make test`, `make rules`, `make extracted` and `make ctrl`, and then runs
-`signoff run` on every configuration in `signoff/` side by side.
+which the start-up bench includes at 2.048 MS/s, and the gate netlist
+compiled with the kit's cell models into `build/ctrl/dsm_ctrl.vvp`, which
+the whole-circuit decks run through d_cosim. `make sndr-levels` runs the
+model from -80 to 0 dBFS at both speeds at typical, slow_cold and fast_hot,
+keeps the table in `doc/sndr_levels.csv` and draws the curves into `doc/`
+(section 4 of the datasheet). `make plots` draws every datasheet plot from
+the outputs of a sign-off run of both configurations into `build/plots`
+(`PLOTS=doc` refreshes the committed ones). CI runs `.ci/run`, which
+installs pytest, numpy, klayout and matplotlib, checks for the other
+tools, runs `make test`, `make rules`, `make extracted` and `make ctrl`,
+runs `signoff run` on every configuration in `signoff/` side by side, and
+then draws the plots from that run with `make plots`.
 
 The times below were measured in the CI sign-off run on 8 cores, with
 both configurations side by side and each simulation on one core.
 
 | Job | Time |
 |---|---|
-| one whole-circuit run, 213 cycles, extracted core, logic stand-in, with the model's ones-density | 1581 to 1878 s (the slow_cold run with its retry) |
-| one start-up run, dsm_ctrl as transistors | 703 to 1024 s |
-| one model bench run (block decks and 65536 model cycles) | 109 to 246 s |
-| one offset sample | 48 to 105 s |
+| one whole-circuit run, 222.5 cycles, extracted core, dsm_ctrl through d_cosim, with the model | 1709 to 1961 s |
+| one start-up run, dsm_ctrl as transistors at 2.048 MS/s, through d_cosim at 256 kS/s | 789 to 951 s, 482 to 545 s |
+| one model bench run (block decks and 65536 model cycles) | 153 to 230 s |
+| one offset sample | 63 to 106 s |
 | `signoff run signoff/int1.toml` (DRC, LVS, extraction, core_gain, crossing rows, fault) | about 17 minutes beside dsm.toml |
-| `.ci/run`, wall time | 56 min 27 s |
+| `.ci/run`, wall time on 8 cores | CI_WALL |
+| `.ci/run`, CPU time (user of `time .ci/run`) | CI_USER |
 
-The 30-minute target for CI is missed, and it stands in `signoff/pending`
-with the 6-minute budget of one whole-circuit run. dsm_ctrl holds 8
-flip-flops (294 transistors) beside 312 MOS devices of the analog part, and
-a whole-circuit run with it as transistors took 2561 to 2802 s at typical
-against 1195 s without it in runs by hand (design notes, section 2.2).
+The 30-minute and 200 core-minute targets for CI are missed, and they
+stand in `signoff/pending` with the 6-minute budget of one whole-circuit
+run and what takes the time (design notes, section 2.6). dsm_ctrl holds 8
+flip-flops (294 transistors) beside 312 MOS devices of the analog part.
+As transistors it made a whole-circuit run 2.1 to 2.2 times as long
+(design notes, section 2.2), so the modulator bench runs its gate netlist
+in Icarus.
 
 ## 4 Files
 
