@@ -141,7 +141,7 @@ section 3.4), and four of them stand in int1.toml.
 4 Results
 =========
 
-Every figure below comes from the sign-off run of CI on commit 2fa7172
+Every figure below comes from the sign-off run of CI on commit CI_COMMIT
 (``.ci/run`` on a clean clone, fixed seeds), unless the row says otherwise.
 The view says what was simulated: the extracted layout of int1_core (with
 every other cell on the schematic), the schematic, the real-number model,
@@ -218,36 +218,42 @@ the limit.
      - 75.0 ns
      - ss, 85 C, 1.08 V, 2.048 MS/s
      - extracted
-   * - int1 offset, abs(mean) + 3 sigma, 40 samples
+   * - int1 offset, abs(mean) + 3 sigma, 40 samples at each speed
      - <= 5 mV
-     - 4.77 mV
+     - 4.77 mV, 4.68 mV
      - 0.23 mV
-     - typical
+     - typical, 2.048 MS/s and 256 kS/s
      - extracted
    * - ones-density at +0.25 full scale
      - 0.605 to 0.645
      - 0.625
      - 0.02
      - every corner, 2.048 MS/s
-     - extracted core, logic stand-in
+     - extracted core, dsm_ctrl in Icarus
    * - ones-density error at -0.5 and +0.25 full scale
      - <= 0.02
-     - 0
-     - 0.02
-     - typical, both speeds
-     - extracted core, logic stand-in
+     - 0.005
+     - 0.015
+     - typical, -0.5 full scale, 2.048 MS/s
+     - extracted core, dsm_ctrl in Icarus
    * - supply current, 2.048 MS/s
      - <= 300 uA
-     - 143.55 uA
+     - 143.59 uA
      - 156.4 uA
      - typical
-     - extracted core, logic stand-in
+     - extracted core, dsm_ctrl in Icarus
    * - supply current, 256 kS/s
      - <= 60 uA
      - 32.97 uA
      - 27.0 uA
      - typical
-     - extracted core, logic stand-in
+     - extracted core, dsm_ctrl in Icarus
+   * - rising CLK edges from RST_N to the integrators' release (own row)
+     - 5
+     - 5
+     - 0
+     - every corner, 2.048 MS/s
+     - extracted core, dsm_ctrl in Icarus
    * - output common-mode error after power-up
      - <= 50 mV
      - 20.72 mV
@@ -256,27 +262,40 @@ the limit.
      - extracted core, dsm_ctrl as transistors
    * - supply after power-up and a SPEED change (own rows)
      - <= 300 uA, <= 60 uA
-     - 152.3 uA, 37.76 uA
-     - 147.7 uA, 22.2 uA
+     - 152.3 uA, 37.43 uA
+     - 147.7 uA, 22.6 uA
      - fast_hot
-     - extracted core, dsm_ctrl as transistors
+     - extracted core, dsm_ctrl as transistors (in Icarus at 256 kS/s)
+   * - DOUT against the registered decision, last 32 cycles (own row)
+     - 0
+     - 0
+     - 0
+     - every corner and speed
+     - extracted core, dsm_ctrl as transistors (in Icarus at 256 kS/s)
    * - SNDR at -6 dBFS
      - >= 72 dB
-     - 74.68 dB (estimate)
-     - 2.68 dB
+     - 74.70 dB (estimate)
+     - 2.70 dB
      - fast_hot, 2.048 MS/s
      - model
    * - SNDR at -6 dBFS, 256 kS/s (stretch)
      - >= 80 dB
-     - 74.76 dB (estimate)
-     - -5.24 dB
+     - 74.82 dB (estimate)
+     - -5.18 dB
      - fast_hot, 256 kS/s
      - model, unmet, gates nothing
    * - model against transistors, ones-density at +0.25 full scale
      - <= 0.015
-     - 0
-     - 0.015
-     - every corner, 2.048 MS/s
+     - 0.005
+     - 0.010
+     - slow_cold, 2.048 MS/s
+     - model and extracted core
+   * - model against transistors, rms state difference of int1 and int2
+       before the bitstreams part (own rows)
+     - <= 0.02
+     - 0.00028, 0.00182
+     - 0.018
+     - fast_hot, 2.048 MS/s
      - model and extracted core
    * - logic testbench failures, unknown outputs after reset
      - 0, 0
@@ -303,11 +322,23 @@ the limit.
      - layout
      - extracted
 
-The model's SNDR over the input level was run by hand with ``make
-sndr-levels`` (model, int1_core extracted, 66 points, none failed). It peaks
-at -3 dBFS (77.1 to 79.0 dB) and falls to 49 dB at 0 dBFS, where the loop
-overloads. The figures at -6 dBFS in that run (74.97 to 76.75 dB) use a
-slightly different amplitude and noise draw from the sign-off run.
+The model's SNDR over the input level was run by hand with
+``model/sndr_levels.py --from-run``, on the block figures that the model
+bench of the CI run of commit 3a87ef6 simulated (model, int1_core
+extracted, 66 points, none failed). The table is kept in
+``doc/sndr_levels.csv``. SNDR peaks at -3 dBFS (76.77 to 78.78 dB) and
+falls to 49 dB at 0 dBFS, where the loop overloads. The figures at -6 dBFS
+in that sweep (74.96 to 77.08 dB) use a slightly different amplitude and
+noise draw from the sign-off run. The spectra are the sign-off run's own
+-6 dBFS bitstreams at typical.
+
+The model bench was also run once outside CI at the four crossings of the
+int1_core configuration and on four mismatch samples at typical (design
+notes, section 5.5). Where int1_loop finds an operating point the SNDR is
+74.53 to 76.92 dB at the crossings and 75.59 to 75.73 dB on the samples.
+At ss, -40 C, 1.32 V (both speeds), ff, -40 C, 1.32 V (256 kS/s), ss with
+bcs passives, -40 C, 1.08 V (2.048 MS/s) and on one sample it finds none,
+so the model gives no figure there.
 
 .. image:: model_sndr_levels.png
 
@@ -316,7 +347,8 @@ slightly different amplitude and noise draw from the sign-off run.
 The op-amp's open-loop gain and phase are those of the drawn core with its
 capacitor array (core_ac of int1.toml), and the step response is int1's
 output in the settling bench (int1_step), both from the same CI run and
-drawn by ``doc/plots.py``.
+drawn by ``doc/plots.py``. CI draws every plot of this section again from
+its own run with ``make plots``.
 
 .. image:: opamp_bode.png
 

@@ -103,8 +103,8 @@ sign-off run named in the README (typical corner unless stated).
      - transfer_typical shares its +0.25 points with ones_density and
        supply_slow, whole-circuit runs have their step tied to the clock.
      - run times and CI wall time in the README: the 30-minute CI and the
-       6-minute budget of one whole-circuit run both missed (a run takes 26
-       to 31 minutes in CI, design notes, section 2.2), listed
+       6-minute budget of one whole-circuit run both missed (a run takes 28
+       to 33 minutes in CI, design notes, sections 2.2 and 2.6), listed
    * - R11
      - The model takes one op-amp gain, and opamp_ac measured the gain only
        at vcmo. An output stage whose gain collapses at the swing ends
@@ -212,10 +212,11 @@ failing case, the fix and the run that shows it.
        of the analog part). One whole-circuit run was timed with the
        synthesised netlist before it entered every deck.
      - the timing runs of design notes, section 2.2: 2561 to 2802 s with
-       the logic against 1195 s without it, and the slow_cold run stopped
-       by its 60-minute time-out. The modulator bench runs a stand-in of
-       kit inverters for dsm_ctrl, and only the start-up bench runs the
-       logic as transistors (missed, listed)
+       the logic as transistors against 1195 s without it, and the
+       slow_cold run stopped by its 60-minute time-out. The modulator bench
+       now runs dsm_ctrl's gate netlist in Icarus through d_cosim (R25),
+       and the start-up bench runs the transistors at 2.048 MS/s. The
+       30-minute CI is missed (listed)
    * - R19
      - Once the sequencer holds the integrators after RST_N, a window
        counted from RST_N includes reset cycles, and at +0.25 full scale
@@ -270,7 +271,7 @@ failing case, the fix and the run that shows it.
        the clock (tclk/120), so a sample at 256 kS/s takes as long as one
        at 2.048 MS/s (53 and 54 s at typical, against 90 s with the fixed
        4 ns limit). The 4.0 mV aim is not worked on yet.
-     - offset row at both speeds: STATUS_R22
+     - offset row at both speeds on the extracted core in CI: met, 4.77 mV at 2.048 MS/s and 4.68 mV at 256 kS/s. The 4.0 mV aim is open
    * - R23
      - A step into the swing end was expected to slew on Y's 2 uA pull-up
        for 165 ns or more at ss, 85 C, 1.08 V.
@@ -287,7 +288,7 @@ failing case, the fix and the run that shows it.
        every p2 and runs the model without noise from the transistors'
        states at the first p2 end after the release. The model's Cs1/Ci1
        ratio now takes the extracted wiring beside both capacitors.
-     - own rows int1_state_agreement and int2_state_agreement: STATUS_R24.
+     - own rows int1_state_agreement and int2_state_agreement in CI: met at every corner, at most 0.00028 and 0.00182 (fast_hot).
        The model with the fault's block figures against the transistors
        without it gives 0.0173 and 0.0515 at typical (design notes,
        section 5.4)
@@ -299,7 +300,7 @@ failing case, the fix and the run that shows it.
        modulator bench, behind dsm's own buffers, with xtrtol=7. The
        start-up bench keeps the kit's transistors at 2.048 MS/s.
      - own rows reset_release (5 rising CLK edges from RST_N to the
-       release) and startup_dout: STATUS_R25
+       release) and startup_dout in CI: met, 5 edges at every corner and no DOUT error at any corner or speed
    * - R26
      - The extracted core gives 54.82 degrees at ff, -40 C, 1.32 V and no
        operating point at three cold crossings at 256 kS/s.
@@ -310,8 +311,17 @@ failing case, the fix and the run that shows it.
      - A Newton iterate diverges at CLK edges, which keeps every deck at
        reltol 1e-4 and CI at about an hour.
      - high
-     - FIX_R27
-     - STATUS_R27
+     - The stop was traced to a breakpoint that ngspice's pulse source
+       loses when a time point lands a few ULPs before a clock edge, after
+       which one step spans the clkgen cascade and Newton diverges in
+       PSP103. No linear-solve pivot goes non-finite from finite entries.
+       Every clocked deck carries a clock guard of breakpoints 0.5 ns after
+       each edge (a tool row in the pending list). A second divergence at
+       the comparator decision remains at reltol 1e-3.
+     - the run-time table of the design notes (section 2.2): at reltol 1e-3
+       with the guard 7 of 9 whole-circuit runs still stopped, so the
+       configuration stays at 1e-4 (listed). The overload deck passes at
+       1e-4 with the guard
    * - R28
      - The plan named chopping as the way to the 80 dB stretch row, but
        kT/C and the first op-amp's white noise alone give 78 dB at
@@ -336,4 +346,5 @@ failing case, the fix and the run that shows it.
      - medium
      - CI and the plot targets install it, and CI draws every datasheet
        plot from its own sign-off run into build/plots.
-     - CI log: STATUS_R30
+     - CI log: make plots draws all five plots from the CI run into
+       build/plots

@@ -1201,9 +1201,10 @@ and 30.3 uA against 33.0 and 30.5 uA after the change to 256 kS/s.
   level they are tied to (section 1.3). The reset holds the virtual grounds
   at vcmi, shorts the outputs together and leaves the CMFB running.
 - cmc is held only by capacitors and starts discharged in every bench. The
-  whole-circuit decks hold the reset for 4 cycles before their 8 uncounted
-  cycles, and int1_step and int1_offset for 10 cycles, which the CMFB needs
-  to bring cmc up from 0 V.
+  modulator deck holds RST_N low for 8 cycles, dsm_ctrl holds the
+  integrators for 5 more, and 8 uncounted cycles follow. int1_step and
+  int1_offset hold their reset for 10 cycles, which the CMFB needs to bring
+  cmc up from 0 V.
 - ota has one more port, rstb, for the class-AB restore, and int1_core has
   separate op-amp gate ports (gp, gn) beside its plate ports.
 - int2 uses the same op-amp as int1 at the same bias, so its share of the
@@ -1225,9 +1226,12 @@ and 30.3 uA against 33.0 and 30.5 uA after the change to 256 kS/s.
   the kit's transistors (section 1.7). The start-up bench runs the
   transistors at 2.048 MS/s and the gate netlist at 256 kS/s.
 - DOUT changes after the falling edge of CLK, not after the rising edge.
-- A whole-circuit run takes 26 to 31 minutes in CI, against the 6 minutes
-  of the plan (section 2.2), so the configuration doubles signoff's
-  time-outs.
+- A whole-circuit run takes 28 to 33 minutes in CI, against the 6 minutes
+  of the plan (sections 2.2 and 2.6), so the configuration doubles
+  signoff's time-outs.
+- Every clocked deck carries a clock guard, a pulse source on a node that
+  no device sees, which only adds breakpoints after the clock edges
+  (section 1.4).
 
 5 Real-number model
 ===================
