@@ -141,7 +141,7 @@ section 3.4), and four of them stand in int1.toml.
 4 Results
 =========
 
-Every figure below comes from the sign-off run of CI on commit CI_COMMIT
+Every figure below comes from the sign-off run of CI on commit c31865d
 (``.ci/run`` on a clean clone, fixed seeds), unless the row says otherwise.
 The view says what was simulated: the extracted layout of int1_core (with
 every other cell on the schematic), the schematic, the real-number model,

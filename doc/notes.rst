@@ -828,8 +828,9 @@ Settling at ss, 85 C, 1.08 V is 75.0 ns on the extracted core.
 CI should take under 30 minutes on 8 cores and at most 200 core-minutes,
 so that it still ends within 120 minutes on 2 cores. A clean-clone run of
 commit 3a87ef6 with an empty HOME took 67 min 15 s and 410 core-minutes
-(user of ``time .ci/run``), with both configurations side by side. The
-table gives the wall minutes summed over each bench's runs in that run,
+(user of ``time .ci/run``), with both configurations side by side, and one
+of commit c31865d 67 min 49 s and 420 core-minutes. The table gives the
+wall minutes summed over each bench's runs in the run of 3a87ef6,
 with up to 16 simulations on the 8 cores, so they add up to more than the
 CPU time.
 

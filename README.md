@@ -47,7 +47,7 @@ RST_N, SPEED -> [ dsm_ctrl ] int_rst, speed_sync, DOUT register <---------------
 ## 2 Results
 
 The figures below come from the sign-off run of CI (`.ci/run` on a clean
-clone of commit CI_COMMIT, fixed seeds), `signoff run signoff/dsm.toml` and
+clone of commit c31865d, fixed seeds), `signoff run signoff/dsm.toml` and
 `signoff run signoff/int1.toml`. int1_core is simulated from its extracted
 layout (Magic's netlist with the parallel fingers merged, matched against
 the schematic by LVS). Every other analog cell is the schematic, with
@@ -127,7 +127,7 @@ block decks, and sndr fails. In `tests/faults/dsm_ctrl_hold_short.patch`
 int_rst is taken one stage early from the hold chain, and logic_bench
 fails. In `tests/faults/int1_core_dummy_joint.patch` the loop that joins
 the dummy capacitors of the array starts one pair late, so a dummy plate
-floats, and LVS of int1.toml fails. The run of dsm.toml ends DSM_VERDICT,
+floats, and LVS of int1.toml fails. The run of dsm.toml ends SIGNOFF PASS,
 and int1.toml ends SIGNOFF OPEN with its failing item in
 `signoff/pending`.
 
@@ -183,8 +183,8 @@ both configurations side by side and each simulation on one core.
 | one model bench run (block decks and 65536 model cycles) | 153 to 230 s |
 | one offset sample | 63 to 106 s |
 | `signoff run signoff/int1.toml` (DRC, LVS, extraction, core_gain, crossing rows, fault) | about 17 minutes beside dsm.toml |
-| `.ci/run`, wall time on 8 cores | CI_WALL |
-| `.ci/run`, CPU time (user of `time .ci/run`) | CI_USER |
+| `.ci/run`, wall time on 8 cores | 67 min 49 s |
+| `.ci/run`, CPU time (user of `time .ci/run`) | 420 core-minutes |
 
 The 30-minute and 200 core-minute targets for CI are missed, and they
 stand in `signoff/pending` with the 6-minute budget of one whole-circuit
