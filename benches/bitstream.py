@@ -46,14 +46,9 @@ def mid_level(value):
     return 0.5 * (value.min() + value.max())
 
 
-# ---------------------------------------------------------------- measurement
-
-def measure(data, dc_fs):
-    time = data["time"]
-    clk = data["v(clk)"]
-    int_rst = data["v(xdut.int_rst)"]
-
-    # release of the integrators by dsm_ctrl, not by the RST_N pin
+def release_time(time, clk, int_rst):
+    """First fall of int_rst: the release of the integrators by dsm_ctrl, not
+    by the RST_N pin."""
     clk_swing = clk.max() - clk.min()
     if clk_swing <= 0:
         raise BitstreamError("clk never toggles")
@@ -62,7 +57,38 @@ def measure(data, dc_fs):
     releases = crossings(time, int_rst, mid_level(int_rst), rising=False)
     if releases.size == 0:
         raise BitstreamError("int_rst never falls")
-    release = releases[0]
+    return releases[0]
+
+
+def read_bits(time, dout, edges, falls, threshold):
+    """One DOUT bit for each cycle between consecutive rising clk edges.
+
+    DOUT is registered on the falling clk edge, so each bit is read halfway
+    between that edge and the next rising one.
+    """
+    bits = []
+    for start, stop in zip(edges[:-1], edges[1:]):
+        inside = falls[(falls > start) & (falls < stop)]
+        if inside.size != 1:
+            raise BitstreamError(f"cycle at {start:.4g} s has {inside.size} falling clk edges")
+        bits.append(np.interp(0.5 * (inside[0] + stop), time, dout) > threshold)
+    return np.array(bits, dtype=int)
+
+
+def record_path(argv, name="modulator.dat"):
+    """The record named on the command line, or name in $SIGNOFF_DIR."""
+    if len(argv) > 1:
+        return argv[1]
+    return os.path.join(os.environ.get("SIGNOFF_DIR", "."), name)
+
+
+# ---------------------------------------------------------------- measurement
+
+def measure(data, dc_fs):
+    time = data["time"]
+    clk = data["v(clk)"]
+    int_rst = data["v(xdut.int_rst)"]
+    release = release_time(time, clk, int_rst)
 
     # counted cycles, from rising clk edge to rising clk edge
     threshold = mid_level(clk)
@@ -78,15 +104,7 @@ def measure(data, dc_fs):
     if np.any((again > release) & (again < edges[-1])):
         raise BitstreamError("int_rst rises again before the counted window ends")
 
-    # DOUT is registered on the falling clk edge, so each bit is read halfway
-    # between that edge and the next rising one
-    bits = []
-    for start, stop in zip(edges[:-1], edges[1:]):
-        inside = falls[(falls > start) & (falls < stop)]
-        if inside.size != 1:
-            raise BitstreamError(f"cycle at {start:.4g} s has {inside.size} falling clk edges")
-        bits.append(np.interp(0.5 * (inside[0] + stop), time, data["v(dout)"]) > threshold)
-
+    bits = read_bits(time, data["v(dout)"], edges, falls, threshold)
     ones = float(np.mean(bits))
     idd = -wrdata.average(time, data["i(vdd)"], edges[0], edges[-1])
     return {
@@ -97,10 +115,7 @@ def measure(data, dc_fs):
 
 
 def main(argv):
-    if len(argv) > 1:
-        path = argv[1]
-    else:
-        path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "modulator.dat")
+    path = record_path(argv)
     try:
         dc_fs = float(os.environ.get("SIGNOFF_DC_FS", "0.25"))
         figures = measure(load(path), dc_fs)

@@ -8,7 +8,6 @@ Prints release_edges, the number of rising CLK edges after RST_N rises up
 to and including the one on which int_rst falls.
 """
 
-import os
 import sys
 
 import numpy as np
@@ -55,12 +54,8 @@ def release_edges(data):
 
 
 def main(argv):
-    if len(argv) > 1:
-        path = argv[1]
-    else:
-        path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "modulator.dat")
     try:
-        edges = release_edges(wrdata.load(path, COLUMNS))
+        edges = release_edges(wrdata.load(bitstream.record_path(argv), COLUMNS))
     except (ReleaseError, wrdata.WrdataError) as error:
         print(f"release_edge.py: {error}", file=sys.stderr)
         return 1

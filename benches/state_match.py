@@ -51,14 +51,7 @@ def transistor_record(data):
     time = data["time"]
     clk = data["v(clk)"]
     int_rst = data["v(xdut.int_rst)"]
-    if clk.max() - clk.min() <= 0:
-        raise StateError("clk never toggles")
-    if int_rst.max() - int_rst.min() < 0.25 * (clk.max() - clk.min()):
-        raise StateError("int_rst never falls")
-    releases = bitstream.crossings(time, int_rst, bitstream.mid_level(int_rst), rising=False)
-    if releases.size == 0:
-        raise StateError("int_rst never falls")
-    release = releases[0]
+    release = bitstream.release_time(time, clk, int_rst)
 
     threshold = bitstream.mid_level(clk)
     rises = bitstream.crossings(time, clk, threshold, rising=True)
@@ -73,18 +66,13 @@ def transistor_record(data):
                          f"{RMS_CYCLES} needed")
 
     # one bit for each p2 end but the last
-    bits = []
-    for start, stop in zip(rises[:-1], rises[1:]):
-        inside = falls[(falls > start) & (falls < stop)]
-        if inside.size != 1:
-            raise StateError(f"cycle at {start:.4g} s has {inside.size} falling clk edges")
-        bits.append(np.interp(0.5 * (inside[0] + stop), time, data["v(dout)"]) > threshold)
+    bits = bitstream.read_bits(time, data["v(dout)"], rises, falls, threshold)
 
     read = rises[:-1] - READ_BEFORE
     v1 = np.interp(read, time, data["v(xdut.int1p)"] - data["v(xdut.int1n)"])
     v2 = np.interp(read, time, data["v(xdut.int2p)"] - data["v(xdut.int2n)"])
     cm1 = np.interp(read, time, 0.5 * (data["v(xdut.int1p)"] + data["v(xdut.int1n)"]))
-    return {"v1": v1, "v2": v2, "cm1": cm1, "bits": np.array(bits, dtype=int)}
+    return {"v1": v1, "v2": v2, "cm1": cm1, "bits": bits}
 
 
 def cm_move(transistor):
