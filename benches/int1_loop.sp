@@ -7,9 +7,9 @@ int1_loop  first integrator loop gain in both phases
 
 * The kit's PSP103 has no Newton step limiting, and a plain Newton solve
 * from zero wanders for minutes here. The search therefore starts with gmin
-* stepping, whose steps may take more than the default 50 iterations. It
-* runs on KLU first, because the Sparse solver failed the last step, to no
-* gmin, at slow_cold.
+* stepping, whose steps may take more than the default 50 iterations. With
+* the Sparse solver the last step, to no gmin, failed at slow_cold, and KLU
+* solves it.
 .option noopiter itl1=400 itl2=400 klu
 
 * Each op-amp's class-AB node Z is tied to its ibs diode through 1e12 H,
@@ -212,54 +212,28 @@ set wr_singlescale
 set wr_vecnames
 
 * ---------------------------------------------------------------- operating point
-* The search runs on KLU and, each time it fails, again on the Sparse
-* solver and then on both with gmin stepping taken down to 1e-15 S and
-* 1e15 ohm on every node. The searches take different Newton paths, and on
-* the extracted core at -40 C and 256 kS/s a path can run into PSP103 and
-* r3_cmc evaluations that give no finite Jacobian. The shunt moves the
-* supply current by less than 0.001 % at ff, -40 C, 1.32 V. Every analysis
-* below repeats the search with the settings that found the point.
-*
 * When gmin and source stepping both fail, ngspice falls back to a short
 * transient and takes its last point as the operating point. The 1e12 H
 * ties are open in that transient, so a tie that carries a voltage marks a
-* point that is not a DC solution, and such a point counts as not found.
+* point that is not a DC solution, and the bench stops there. Every
+* analysis below searches again from zero, so the bench also stops when
+* the search fails instead of failing three times.
 let found = 0
-foreach attempt 1 2 3 4
-  if found < 1
-    if $attempt = 2
-      option sparse
-    end
-    if $attempt = 3
-      option klu
-      option gmin=1e-15
-      option rshunt=1e15
-    end
-    if $attempt = 4
-      option sparse
-    end
-    echo int1_loop: operating point search $attempt of 4
-    let found = 0
-    op
-    let found = found + length(v(vdd))
-    if found > 0
-      let ties = abs(v(dv1p) - v(vp1)) + abs(v(dv1n) - v(vn1)) + abs(v(dv2p) - v(vp2))
-      let ties = ties + abs(v(dv2n) - v(vn2)) + abs(v(xr1.dccm) - v(cmcf1)) + abs(v(xr2.dccm) - v(cmcf2))
-      let ties = ties + abs(v(xq1.dccm) - v(dc1)) + abs(v(xq2.dccm) - v(dc2))
-      let ties = ties + abs(v(xu1.dcp) - v(da1)) + abs(v(xu1.dcn) - v(dz1)) + abs(v(xu1.dlp) - v(dp1))
-      let ties = ties + abs(v(xu1.dln) - v(dq1)) + abs(v(xu2.dcp) - v(da2)) + abs(v(xu2.dcn) - v(dz2))
-      let ties = ties + abs(v(xu2.dlp) - v(dp2)) + abs(v(xu2.dln) - v(dq2))
-      echo int1_loop: voltage across the ties $&ties V
-      if ties > 1e-9
-        echo int1_loop: the point found is not a DC solution
-        let found = 0
-      end
-    end
+op
+let found = found + length(v(vdd))
+if found > 0
+  let ties = abs(v(dv1p) - v(vp1)) + abs(v(dv1n) - v(vn1)) + abs(v(dv2p) - v(vp2))
+  let ties = ties + abs(v(dv2n) - v(vn2)) + abs(v(xr1.dccm) - v(cmcf1)) + abs(v(xr2.dccm) - v(cmcf2))
+  let ties = ties + abs(v(xq1.dccm) - v(dc1)) + abs(v(xq2.dccm) - v(dc2))
+  let ties = ties + abs(v(xu1.dcp) - v(da1)) + abs(v(xu1.dcn) - v(dz1)) + abs(v(xu1.dlp) - v(dp1))
+  let ties = ties + abs(v(xu1.dln) - v(dq1)) + abs(v(xu2.dcp) - v(da2)) + abs(v(xu2.dcn) - v(dz2))
+  let ties = ties + abs(v(xu2.dlp) - v(dp2)) + abs(v(xu2.dln) - v(dq2))
+  echo int1_loop: voltage across the ties $&ties V
+  if ties > 1e-9
+    echo int1_loop: the operating point is not a DC solution
+    quit 1
   end
 end
-
-* Every analysis below searches again, so the bench stops here instead of
-* failing three times.
 if found < 1
   echo int1_loop: no operating point
   quit 1

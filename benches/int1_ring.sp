@@ -143,13 +143,16 @@ xwobn    outbn 0 cparasitic c=15f
 * vstep of 3 mV gives an output step of about 3 mV in p1 and 4.7 mV in p2
 * (1/beta of 1.0 and 1.55). The fastest output edge then needs well under
 * the Y pull-up current in Cc at both speeds, so the loop stays linear.
+
 * marker for the measurement, on a node that no device sees
 vkick    kick 0 pwl(0 0 {tstep} 0 {tstep + 1n} 1)
 rkick    kick 0 1k
 
-* The step limit follows the clock. It places each peak of a ring at the
-* loop crossing (about 40 MHz at 2.048 MS/s and 10 MHz at 256 kS/s) to
-* within about 1 % of its height.
+* The step limit follows the clock. At ff, -40 C, 1.32 V and 2.048 MS/s
+* the p1 overshoot read 16.1 % at tclk/1000 and 17.9 % at tclk/500, and
+* 15.0 % with tclk/120 and breakpoints every tclk/1000 after the step
+* (ngspice drops to first order after every breakpoint, which damps the
+* ring).
 .tran {tclk/1000} {tstop} 0 {tclk/1000} uic
 
 .control

@@ -15,7 +15,7 @@ PHASES = ("p1", "p2")
 BASE_SPAN = 0.25          # fraction of the window after the step, taken before it as the start level
 FINAL_SPAN = 0.2          # fraction of the record after the step used as the final level
 BAND = 0.01               # fraction of the step, a ring lobe counts above it
-MIN_KICK = 0.1            # V, smallest marker step accepted
+MIN_MARKER = 0.1          # V, smallest marker step accepted
 MIN_STEP = 1e-3           # V, smallest output step accepted
 MAX_RIPPLE = 0.05         # fraction of the step allowed in the start and final spans
 
@@ -42,7 +42,7 @@ def load(path):
 def step_time(time, marker):
     shift = marker - marker[0]
     size = shift[np.argmax(np.abs(shift))]
-    if abs(size) < MIN_KICK:
+    if abs(size) < MIN_MARKER:
         raise MeasureError("no step marker")
     # The step starts where the marker leaves its start level, so that the
     # start span holds no part of the response.
