@@ -8,6 +8,7 @@ int1_step  first integrator settling after a full-scale reference step
 .param tclk   = {speed > 0.5 ? 488.28125n : 3.90625u}
 .param tstart = 10n
 .param trel   = {tstart + 10*tclk + 50n}
+.param tstore = {trel + tclk}
 .param tstep  = {tstart + 18*tclk + 50n}
 .param tstop  = {tstart + 19*tclk + 20n}
 
@@ -40,16 +41,19 @@ rrefn    refn_src vrefn 100
 * ---------------------------------------------------------------- digital inputs
 * The reset lasts ten cycles, so that the CMFB brings cmc up from 0 V and
 * CBAT is restored at the settled output common mode. It is released in p1
-* of the eleventh cycle, eight cycles before the step. d is held at 1, so
-* every p2 connects botp to vrefp.
+* of the eleventh cycle, eight cycles before the step, and the class-AB
+* store restore one cycle later. d is held at 1, so every p2 connects botp
+* to vrefp.
 vclk     clk_src 0 pulse(0 {vdd} {tstart} 1n 1n {tclk/2 - 1n} {tclk})
 vspeed   speed_src 0 {speed*vdd}
 vrst     rst_src 0 pwl(0 {vdd} {trel} {vdd} {trel + 1n} 0)
 vrstb    rstb_src 0 pwl(0 0 {trel} 0 {trel + 1n} {vdd})
+vstoreb  storeb_src 0 pwl(0 0 {tstore} 0 {tstore + 1n} {vdd})
 rclk     clk_src clk 50
 rspeed   speed_src speed 50
 rrst     rst_src rst 50
 rrstb    rstb_src rstb 50
+rstoreb  storeb_src store_rstb 50
 
 * ---------------------------------------------------------------- bias current
 ibias    ibias 0 5u
@@ -60,11 +64,11 @@ xclk     clk p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 clkgen
 xbias    ibias speed ibf1 ibs1 ibf2 ibs2 vcmi vcmo vbc vdd 0 bias
 xdac     vdd 0 p2d dp dpb dn dnb vdd 0 dacgate
 xint1    inp inn vrefp vrefn dp dpb dn dnb int1p int1n p1 p1b p1d p1db p2 p2b p2d p2db
-+        rst rstb vcmi vcmo vbc ibf1 ibs1 speed vdd 0 int1
++        rst rstb store_rstb vcmi vcmo vbc ibf1 ibs1 speed vdd 0 int1
 
 * next stage: the second integrator and the comparator behind it
 xint2    int1p int1n vrefp vrefn dp dpb dn dnb int2p int2n p1 p1b p1d p1db p2 p2b p2d p2db
-+        rst rstb vcmi vcmo vbc ibf2 ibs2 speed vdd 0 int2
++        rst rstb store_rstb vcmi vcmo vbc ibf2 ibs2 speed vdd 0 int2
 xcmp     int2p int2n p1 q qb vdd 0 comparator
 
 * estimated wire loads: phase lines and the int1 to int2 route

@@ -30,8 +30,8 @@ modulator  whole circuit, ones-density and supply current
 * ---------------------------------------------------------------- logic
 * dsm_ctrl runs as its gate netlist in Icarus, which costs less time than
 * its flip-flops as the kit's transistors. The start-up bench runs those.
-.subckt dsm_ctrl clk rst_n speed bit_in int_rst speed_sync dout vdd vss
-xgates  clk rst_n speed bit_in int_rst speed_sync dout vdd vss dsm_ctrl_cosim
+.subckt dsm_ctrl clk rst_n speed bit_in int_rst store_rst speed_sync dout vdd vss
+xgates  clk rst_n speed bit_in int_rst store_rst speed_sync dout vdd vss dsm_ctrl_cosim
 .ends dsm_ctrl
 
 * ---------------------------------------------------------------- supply

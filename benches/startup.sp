@@ -42,11 +42,11 @@ startup  supply ramp from 0 V, integrator output common mode
 * Icarus at 256 kS/s, where a run costs more time. ngspice's .if keeps every
 * .subckt of both branches, included or not, so the choice is made here on
 * the instance.
-.subckt dsm_ctrl clk rst_n speed bit_in int_rst speed_sync dout vdd vss
+.subckt dsm_ctrl clk rst_n speed bit_in int_rst store_rst speed_sync dout vdd vss
 .if (speed < 0.5)
-xgates  clk rst_n speed bit_in int_rst speed_sync dout vdd vss dsm_ctrl_cosim
+xgates  clk rst_n speed bit_in int_rst store_rst speed_sync dout vdd vss dsm_ctrl_cosim
 .else
-xcells  clk rst_n speed bit_in int_rst speed_sync dout vdd vss dsm_ctrl_cells
+xcells  clk rst_n speed bit_in int_rst store_rst speed_sync dout vdd vss dsm_ctrl_cells
 .endif
 .ends dsm_ctrl
 

@@ -12,9 +12,11 @@ xbias IBIAS speed_buffered ibf1 ibs1 ibf2 ibs2 vcmi vcmo vbc VDD VSS bias
 
 * ---------------------------------------------------------------- integrators
 xint1 INP INN VREFP VREFN dp dpb dn dnb int1p int1n
-+     p1 p1b p1d p1db p2 p2b p2d p2db rst rstb vcmi vcmo vbc ibf1 ibs1 speed_buffered VDD VSS int1
++     p1 p1b p1d p1db p2 p2b p2d p2db rst rstb store_rstb vcmi vcmo vbc ibf1 ibs1 speed_buffered
++     VDD VSS int1
 xint2 int1p int1n VREFP VREFN dp dpb dn dnb int2p int2n
-+     p1 p1b p1d p1db p2 p2b p2d p2db rst rstb vcmi vcmo vbc ibf2 ibs2 speed_buffered VDD VSS int2
++     p1 p1b p1d p1db p2 p2b p2d p2db rst rstb store_rstb vcmi vcmo vbc ibf2 ibs2 speed_buffered
++     VDD VSS int2
 
 * ---------------------------------------------------------------- quantizer and DAC
 xcmp int2p int2n p1 d db VDD VSS comparator
@@ -23,7 +25,7 @@ xdac d db p2d dp dpb dn dnb VDD VSS dacgate
 * ---------------------------------------------------------------- control logic
 * dsm_ctrl is the synthesised netlist of rtl/dsm_ctrl.sv in the kit's
 * standard cells. It takes d half a cycle after the comparator decides.
-xctrl  CLK RST_N SPEED d int_rst speed_sync dout_registered VDD VSS dsm_ctrl
+xctrl  CLK RST_N SPEED d int_rst store_rst speed_sync dout_registered VDD VSS dsm_ctrl
 
 * ---------------------------------------------------------------- SPEED buffer
 * Two inverters, so the logic never drives the RCM and Rc switches of both
@@ -39,10 +41,16 @@ xspp2  speed_buffered  speedb VDD VDD sg13_lv_pmos w=2u  l=0.13u ng=1
 * rst drives every reset switch gate of both integrators and cmfbs, about
 * 0.3 pF with wiring, so the last stages are four times the first. int_rst
 * is high in reset, so the first inverter gives rstb and the second rst.
-xrsn1  rstb   int_rst VSS VSS sg13_lv_nmos w=1u   l=0.13u ng=1   $ PMOS halves and the class-AB restore
+xrsn1  rstb   int_rst VSS VSS sg13_lv_nmos w=1u   l=0.13u ng=1   $ PMOS halves of the output shorts
 xrsp1  rstb   int_rst VDD VDD sg13_lv_pmos w=2u   l=0.13u ng=2
 xrsn2  rst    rstb    VSS VSS sg13_lv_nmos w=1u   l=0.13u ng=1   $ about 0.3 pF of reset gates
 xrsp2  rst    rstb    VDD VDD sg13_lv_pmos w=2u   l=0.13u ng=2
+
+* ---------------------------------------------------------------- store restore buffer
+* store_rst ends one cycle after int_rst. Its inverter drives only the four
+* small restore switches of the class-AB stores, gate low in restore.
+xsrn1  store_rstb store_rst VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1   $ four 0.5u/0.5u gates
+xsrp1  store_rstb store_rst VDD VDD sg13_lv_pmos w=1u   l=0.13u ng=1
 
 * ---------------------------------------------------------------- output buffer
 * DOUT leaves the block with up to 50 fF of routing; the register output

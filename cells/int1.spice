@@ -4,7 +4,7 @@
 * The kit subcircuits compute junction areas and perimeters from w and ng.
 
 .subckt int1 inp inn refp refn dp dpb dn dnb outp outn p1 p1b p1d p1db
-+ p2 p2b p2d p2db rst rstb vcmi vcmo vbc ibf ibs speed vdd vss
++ p2 p2b p2d p2db rst rstb store_rstb vcmi vcmo vbc ibf ibs speed vdd vss
 
 * ---------------------------------------------------------------- input sampling
 * Both halves are near threshold at the input common mode at slow_cold
@@ -47,8 +47,10 @@ xrsn    outp  rst   outn  vss  sg13_lv_nmos w=8u   l=0.13u ng=2   $ 0.5 kohm typ
 xrsp    outp  rstb  outn  vdd  sg13_lv_pmos w=16u  l=0.13u ng=4   $ 0.5 kohm typical, 6.6 kohm at slow_cold
 
 * ---------------------------------------------------------------- core and CMFB
-* The op-amp gate ports take the plate nets vgp and vgn directly.
-xcore   botp  botn  topp  topn  vgp  vgn  vgp  vgn  outp  outn  cmc  ibf  ibs  speed  rstb  vdd  vss  int1_core
+* The op-amp gate ports take the plate nets vgp and vgn directly. The
+* class-AB store restore follows store_rstb, which ends one cycle after the
+* reset, so CBAT keeps the Y of the closed loop and not that of the reset.
+xcore   botp  botn  topp  topn  vgp  vgn  vgp  vgn  outp  outn  cmc  ibf  ibs  speed  store_rstb  vdd  vss  int1_core
 xcmfb   outp  outn  cmc   vcmo  vbc  p1   p1b   p2    p2b  vdd  vss  cmfb
 
 * ---------------------------------------------------------------- wire loads

@@ -4,7 +4,7 @@
 * The kit subcircuits compute junction areas and perimeters from w and ng.
 
 .subckt int2 inp inn refp refn dp dpb dn dnb outp outn p1 p1b p1d p1db
-+ p2 p2b p2d p2db rst rstb vcmi vcmo vbc ibf ibs speed vdd vss
++ p2 p2b p2d p2db rst rstb store_rstb vcmi vcmo vbc ibf ibs speed vdd vss
 
 * ---------------------------------------------------------------- input sampling
 * Cs2 is one unit, so quarter-size gates settle as fast as those of int1
@@ -42,7 +42,8 @@ xrsn    outp  rst   outn  vss  sg13_lv_nmos w=4u   l=0.13u ng=1   $ half of int1
 xrsp    outp  rstb  outn  vdd  sg13_lv_pmos w=8u  l=0.13u ng=2   $ half of int1 for the smaller Ci2
 
 * ---------------------------------------------------------------- op-amp and CMFB
-xota    vgn   vgp   outp  outn  cmc  ibf  ibs  speed  rstb  vdd  vss  ota
+* The class-AB store restore follows store_rstb, as in int1.
+xota    vgn   vgp   outp  outn  cmc  ibf  ibs  speed  store_rstb  vdd  vss  ota
 xcmfb   outp  outn  cmc   vcmo  vbc  p1   p1b  p2     p2b  vdd  vss  cmfb
 
 * ---------------------------------------------------------------- Cs2 and Ci2

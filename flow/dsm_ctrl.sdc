@@ -19,5 +19,5 @@ set_input_delay -min 0.0  -clock clk [get_ports bit_in]
 # ---------------------------------------------------------------- outputs
 # The outputs drive the analog buffers of the reset and speed lines and the
 # DOUT buffer, all within the block.
-set_output_delay 10.0 -clock clk [get_ports {int_rst speed_sync dout}]
-set_load 0.01 [get_ports {int_rst speed_sync dout}]
+set_output_delay 10.0 -clock clk [get_ports {int_rst store_rst speed_sync dout}]
+set_load 0.01 [get_ports {int_rst store_rst speed_sync dout}]

@@ -21,8 +21,8 @@ SOURCE = ROOT / "rtl" / "dsm_ctrl.sv"
 TOP = "dsm_ctrl"
 CELLS_SUBCKT = "dsm_ctrl_cells"
 COSIM_TOP = "dsm_ctrl_cosim"
-INVERTED = ("int_rst",)
-PORTS = ("clk", "rst_n", "speed", "bit_in", "int_rst", "speed_sync", "dout")
+INVERTED = ("int_rst", "store_rst")
+PORTS = ("clk", "rst_n", "speed", "bit_in", "int_rst", "store_rst", "speed_sync", "dout")
 SUPPLIES = ("vdd", "vss")
 
 # Tie cells become the supply nets themselves, and fill or decap cells
@@ -165,9 +165,9 @@ def write_top(json_path, output):
     d_cosim maps its input vector and then its output vector onto the top
     module's ports in order, so every input must come before every output.
     d_cosim holds every output at 0 until the logic runs, and that includes
-    the analog operating point, so int_rst leaves the image inverted (as
-    int_rst_b) and its subcircuit turns it back, which keeps the integrators
-    in reset there.
+    the analog operating point, so int_rst and store_rst leave the image
+    inverted (as int_rst_b and store_rst_b) and its subcircuit turns them
+    back, which keeps the integrators and the class-AB stores in reset there.
     """
     design = json.loads(json_path.read_text())
     module = design["modules"].get(TOP)

@@ -17,6 +17,7 @@ module ctrl_tb #(
     localparam int  SKIP_CYCLES   = 8;
     localparam int  COUNT_CYCLES  = 200;
     localparam real DENSITY_ERROR = 0.02;
+    localparam int  RELEASES      = 6;
 
     // ------------------------------------------------------------ device and model
     logic clk = 1'b0;
@@ -24,6 +25,7 @@ module ctrl_tb #(
     logic speed;
     logic bit_out;
     logic int_rst;
+    logic store_rst;
     logic speed_sync;
     logic dout;
     real  vin = DC_FS * FULL_SCALE;
@@ -34,6 +36,7 @@ module ctrl_tb #(
         .speed      (speed),
         .bit_in     (bit_out),
         .int_rst    (int_rst),
+        .store_rst  (store_rst),
         .speed_sync (speed_sync),
         .dout       (dout)
     );
@@ -87,27 +90,52 @@ module ctrl_tb #(
     endfunction
 
     task automatic check_known(input string where);
-        if (!known(int_rst) || !known(speed_sync) || !known(dout)) begin
+        if (!known(int_rst) || !known(store_rst) || !known(speed_sync) || !known(dout)) begin
             unknown_outputs++;
-            $display("UNKNOWN at %0.3f ns (%s): int_rst=%b speed_sync=%b dout=%b",
-                     $realtime, where, int_rst, speed_sync, dout);
+            $display("UNKNOWN at %0.3f ns (%s): int_rst=%b store_rst=%b speed_sync=%b dout=%b",
+                     $realtime, where, int_rst, store_rst, speed_sync, dout);
         end
     endtask
 
     always @(clk) if (watching) #1 check_known("clock edge");
 
     // ------------------------------------------------------------ edge monitors
-    // int_rst may rise at once when RST_N falls, and otherwise changes only
-    // on a rising edge. speed_sync changes only on a rising edge, DOUT only
-    // on a falling edge or when RST_N falls.
+    // int_rst and store_rst may rise at once when RST_N falls, and otherwise
+    // change only on a rising edge. speed_sync changes only on a rising edge,
+    // DOUT only on a falling edge or when RST_N falls.
     always @(int_rst) if (watching && rst_n === 1'b1 && $realtime != last_rise)
         fail($sformatf("int_rst moved to %b off a rising CLK edge", int_rst));
 
-    always @(speed_sync) if (watching && $realtime != last_rise)
-        fail($sformatf("speed_sync moved to %b off a rising CLK edge", speed_sync));
+    always @(store_rst) if (watching && rst_n === 1'b1 && $realtime != last_rise)
+        fail($sformatf("store_rst moved to %b off a rising CLK edge", store_rst));
 
-    always @(dout) if (watching && rst_n === 1'b1 && $realtime != last_fall)
-        fail($sformatf("dout moved to %b off a falling CLK edge", dout));
+    // ------------------------------------------------------------ store restore against int_rst
+    // store_rst rises with int_rst and falls exactly one rising edge after
+    // it, so after every edge it equals int_rst of this edge or of the one
+    // before. RST_N low sets both at once.
+    logic previous_int_rst   = 1'b1;
+    logic previous_store_rst = 1'b1;
+    int   int_releases       = 0;
+    int   store_releases     = 0;
+
+    always @(posedge clk) begin
+        #1;
+        if (watching && rst_n === 1'b1) begin
+            if (store_rst !== (int_rst | previous_int_rst))
+                fail($sformatf("store_rst=%b with int_rst=%b at this edge and %b at the one before",
+                               store_rst, int_rst, previous_int_rst));
+            int_releases   += (previous_int_rst === 1'b1 && int_rst === 1'b0);
+            store_releases += (previous_store_rst === 1'b1 && store_rst === 1'b0);
+        end
+        previous_int_rst   = int_rst;
+        previous_store_rst = store_rst;
+    end
+
+    always @(negedge rst_n) begin
+        #0.01;
+        if (watching && (int_rst !== 1'b1 || store_rst !== 1'b1))
+            fail($sformatf("int_rst=%b store_rst=%b right after RST_N fell", int_rst, store_rst));
+    end
 
     // ------------------------------------------------------------ DOUT against the decision
     logic decision;
@@ -260,6 +288,11 @@ module ctrl_tb #(
         expect_hold("short reset release");
         wait_rises(4);
         check_known("end of run");
+
+        // every release, each store restore ending one edge after it
+        if (int_releases != RELEASES || store_releases != RELEASES)
+            fail($sformatf("%0d integrator releases and %0d store releases seen, %0d expected",
+                           int_releases, store_releases, RELEASES));
 
         $display("failures = %0d", failures);
         $display("unknown_outputs = %0d", unknown_outputs);

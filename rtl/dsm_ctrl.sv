@@ -10,6 +10,7 @@ module dsm_ctrl #(
     input  logic speed,
     input  logic bit_in,
     output logic int_rst,
+    output logic store_rst,
     output logic speed_sync,
     output logic dout
 );
@@ -30,11 +31,16 @@ module dsm_ctrl #(
 
     // ------------------------------------------------------------ hold chain
     // A one walks through the chain after RST_N rises, and int_rst falls when
-    // it reaches the end. The first two stages also synchronise the release.
-    // A SPEED change clears the chain on the edge at which speed_sync moves.
-    // int_rst comes straight from a flip-flop, so it never glitches into a
-    // release.
-    logic [HOLD_CYCLES-1:0] hold;
+    // it reaches stage HOLD_CYCLES. The first two stages also synchronise the
+    // release. A SPEED change clears the chain on the edge at which
+    // speed_sync moves. int_rst comes straight from a flip-flop, so it never
+    // glitches into a release.
+    //
+    // The extra last stage holds store_rst, the restore of the op-amps'
+    // class-AB stores, for one more cycle. It ends only after the first
+    // integration has settled, so the stores keep the Y that the closed loop
+    // sets and not the one left by the reset's open loop.
+    logic [HOLD_CYCLES:0] hold;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
@@ -42,10 +48,11 @@ module dsm_ctrl #(
         else if (speed_change)
             hold <= '0;
         else
-            hold <= {hold[HOLD_CYCLES-2:0], 1'b1};
+            hold <= {hold[HOLD_CYCLES-1:0], 1'b1};
     end
 
-    assign int_rst = ~hold[HOLD_CYCLES-1];
+    assign int_rst   = ~hold[HOLD_CYCLES-1];
+    assign store_rst = ~hold[HOLD_CYCLES];
 
     // ------------------------------------------------------------ DOUT register
     // The comparator's SR latch changes just after CLK rises, so d is taken

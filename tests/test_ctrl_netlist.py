@@ -34,13 +34,14 @@ def instances(path):
 def test_pins_in_kit_order_and_ties_on_supply(tmp_path):
     output = tmp_path / "dsm_ctrl.spice"
     counts = ctrl_netlist.write_netlist(CASES / "ctrl_netlist_small.json", PINS, output)
-    assert counts == {"sg13g2_dfrbpq_1": 1, "sg13g2_inv_1": 2}
+    assert counts == {"sg13g2_dfrbpq_1": 1, "sg13g2_inv_1": 3}
     lines = {words[-1] + words[1]: words for words in instances(output)}
     assert lines["sg13g2_dfrbpq_1speed_sync"][1:] == ["speed_sync", "clk", "speed", "vdd",
                                                       "vdd", "vss", "sg13g2_dfrbpq_1"]
     assert lines["sg13g2_inv_1int_rst"][1:3] == ["int_rst", "rst_n"]
+    assert lines["sg13g2_inv_1store_rst"][1:3] == ["store_rst", "int_rst"]
     assert lines["sg13g2_inv_1dout"][1:3] == ["dout", "vss"]
-    assert ".subckt dsm_ctrl_cells clk rst_n speed bit_in int_rst speed_sync dout vdd vss" \
+    assert ".subckt dsm_ctrl_cells clk rst_n speed bit_in int_rst store_rst speed_sync dout vdd vss" \
         in output.read_text()
 
 
@@ -93,12 +94,13 @@ def test_top_module_ports_in_order(tmp_path):
     assert text.startswith("`timescale 1ns/1ps\n")
     declared = re.findall(r"^\s+(input|output)\s+wire\s+(\w+)", text, re.M)
     assert declared == [("input", "clk"), ("input", "rst_n"), ("input", "speed"),
-                        ("input", "bit_in"), ("output", "int_rst_b"), ("output", "speed_sync"),
-                        ("output", "dout")]
+                        ("input", "bit_in"), ("output", "int_rst_b"), ("output", "store_rst_b"),
+                        ("output", "speed_sync"), ("output", "dout")]
     assert re.findall(r"\.(\w+)\s+\((\w+)\)", text) == [(name, name)
                                                        for name in ctrl_netlist.PORTS]
     assert "dsm_ctrl gates (" in text
-    assert re.findall(r"assign\s+(\w+)\s*=\s*(.+);", text) == [("int_rst_b", "~int_rst")]
+    assert re.findall(r"assign\s+(\w+)\s*=\s*(.+);", text) == [("int_rst_b", "~int_rst"),
+                                                                  ("store_rst_b", "~store_rst")]
 
 
 @pytest.mark.parametrize("port, direction", [("clk", "output"), ("dout", "inout"),
