@@ -115,7 +115,7 @@ let vos_mv = 1000*((vlastp - vlastn) - (vfirstp - vfirstn))/(8*0.5)
 print vos_mv
 
 * Z against the ibs diode 8 cycles after the release, where the counted
-* window of the modulator starts
+* window of the modulator starts, the larger side as (a + b + |a - b|)/2
 meas tran zbias find v(ibs1) at=$&twindow
 meas tran zp find v(xint1.xcore.xota_zp) at=$&twindow
 meas tran zn find v(xint1.xcore.xota_zn) at=$&twindow
