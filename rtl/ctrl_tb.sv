@@ -109,6 +109,12 @@ module ctrl_tb #(
     always @(store_rst) if (watching && rst_n === 1'b1 && $realtime != last_rise)
         fail($sformatf("store_rst moved to %b off a rising CLK edge", store_rst));
 
+    always @(speed_sync) if (watching && $realtime != last_rise)
+        fail($sformatf("speed_sync moved to %b off a rising CLK edge", speed_sync));
+
+    always @(dout) if (watching && rst_n === 1'b1 && $realtime != last_fall)
+        fail($sformatf("dout moved to %b off a falling CLK edge", dout));
+
     // ------------------------------------------------------------ store restore against int_rst
     // store_rst rises with int_rst and falls exactly one rising edge after
     // it, so after every edge it equals int_rst of this edge or of the one
