@@ -123,10 +123,10 @@ xrzn   zn    rstb  ibs   vdd   sg13_lv_pmos w=0.5u  l=0.5u ng=1
 xrc1p  yp    qp    vss   rppd w=1u l=19.25u b=0                $ zero lead for p1 at ff, -40 C
 xrc2p  qp    mp    vss   rppd w=1u l=96.16u b=0
 xscp   qp    speed mp    vss   sg13_lv_nmos w=2u    l=0.13u ng=1
-xccp   mp    outp  cap_cmim w=22u l=22u                        $ 0.73 pF, 62 deg at ff, -40 C against 95 ns settling at ss, 85 C
+xccp   mp    outp  cap_cmim w=23u l=23u                        $ 0.80 pF, moves the crossing off the X pole at ff, -40 C
 xrc1n  yn    qn    vss   rppd w=1u l=19.25u b=0
 xrc2n  qn    mn    vss   rppd w=1u l=96.16u b=0
 xscn   qn    speed mn    vss   sg13_lv_nmos w=2u    l=0.13u ng=1
-xccn   mn    outn  cap_cmim w=22u l=22u
+xccn   mn    outn  cap_cmim w=23u l=23u
 
 .ends ota
