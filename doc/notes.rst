@@ -245,6 +245,30 @@ cause and the fix that was made. All runs are on the schematic.
   same runs give 152.3 and 33.7 uA afterwards (section 3.5). Its length of
   20 um keeps the CBAT corner a decade below the 256 kHz clock at fast_hot.
 
+- With mismatch, the class-AB stores were left off their bias by every
+  integrator reset. In reset the op-amp's inputs sit at vcmi and its
+  outputs are shorted, so its differential loop is open and nothing holds
+  Y. CBAT was charged against the Y that the offset sets there, not the
+  operating one, and Z moved by the difference when the loop closed.
+  int1_offset on the extracted core at typical, 2.048 MS/s, mismatch
+  samples 1 to 4, gave Z 3.2 to 9.9 mV off the ibs diode 8 cycles after the
+  release. The restore of the stores now has its own line, store_rst, which
+  dsm_ctrl ends one rising CLK edge after int_rst. The first integration
+  closes the loop with Z still held, and the store is released at the end
+  of that p2, when Y is at its operating level. The same samples then gave
+  0.42 to 0.69 mV, and 16 samples gave at most 1.84 mV (section 2.9 has
+  the table).
+- Y could also be defined in reset by a switch inside the op-amp, which
+  would change the op-amp netlist and the drawn core, and a switch from
+  Yp to Yn has already broken the operating point of int2_loop. A later
+  release of the restore needs only one flip-flop, one inverter in dsm and
+  a port on int1 and int2, so it was chosen.
+- With the store held, the first cycle after the release runs the output
+  stage as class A. A first offset sample taken in that cycle moved vos_mv
+  by 0.09 mV with no mismatch (typical, 2.048 MS/s), so int1_offset now
+  takes its first sample at the end of the second p2 and its last eight
+  integrations later.
+
 1.6 Drawn core
 --------------
 
@@ -269,17 +293,22 @@ cause and the fix that was made. All runs are on the schematic.
 1.7 Control logic
 -----------------
 
-dsm_ctrl holds 8 flip-flops. Two form the SPEED synchroniser, five form the
+dsm_ctrl holds 9 flip-flops. Two form the SPEED synchroniser, six form the
 hold chain and one is the DOUT register. A one walks through the hold
-chain after RST_N rises, and int_rst is the inverse of the last stage, so
-it comes from a flip-flop through one inverter and cannot glitch into a
-release. The first two stages of the chain also synchronise the release of
-RST_N. A SPEED change clears the chain on the edge at which speed_sync
-moves. The synchroniser stages have no reset, so that the bias follows the
-SPEED pin while RST_N is low, and the clock must therefore run for 2
-cycles in reset. Yosys maps the design to 8 dfrbpq_1, 4 and2_1, 2 inv_1
-and one xnor2_1 of the kit (294 transistors). The tie cell of the two
-unreset flip-flops is written as a direct connection to VDD.
+chain after RST_N rises. int_rst is the inverse of the fifth stage and
+store_rst of the sixth, so each comes from a flip-flop through one
+inverter and cannot glitch into a release, and store_rst falls exactly one
+rising CLK edge after int_rst. The first two stages of the chain also
+synchronise the release of RST_N. A SPEED change clears the whole chain on
+the edge at which speed_sync moves, so both resets rise together. The
+synchroniser stages have no reset, so that the bias follows the SPEED pin
+while RST_N is low, and the clock must therefore run for 2 cycles in
+reset. Yosys maps the design to 9 dfrbpq_1, 5 and2_1, 3 inv_1 and one
+xnor2_1 of the kit (334 transistors, 294 before store_rst). The d_cosim
+image gives both resets inverted, and the wrapper turns them back from
+VDD, so the integrators and the stores are in reset at the operating point.
+
+The outputs of dsm_ctrl are listed in the table below.
 
 - Icarus 13 returns 1 from $isunknown on a concatenation of known bits, so
   the testbench tests each output against 0 and 1 on its own.
@@ -325,8 +354,8 @@ unreset flip-flops is written as a direct connection to VDD.
 2 Attempts at missed limits
 ===========================
 
-Each attempt names its bench, corner and speed. All runs are on the
-schematic.
+Each attempt names its bench, corner and speed, and whether it ran on
+the schematic or on the extracted core.
 
 2.1 Offset
 ----------
@@ -875,6 +904,677 @@ halves a whole-circuit run, still aborts at a comparator decision
 (section 1.4). The remaining levers are a deck that converges at the cold
 crossings, which would remove 33 minutes of failing searches, reltol 1e-3
 once that divergence is removed, and cheaper offset samples.
+
+2.7 Wiring capacitance of the drawn core by net
+-----------------------------------------------
+
+int1_loop was run on the extracted core of the present layout at ff,
+-40 C, 1.32 V and 2.048 MS/s with the Magic wiring capacitance (the Cw
+elements of the extracted netlist) of one group of nets taken out at a
+time. A capacitor is counted in a group when either of its nets belongs to
+the group, so a coupling capacitor between two groups leaves with each.
+The capacitors were scaled by 1e-9 rather than deleted, because a deleted
+element changes the matrix and the operating point search then lands
+elsewhere (outputs: common mode 328 mV off vcmo) or fails (Z). The deck is
+the one that signoff writes for that point, run by ngspice in a folder of
+its own with the edited netlist. The table gives the result.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 13 13 13 13
+
+   * - Wiring taken out
+     - Removed (fF)
+     - pm p1 (deg)
+     - UGF p1 (MHz)
+     - pm p2 (deg)
+     - UGF p2 (MHz)
+   * - None
+     - 0
+     - 54.82
+     - 41.87
+     - 60.38
+     - 27.00
+   * - Outputs (outp, outn)
+     - 198.6
+     - 57.06
+     - 42.33
+     - 61.65
+     - 27.26
+   * - Y (xota_yp, xota_yn)
+     - 48.1
+     - 55.94
+     - 42.05
+     - 61.30
+     - 27.09
+   * - Z (xota_zp, xota_zn)
+     - 64.9
+     - 55.86
+     - 41.98
+     - 61.17
+     - 27.09
+   * - X (xota_xp, xota_xn)
+     - 21.4
+     - 59.19
+     - 47.27
+     - 65.97
+     - 28.58
+   * - Gate ports (gp, gn)
+     - 22.7
+     - 55.14
+     - 42.12
+     - 60.72
+     - 27.08
+   * - Miller nodes (xota_qp, qn, mp, mn)
+     - 37.5
+     - 55.07
+     - 41.59
+     - 60.36
+     - 26.95
+   * - All wiring
+     - 1177
+     - 64.69
+     - 49.18
+     - 69.15
+     - 30.07
+
+X is the cause. Its 21 fF cost 4.4 of the 9.9 degrees that all wiring
+costs, against 2.2 degrees for the 199 fF of the outputs, and only X moves
+the crossing (from 41.9 to 47.3 MHz in p1). Each X carries 11.8 fF, of
+which 3.9 fF go to vss, 2.6 fF to the tail, 2.0 fF to the other X and
+0.7 fF to the gate port of its own input device, which the first stage
+multiplies. p1, the phase in which the second integrator samples, is the
+worst in every row.
+
+The Z ties of the int1_loop deck name the schematic nodes (xc1.xota.zp).
+In the deck that signoff writes for the extracted core these read
+xc1.xota_zp, so they reach the extracted Z and are not left open.
+
+2.8 Compensation of the drawn core
+----------------------------------
+
+The compensation was tried first by editing Rc and Cc in the extracted
+netlist of the present layout, with the deck of ff, -40 C, 1.32 V at
+2.048 MS/s. A larger Rc moves the zero down but lifts the crossing in p1
+further than it gains, so Cc was raised instead and drawn. The table gives
+the attempts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Change
+     - pm_deg at ff, -40 C, 1.32 V, 2.048 MS/s, extracted
+   * - None (Cc 0.73 pF, Rc 5 kohm)
+     - 54.82 (p1, 41.9 MHz)
+   * - Rc 7 kohm at 2.048 MS/s, 30 kohm kept at 256 kS/s
+     - 49.86 (p1, 55.0 MHz), p2 63.98
+   * - Rc 6 kohm
+     - no operating point by gmin or source stepping, stopped in the
+       transient operating point
+   * - Cc 0.80 pF
+     - 59.29 (p1, 40.0 MHz)
+   * - Cc 0.80 pF drawn (23u side) and extracted (kept)
+     - 59.16 (p1, 40.0 MHz)
+   * - Cc 0.83 pF in the extracted netlist of the 0.80 pF layout
+     - 61.23 (p1, 39.1 MHz)
+   * - Cc 0.83 pF drawn (23.5u side) and extracted, not kept (below)
+     - 61.21 (p1, 39.1 MHz)
+
+The kept change slows the crossing at every point, so that it falls
+further below the X pole. It costs settling at about the 3 ns per degree
+seen on the schematic (section 2.5).
+
+Both drawn steps were run at the crossings of int1.toml. The table gives
+pm_deg on the extracted core, with p1 or p2 where the worst phase lies.
+Cc 0.80 pF is the kept design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Crossing and speed
+     - Cc 0.80 pF (kept)
+     - Cc 0.83 pF
+   * - ff, -40 C, 1.32 V, 2.048 MS/s
+     - 59.16 (p1)
+     - 61.21 (p1)
+   * - ff, -40 C, 1.32 V, 256 kS/s
+     - no figure (operating point 58.3 mV off vcmo)
+     - 62.59 (p1)
+   * - ss, -40 C, 1.32 V, 2.048 MS/s
+     - 63.21 (p1)
+     - 65.17 (p1)
+   * - ss, -40 C, 1.32 V, 256 kS/s
+     - 62.73 (p2)
+     - 64.50 (p2)
+   * - ss, bcs, -40 C, 1.08 V, 2.048 MS/s
+     - no figure (operating point 47.7 mV off vcmo)
+     - 73.17 (p1)
+   * - ss, bcs, -40 C, 1.08 V, 256 kS/s
+     - 62.40 (p2)
+     - 64.14 (p2)
+
+With Cc 0.80 pF two points ended on an operating point that the bench
+rejects, where the transient operating point took over from gmin and
+source stepping. The margins read there were 62.3 and 84.7 degrees, given
+only to show that no instability is hidden. With Cc 0.83 pF every point
+converged, with the output common mode within 2.4 to 8.4 mV of vcmo. The
+search of this deck changes its outcome with small edits (section 2.5),
+so the convergence at 0.83 pF is no proof that the deck is sound.
+
+The rows that the change can move are given next, each as the worst value
+over its corners and speeds, beside the last CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 11 11 14 14 22
+
+   * - Row
+     - Limit
+     - CI
+     - Cc 0.80 pF
+     - Cc 0.83 pF
+     - Worst point
+   * - phase_margin (int1_loop)
+     - 55 deg
+     - 62.32
+     - 65.91
+     - see below
+     - slow_cold, 2.048 MS/s
+   * - settling (int1_step)
+     - 150 ns
+     - 68.27
+     - 76.35
+     - 80.37
+     - slow_cold
+   * - crossing_settling (int1_step)
+     - 150 ns
+     - 74.99
+     - 88.52
+     - 94.69
+     - ss, 85 C, 1.08 V
+   * - core_gain (core_ac)
+     - 60 dB
+     - 63.78
+     - 63.78
+     - 63.78
+     - fast_hot, 256 kS/s
+   * - opamp_gain (opamp_ac)
+     - 60 dB
+     - 63.68
+     - 63.68
+     - 63.68
+     - fast_hot, 256 kS/s
+   * - opamp_gain_swing (opamp_ac)
+     - 60 dB
+     - 63.04
+     - 63.04
+     - 63.04
+     - fast_hot, 256 kS/s
+   * - phase_margin_int2 (int2_loop)
+     - 55 deg
+     - 78.12
+     - 80.23
+     - 81.19
+     - fast_hot, 2.048 MS/s
+   * - cm_margin_int1 (int1_loop)
+     - 45 deg
+     - 130.2
+     - 129.8
+     - see below
+     - fast_hot, 256 kS/s
+
+With Cc 0.80 pF int1_loop gives 68.06 to 69.18 degrees at typical, 65.91
+to 70.67 at slow_cold and 68.32 to 69.12 at fast_hot, and int1_step
+settles in 65.14, 76.35 and 64.62 ns there. With Cc 0.83 pF int1_loop
+gave 69.76 and 70.98 degrees at typical and 69.83 at fast_hot, 2.048
+MS/s, but found no operating point at slow_cold, 256 kS/s, and the runs
+at slow_cold, 2.048 MS/s and fast_hot, 256 kS/s were still in the
+transient operating point after 4 and 7 minutes and were stopped. The
+0.83 pF step was therefore not kept, although it holds every crossing
+above the 60 degree aim, and it should be taken again once the deck's
+operating point search is sound. The second integrator uses the same
+op-amp schematic, so its margins moved as well. DRC, LVS and extraction
+of int1.toml pass on both layouts, and the LVS fault of int1.toml still
+fails LVS as it must (run on the 0.80 pF layout).
+
+2.9 Offset with margin
+----------------------
+
+The offset row gave 4.77 mV at 2.048 MS/s (mean 0.23 mV, sigma 1.51 mV)
+and 4.68 mV at 256 kS/s (mean 0.22 mV, sigma 1.48 mV) in CI on the
+extracted core, against the 5 mV row and a 4.0 mV design aim at each
+speed. The second-stage NMOS (M3) leads the per-group budget of section
+2.1 at 0.83 mV, because the first stage gains only about 6 (gm1 times
+RCM). Both ways of shrinking that share load X, which the wiring table
+above names as the node that sets the phase margin. Each attempt was
+judged first by int1_loop at typical and 2.048 MS/s on the extracted core,
+where the present core gives 65.32 degrees (p1, 27.2 MHz). The offset
+figures in the table are predictions from the CI sigma with the M3 share
+scaled, not runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 30 24
+
+   * - Attempt
+     - Change
+     - int1_loop, typical, 2.048 MS/s, extracted
+     - Predicted offset
+   * - 1
+     - M3 as two stacked rows of 3.6u/1u (two fingers each), four times
+       the area at the same W/L, placed in the load row beside the one
+       device it replaces, drawn and extracted
+     - 52.99 degrees, output common mode 5.8 mV below vcmo (1.9 mV above
+       before). At ff, -40 C, 1.32 V the deck found no operating point by
+       gmin or source stepping, and the transient operating point had not
+       finished after 8 minutes.
+     - M3 0.42 mV, 4.2 mV in all
+   * - 2
+     - M3 as one 2.4u/1.33u device, 1.8 times the area. The channel router
+       found no level for xn, so the device was resized in the extracted
+       netlist only.
+     - 61.56 degrees, but the output common mode 23.5 mV from vcmo, past
+       the bench's 20 mV check. The longer device sits lower in VGS, as
+       section 2.1 reports for the loads.
+     - M3 0.62 mV, 4.45 mV in all
+   * - 3
+     - RCM 1.2 times (84 kohm at 2.048 MS/s, upper segment shortened to
+       keep 350 kohm at 256 kS/s), edited in the extracted netlist
+     - 57.74 degrees
+     - M3 0.69 mV, 4.5 mV in all
+   * - 4
+     - Attempt 1 with Cc 1.0 pF (25.8u side), both edited in the
+       extracted netlist of attempt 1
+     - 66.33 degrees (p1, 19.6 MHz). int1_step at ss, 85 C, 1.08 V settles
+       in 101.5 ns (88.5 ns with the kept Cc 0.80 pF alone). ff, -40 C,
+       1.32 V was not run, because the deck found no operating point
+       there for attempt 1.
+     - as attempt 1
+
+No attempt was kept. Every degree lost at X must be bought back with Cc,
+at about 3 ns of settling per degree at ss, 85 C, 1.08 V. Note that even
+attempt 1 misses 4.0 mV on paper, because the groups of section 2.1 add
+up to 1.14 mV in quadrature while the row's 40 samples give 1.51 mV. That
+remainder, about 1 mV, has not been traced to a group. Part of it may be
+M3 itself, which gave 1.10 mV when it was measured again (below), and
+with that figure attempt 1 predicts 4.0 mV (M3 0.55 mV).
+
+Attempt 4 is the one left open. It holds the margin at typical and
+settles within the limit, but it must still be drawn, pass the crossings
+once the deck converges there, and be measured with 40 samples at each
+speed.
+
+The offset row was run again on the extracted core with Cc 0.80 pF
+(int1_offset, typical, 40 samples at each speed). The table gives the
+result beside the last CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Speed
+     - Cc 0.73 pF (CI)
+     - Cc 0.80 pF
+     - Cc 0.80 pF, mean and sigma
+   * - 2.048 MS/s
+     - 4.77 mV
+     - 4.93 mV
+     - 0.02 mV, 1.64 mV
+   * - 256 kS/s
+     - 4.68 mV
+     - 4.61 mV
+     - 0.01 mV, 1.53 mV
+
+Both runs of each speed meet the 5 mV row and miss the 4.0 mV aim. The
+first stage is unchanged, but Magic numbers the devices of the new layout
+in another order, which with the same seeds is expected to give each
+device another draw, so the two runs are taken as independent sets of 40
+samples. This was not checked device by device. The differences lie
+within the 11 % to which 40 samples know sigma, and they show that the
+0.07 mV of margin at 2.048 MS/s is not dependable.
+
+The shares of M3 and of the core's remaining devices were measured with
+the method of section 2.1 (the kit's mm_ok switch set to 0 on every other
+device of the deck, resistors included), at typical and 2.048 MS/s on
+the same extracted core. The groups were classified from the extracted
+netlist by their nets. The table gives the figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Group
+     - Samples
+     - Mean (mV)
+     - Sigma (mV)
+   * - Second-stage NMOS (M3)
+     - 10
+     - +0.02
+     - 1.10
+   * - Core devices in no group of section 2.1 (bias, RLarge and its
+       gate, low-side restore, CBAT restore, speed switches) and the
+       core's resistors
+     - 5
+     - +0.007
+     - 0.002
+   * - Everything (the offset row)
+     - 40
+     - +0.02
+     - 1.64
+
+With 10 samples the M3 figure is known to about 23 %, so it agrees with
+the 0.83 mV of section 2.1 only at the edge. The devices that section 2.1
+did not name add nothing, so the gap between the sum of the groups and
+the row is not in them. The input pair, loads, common-mode devices and
+M4 were not run again for lack of time.
+
+   * - Output
+     - Buffer in dsm
+     - Use
+   * - int_rst
+     - rstb, rst
+     - integrator reset: virtual grounds to vcmi, outputs shorted
+   * - store_rst
+     - store_rstb
+     - restore of both op-amps' class-AB stores to the ibs diode
+   * - speed_sync
+     - speed_buffered
+     - bias, RCM and Rc switches of both op-amps
+   * - dout
+     - DOUT
+     - decision registered on the falling CLK edge
+
+The logic testbench checks after every rising CLK edge that store_rst
+equals int_rst of that edge or of the one before, that both are high right
+after RST_N falls, that store_rst moves only on a rising edge while RST_N
+is high, and that six integrator releases and six store releases are seen.
+Mutants of dsm_ctrl in the testbench gave the failures below (Icarus, the
+testbench's own sequence).
+
+With the store released one cycle after the reset (section 1.5) and
+Cc 0.80 pF, the offset row was run on the extracted core at typical with
+40 samples at each speed (signoff sim of dsm.toml, int1_offset, merged
+commit 0f1783c). It gave 5.09 mV at 2.048 MS/s (mean 0.02 mV, sigma
+1.69 mV), which misses the 5 mV row, and 4.63 mV at 256 kS/s (mean
+0.01 mV, sigma 1.54 mV). z_err_mv was at most 1.91 mV over the 80
+samples.
+
+Two more attempts were run on the extracted core after that, both on a
+drawn core with the second stage widened. The table gives them, with the
+16 offset samples of each compared sample by sample against the same
+seeds on the kept core (5.53 mV, mean -0.57 mV, sigma 1.65 mV).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 54
+
+   * - Attempt
+     - Change
+     - Figure
+   * - 5
+     - M3 3.6u/1u in two fingers and every M4 device 6.4u/0.8u in two
+       fingers, so the second stage runs 4 uA a side, drawn (DRC and LVS
+       pass)
+     - offset 4.56 mV over 16 samples (mean -0.52 mV, sigma 1.35 mV, 18 %
+       less sigma on the same seeds). int1_loop: 27.71 degrees at ff,
+       -40 C, 1.32 V, 46.51 at fast_hot and 50.78 at typical, 256 kS/s,
+       and no operating point at typical and slow_cold, 2.048 MS/s
+   * - 6
+     - Attempt 5 with Cc 1.6 pF, edited in the extracted netlist
+     - int1_loop 49.76 degrees at ff, -40 C, 1.32 V, 2.048 MS/s (p1 crossing
+       67 MHz), 58.13 at slow_cold, 256 kS/s, no operating point at typical
+       and slow_cold, 2.048 MS/s. int1_step 114.27 ns at ss, 85 C, 1.08 V
+       and 104.7 ns at slow_cold
+
+Cc spans the output stage only, so the loop crossing is A1 gm3 / Cc, and
+every lever on M3's share raises the crossing or lowers the X pole: its
+area loads X (attempt 1), the first stage's gain raises A1 (attempt 3),
+and a second stage of twice the current cut the offset sigma by 18 % but
+doubled gm3 and the crossing with it (attempt 5). Cc then has to grow in
+proportion, and attempt 6 shows that it cannot buy the margin back within
+the settling row. The 4.0 mV aim and, at 2.048 MS/s, the 5 mV row stay
+open in the pending list. The lever not yet tried is the first stage's tail
+current, which raises gm1 and divides the shares of M3 and M4 while those
+of the pair, loads and common-mode devices stay, at the cost of wider
+loads at X and a Cc raised in proportion.
+
+2.10 Loop operating point at the cold crossings
+-----------------------------------------------
+
+int1_loop on the extracted core found no operating point at 256 kS/s at
+ff, -40 C, 1.32 V, at ss, -40 C, 1.32 V and at ss with bcs passives,
+-40 C, 1.08 V. The point exists at each of them, and only the search fails
+to reach it. The kit's PSP103 and r3_cmc models have no Newton limiting
+(neither Verilog-A source calls ``$limit``), and at -40 C and speed 0 the
+iterates of gmin stepping diverge. The evaluations that fail first are
+those with the smallest conductances: the induced-gate-noise node of
+PSP103, whose DC self-conductance scales with the channel conductance of a
+device that an iterate has turned hard off, and the internal nodes of the
+rppd segments of the RCM chain, which the extracted core splits into 24
+r3_cmc instances a side and which carries the current only at speed 0.
+ngspice reports singular pivots at exactly those nodes
+(``n.xd2.x87.nsg13_lv_nmos#NOI``, ``n.xd2.x163.nr1#i2``,
+``xd1.net_227_27_39_36``), and the last node voltages of a failed search
+are NaN on every node. Whether a search gets through depends on its Newton
+path, which the solver's pivot order and the gmin schedule set, so small
+edits move the failures from one crossing to another.
+
+The Z ties were suspected first, because the deck names Z by the
+schematic's hierarchy (``xc1.xota.zp``). signoff writes them as
+``xc1.xota_zp`` in the deck that it runs on the extracted core, which is
+the flat node inside int1_core, and each tie carries 60.1 pA at ff, -40 C,
+1.32 V, 2.048 MS/s. The ties are connected, so they are not the cause.
+
+The attempts below were made by hand on the deck that signoff wrote for
+int1.toml at 256 kS/s, with the operating point search alone (one ``op``),
+on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Change
+     - ff, -40 C, 1.32 V
+     - ss, -40 C, 1.32 V
+   * - None (KLU, as in CI)
+     - no point: dynamic gmin, true gmin, source stepping and the
+       transient fallback fail (997 s of CPU for the whole bench)
+     - no point (first search of the bench, about 6 minutes)
+   * - Induced gate noise off (a copy of the kit's lv MOS parameters with
+       swign = 0)
+     - found by dynamic gmin in 17 s, 90.050 uA of supply
+     - dynamic gmin fails (stopped)
+   * - gmin 1e-15 S
+     - dynamic gmin, true gmin and source stepping fail (stopped)
+     - not run
+   * - gmin 1e-15 S and 1e15 ohm on every node
+     - dynamic and true gmin fail, source stepping finds the point in
+       74 s, 90.050 uA
+     - every search fails, and the transient fallback returns a point at
+       158.7 uA that is not a DC solution
+   * - Sparse solver in place of KLU
+     - found only by source stepping, after about 22 minutes
+     - found by dynamic gmin in 60 s, 85.67 uA
+   * - Search at speed 1 first (SPEED source at VDD), then a sweep of it
+       to 0
+     - the first search already fails
+     - not run
+
+The induced-gate-noise switch only enters a noise analysis, and the two
+ff points found with it off and with the shunt agree to 0.1 nA of supply
+and to 0.1 uV on X and Z. The kit's models were not changed in any bench.
+
+ngspice starts every analysis with a new search, from zero, so a point
+found by ``op`` does not carry over to the AC analyses, and a bench that
+searches once and measures twice pays for three searches. A continuation
+(the SPEED sweep above, or a temperature sweep) cannot hand its end point
+to an AC analysis for the same reason.
+
+ngspice's transient fallback returns the last point of a short transient
+as the operating point. The deck's 1e12 H ties are open in that transient,
+so such a point holds its DC loops open and is not a solution. Before
+this change only the output common-mode check of the loop script stood
+against such a point. It caught the one that the deck before the check
+reached on the schematic core at ff, -40 C, 1.32 V, 2.048 MS/s (-259.9 mV
+from vcmo), but it tests only the output common mode.
+
+int1_loop now checks its point. A point counts as found only when the sum
+of the voltages across the 16 DC-loop ties is below 1 nV (5.6e-16 V and
+3.9e-12 V at the points found below), which refuses the transient
+fallback. When the search fails the bench stops before the AC analyses
+instead of failing three times, which saves two thirds of the failing
+time. The search itself is the one that CI ran before, so every point
+that converged keeps its path and its figures.
+
+A retry inside the deck was tried and dropped. The deck searched up to
+four times (KLU, Sparse, then each with gmin stepping down to 1e-15 S and
+1e15 ohm on every node) and stopped at the first DC solution. The 1e15 ohm
+shunt moved the supply current at ff, -40 C, 1.32 V, 256 kS/s by 0.1 nA
+in 90.05 uA (0.0001 %), and X and Z by less than 0.1 uV, against the same
+point found without it. The results are given in the table below
+(int1.toml, signoff sim, extracted core, 256 kS/s).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Crossing
+     - Result of the four-search deck
+   * - ff, -40 C, 1.32 V
+     - KLU failed, Sparse found the point by source stepping after about
+       22 minutes, and signoff stopped the run at its 30 minute limit in
+       the first AC analysis, which repeats that search (1757 s of CPU)
+   * - ss, -40 C, 1.32 V
+     - KLU failed, Sparse found the point by dynamic gmin (3.9e-12 V
+       across the ties) and the bench gave pm_deg 58.96 (p1 60.09, p2
+       58.96, crossings 10.9 and 7.3 MHz, common-mode margin 134.8
+       degrees), 636 s of CPU. signoff refused the run, because the log
+       of the failed first search holds ngspice's "Error:" lines
+   * - ss, bcs passives, -40 C, 1.08 V
+     - not run
+
+No single setting found the point at both ff and ss, -40 C, 1.32 V: KLU
+with the shunt found ff by source stepping in 74 s and returned only the
+refused transient point at ss, and Sparse with the shunt failed dynamic
+gmin at ss. Because signoff fails a run whose log holds an ngspice error,
+a retry in the deck helps only when the first search finds the point, so
+the deck keeps one search. The operating point at 256 kS/s at the three
+cold crossings is still open.
+
+With the deck as kept, ss with bcs passives, -40 C, 1.08 V at 256 kS/s
+fails its search, and ngspice's transient fallback reports that it
+"finished successfully" with 4.45 V across the ties. The bench refused the
+point and stopped after 251 s of CPU (int1.toml, signoff sim, extracted
+core). Before the check, that point would have gone on to the AC
+analyses. ff, -40 C, 1.32 V at 2.048 MS/s still gives 54.82 degrees with
+1.6e-14 V across the ties. On the schematic core the deck gives 71.02
+degrees at typical, 2.048 MS/s, and at ff, -40 C, 1.32 V, 2.048 MS/s it
+refuses a transient fallback point with 5.64 V across the ties, where the
+deck before the check ran all three analyses and the script then stopped
+on the output common mode.
+
+2.11 Small-step response at the cold crossings
+----------------------------------------------
+
+int1_ring checks the loop without an operating point. Two copies of the
+first integrator start from 0 V on every node with the supply ramped in
+1 us, run ten cycles of reset and four cycles after it, and then stop
+their clocks, one in p1 and one in p2. Each holds its phase with its own
+switches and the CMFB charge of its last cycle. Two cycles later a source
+between each virtual ground and its op-amp gate steps the op-amp input by
+3 mV differential. A step at the gate enters the loop only at the op-amp
+input, so the output follows the closed-loop response of the loop gain
+that int1_loop measures, scaled by 1/beta, with no path through Ci or Cs
+around the op-amp. A static phase was chosen over a running clock because
+only p2 sees a signal while the clock runs, and the lowest phase margin is
+in p1.
+
+The first version failed in two ways. With the references at
+VDD/2 +- 0.25 V and the input at VDD/2, each p2 integrated the reference,
+and the outputs stood at -1.0 and -1.25 V when the step came. The input
+now equals the reference. A charge of 7.5 fC injected through 10 fF at
+each virtual ground reached the output straight through Ci, which jumped
+15 mV the wrong way before the loop pulled it back, and the script read
+115 % overshoot. The step now enters at the gates.
+
+ringing.py takes the start level from the last quarter cycle before the
+step and the final level from the last fifth of the cycle after it. It
+prints the overshoot beyond the final level, the number of lobes of the
+error beyond 1 % of the step (``ring_peaks``), and the ratio of the second
+lobe to the first. For a two-pole loop 55 degrees of phase margin gives
+13 % overshoot and lobes of 13, 1.7 and 0.2 %, so the rows take at most
+13 % and two lobes. The feedback factor of each phase only scales the
+output step (1/beta of 1.0 in p1 and 1.55 in p2 at ff, -40 C, 1.32 V).
+
+The time step sets the figure to about a point of percent. At ff, -40 C,
+1.32 V, 2.048 MS/s the p1 overshoot read 16.09 % with a step limit of
+tclk/1000, 17.86 % with tclk/500, and 15.05 % with tclk/120 and
+breakpoints every tclk/1000 after the step, where ngspice drops to first
+order after every breakpoint and damps the ring. The bench keeps
+tclk/1000, which took 155 to 470 s of CPU a run on a shared machine, 36
+core-minutes for the six rows. A run at tclk/2000 was not
+made, so the figures below carry about a point of numerical doubt.
+
+The figures below are from int1_ring on the extracted core (int1.toml,
+signoff sim, one run each, step limit tclk/1000).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 10 20 16 14 12
+
+   * - Crossing
+     - Speed
+     - Overshoot p1 / p2 (%)
+     - Lobes p1 / p2
+     - Decay p1 / p2
+     - Result
+   * - ff, -40 C, 1.32 V
+     - 1
+     - 16.09 / 6.83
+     - 3 / 1
+     - 0.25 / 0.09
+     - missed
+   * - ff, -40 C, 1.32 V
+     - 0
+     - 16.05 / 12.11
+     - 3 / 1
+     - 0.08 / 0.00
+     - missed
+   * - ss, -40 C, 1.32 V
+     - 1
+     - 12.00 / 3.92
+     - 2 / 1
+     - 0.26 / 0.07
+     - met
+   * - ss, -40 C, 1.32 V
+     - 0
+     - 12.14 / 9.56
+     - 1 / 1
+     - 0.00 / 0.01
+     - met
+   * - ss, bcs, -40 C, 1.08 V
+     - 1
+     - 12.85 / 0.00
+     - 4 / 0
+     - 0.70 / 0.00
+     - ringing missed
+   * - ss, bcs, -40 C, 1.08 V
+     - 0
+     - 8.77 / 9.35
+     - 1 / 1
+     - 0.02 / 0.05
+     - met
+
+The two ff points miss the overshoot row, as their phase margin of 54.82
+degrees at 2.048 MS/s misses its row. At ss with bcs passives and
+2.048 MS/s the p1 response holds a second ring at about 80 MHz, twice the
+loop crossing of 41.9 MHz, whose lobes read 12.9, 9.0, 2.0 and 1.0 % of
+the step. The phase margin there is 67.33 degrees, so the loop gain near
+its crossing does not show that mode. Its source was not traced. At 256 kS/s the responses overshoot
+once and then settle from one side, the shape of a slow pole-zero doublet
+rather than of a ring.
 
 3 Runs outside CI
 =================
