@@ -23,7 +23,8 @@ sample on the bottom plates through CMOS transmission gates, with NMOS
 switches at the virtual grounds. The quantizer is a StrongARM latch with an
 SR latch, and a cross-coupled NAND generator with a delay chain makes the
 two non-overlapping phases. The control logic (dsm_ctrl) synchronises SPEED
-and RST_N, holds the integrators in reset while the bias settles, and
+and RST_N, holds the integrators in reset while the bias settles,
+releases the op-amps' class-AB stores one cycle after the integrators, and
 registers DOUT. It is synthesised to the kit's standard cells.
 
 The block diagram shows the signal path and the cells.
@@ -38,7 +39,7 @@ The block diagram shows the signal path and the cells.
                   +------------ [ dacgate ] <--------+--------------------------------+
   CLK ---------> [ clkgen ]  p1 p1d p2 p2d and complements to every switch           |
   IBIAS -------> [ bias ]    op-amp bias currents, vcmi, vcmo, vbc                   |
-  SPEED, RST_N -> [ dsm_ctrl ] speed_sync, int_rst, DOUT register <------------------+--> DOUT
+  SPEED, RST_N -> [ dsm_ctrl ] speed_sync, int_rst, store_rst, DOUT <----------------+--> DOUT
 
 2 Pins
 ======
@@ -141,7 +142,7 @@ section 3.4), and four of them stand in int1.toml.
 4 Results
 =========
 
-Every figure below comes from the sign-off run of CI on commit c31865d
+Every figure below comes from the sign-off run of CI on commit 0d41f7b
 (``.ci/run`` on a clean clone, fixed seeds), unless the row says otherwise.
 The view says what was simulated: the extracted layout of int1_core (with
 every other cell on the schematic), the schematic, the real-number model,
@@ -178,56 +179,74 @@ the limit.
      - extracted
    * - int1 phase margin, p1 and p2
      - >= 55 deg
-     - 62.32 deg
-     - 7.32 deg
-     - slow_cold, 256 kS/s
+     - 65.91 deg
+     - 10.91 deg
+     - slow_cold, 2.048 MS/s
      - extracted
    * - int1 phase margin at the cold crossings (own row)
      - >= 55 deg
-     - 54.82 deg, no operating point at 256 kS/s
-     - -0.18 deg
-     - ff, -40 C, 1.32 V, 2.048 MS/s
+     - 59.16 deg where found, no operating point at two points
+     - 4.16 deg
+     - ff, -40 C, 1.32 V, 2.048 MS/s; no point at ff, -40 C, 1.32 V, 256 kS/s and ss, bcs, -40 C, 1.08 V, 2.048 MS/s
+     - extracted, unmet
+   * - int1 small-step overshoot at the cold crossings (own row)
+     - <= 13 %
+     - 12.82 %
+     - 0.18 %
+     - ff, -40 C, 1.32 V, 256 kS/s
+     - extracted
+   * - int1 small-step lobes beyond 1 % at the cold crossings (own row)
+     - <= 2
+     - 4
+     - -2
+     - ss, bcs, -40 C, 1.08 V, 2.048 MS/s
      - extracted, unmet
    * - int1 common-mode loop margin
      - >= 45 deg
-     - 130.2 deg
-     - 85.2 deg
+     - 129.8 deg
+     - 84.8 deg
      - fast_hot, 256 kS/s
      - extracted
    * - int2 phase margin
      - >= 55 deg
-     - 78.12 deg
-     - 23.12 deg
+     - 80.23 deg
+     - 25.23 deg
      - fast_hot, 2.048 MS/s
      - schematic
    * - int2 common-mode loop margin
      - >= 45 deg
-     - 122.7 deg
-     - 77.7 deg
+     - 122.4 deg
+     - 77.4 deg
      - fast_hot, 256 kS/s
      - schematic
    * - int1 settling to 0.1 %
      - <= 150 ns
-     - 68.27 ns
-     - 81.7 ns
+     - 76.34 ns
+     - 73.7 ns
      - slow_cold, 2.048 MS/s
      - extracted
    * - int1 settling at ss, 85 C, 1.08 V (own row)
      - <= 150 ns
-     - 74.99 ns
-     - 75.0 ns
+     - 88.44 ns
+     - 61.6 ns
      - ss, 85 C, 1.08 V, 2.048 MS/s
      - extracted
    * - int1 offset, abs(mean) + 3 sigma, 40 samples at each speed
      - <= 5 mV
-     - 4.77 mV, 4.68 mV
-     - 0.23 mV
+     - 5.09 mV, 4.63 mV
+     - -0.09 mV
      - typical, 2.048 MS/s and 256 kS/s
+     - extracted, unmet at 2.048 MS/s
+   * - Z error against the ibs diode 8 cycles after the release, 40 samples at each speed (own row)
+     - <= 5 mV
+     - 1.91 mV
+     - 3.09 mV
+     - typical, 2.048 MS/s
      - extracted
    * - ones-density at +0.25 full scale
      - 0.605 to 0.645
-     - 0.625
-     - 0.02
+     - 0.625 to 0.630
+     - 0.015
      - every corner, 2.048 MS/s
      - extracted core, dsm_ctrl in Icarus
    * - ones-density error at -0.5 and +0.25 full scale
@@ -238,7 +257,7 @@ the limit.
      - extracted core, dsm_ctrl in Icarus
    * - supply current, 2.048 MS/s
      - <= 300 uA
-     - 143.59 uA
+     - 143.57 uA
      - 156.4 uA
      - typical
      - extracted core, dsm_ctrl in Icarus
@@ -256,14 +275,14 @@ the limit.
      - extracted core, dsm_ctrl in Icarus
    * - output common-mode error after power-up
      - <= 50 mV
-     - 20.72 mV
-     - 29.3 mV
+     - 36.78 mV
+     - 13.2 mV
      - slow_cold, 2.048 MS/s
      - extracted core, dsm_ctrl as transistors
    * - supply after power-up and a SPEED change (own rows)
      - <= 300 uA, <= 60 uA
-     - 152.3 uA, 37.43 uA
-     - 147.7 uA, 22.6 uA
+     - 152.4 uA, 37.43 uA
+     - 147.6 uA, 22.6 uA
      - fast_hot
      - extracted core, dsm_ctrl as transistors (in Icarus at 256 kS/s)
    * - DOUT against the registered decision, last 32 cycles (own row)
@@ -274,27 +293,27 @@ the limit.
      - extracted core, dsm_ctrl as transistors (in Icarus at 256 kS/s)
    * - SNDR at -6 dBFS
      - >= 72 dB
-     - 74.70 dB (estimate)
-     - 2.70 dB
-     - fast_hot, 2.048 MS/s
+     - 74.87 dB (estimate)
+     - 2.87 dB
+     - fast_hot, 256 kS/s
      - model
    * - SNDR at -6 dBFS, 256 kS/s (stretch)
      - >= 80 dB
-     - 74.82 dB (estimate)
-     - -5.18 dB
+     - 74.87 dB (estimate)
+     - -5.13 dB
      - fast_hot, 256 kS/s
      - model, unmet, gates nothing
    * - model against transistors, ones-density at +0.25 full scale
      - <= 0.015
      - 0.005
      - 0.010
-     - slow_cold, 2.048 MS/s
+     - typical, 2.048 MS/s
      - model and extracted core
    * - model against transistors, rms state difference of int1 and int2
        before the bitstreams part (own rows)
      - <= 0.02
-     - 0.00028, 0.00182
-     - 0.018
+     - 0.00078, 0.0078
+     - 0.012
      - fast_hot, 2.048 MS/s
      - model and extracted core
    * - logic testbench failures, unknown outputs after reset
@@ -311,8 +330,8 @@ the limit.
      - OpenROAD flow
    * - worst slack, slow and fast libraries, 5 % derate
      - >= 0 ns
-     - 2.099 ns, 0.332 ns
-     - 2.099 ns, 0.332 ns
+     - 2.105 ns, 0.334 ns
+     - 2.105 ns, 0.334 ns
      - 1.08 V 125 C, 1.32 V -40 C
      - OpenROAD flow
    * - DRC, LVS and the own rule check of int1_core
@@ -325,7 +344,8 @@ the limit.
 The model's SNDR over the input level was run by hand with
 ``model/sndr_levels.py --from-run``, on the block figures that the model
 bench of the CI run of commit 3a87ef6 simulated (model, int1_core
-extracted, 66 points, none failed). The table is kept in
+extracted, 66 points, none failed), before Cc was raised from 0.73 to
+0.80 pF. The sweep was not run again on the present design. The table is kept in
 ``doc/sndr_levels.csv``. SNDR peaks at -3 dBFS (76.77 to 78.78 dB) and
 falls to 49 dB at 0 dBFS, where the loop overloads. The figures at -6 dBFS
 in that sweep (74.96 to 77.08 dB) use a slightly different amplitude and
@@ -396,11 +416,12 @@ rising edges of CLK.
    * - RST_N falls
      - int_rst rises at once, without a clock, and DOUT is cleared
    * - RST_N rises
-     - the integrators are released on the 5th rising edge of CLK after it
+     - the integrators are released on the 5th rising edge of CLK after it,
+       and the class-AB stores of both op-amps on the 6th
    * - SPEED changes
      - the bias, RCM and Rc switch on the 2nd rising edge of CLK after it,
-       and the integrators are held in reset on that edge and released 5
-       edges later
+       and the integrators and stores are held in reset on that edge, the
+       integrators released 5 edges later and the stores 6
    * - comparator decision, rising edge of CLK
      - DOUT takes it on the next falling edge of CLK
 
@@ -438,6 +459,9 @@ higher output impedance must be decoupled next to the block.
 RST_N must be held low while VDD ramps and for at least 8 cycles of CLK
 after VDD is within its range. The reset ties every class-AB store of
 both op-amps to its bias and the outputs together, so the supply current
-reaches its quiescent value within the reset. A change of SPEED resets
+reaches its quiescent value within the reset. The stores stay tied for
+one cycle after the integrators are released, so that each is released
+with its op-amp's loop closed and its output stage at the operating
+point, whatever the op-amp's offset. A change of SPEED resets
 the integrators by itself for 5 cycles, and the first bits after it are
 discarded by the decimator like those after RST_N.

@@ -262,16 +262,26 @@ failing case, the fix and the run that shows it.
        operating one. With mismatch Z was up to 18.5 mV off the ibs diode
        8 cycles after the release.
      - medium
-     - not built yet
-     - open
+     - dsm_ctrl ends the restore of both class-AB stores (store_rst) one
+       rising CLK edge after int_rst, so the first integration closes the
+       loop with Z still held and the store is released with Y at its
+       operating level. The offset deck prints Z's larger error against
+       the ibs diode 8 cycles after the release.
+     - own row reset_store, 40 samples at each speed: at most 1.91 mV
+       (typical, 2.048 MS/s), against 9.87 mV on four of the same samples
+       before the change
    * - R22
      - The offset row ran at 2.048 MS/s only, with 4.77 mV against 5 mV.
      - medium
-     - The row runs at both speeds. The offset deck's step limit follows
-       the clock (tclk/120), so a sample at 256 kS/s takes as long as one
-       at 2.048 MS/s (53 and 54 s at typical, against 90 s with the fixed
-       4 ns limit). The 4.0 mV aim is not worked on yet.
-     - offset row at both speeds on the extracted core in CI: met, 4.77 mV at 2.048 MS/s and 4.68 mV at 256 kS/s. The 4.0 mV aim is open
+     - The row runs at both speeds, and the offset deck's step limit
+       follows the clock (tclk/120). Six attempts on the second-stage
+       NMOS share (area, first-stage gain, second-stage current, each with
+       Cc) cost more phase margin or settling than they gained, and none
+       was kept (design notes, section 2.9).
+     - offset row at both speeds on the extracted core: 5.09 mV at
+       2.048 MS/s (unmet, listed) and 4.63 mV at 256 kS/s, after the store
+       release of R21 removed an error that hid about 4 % of the offset.
+       The 4.0 mV aim is open
    * - R23
      - A step into the swing end was expected to slew on Y's 2 uA pull-up
        for 165 ns or more at ss, 85 C, 1.08 V.
@@ -305,8 +315,16 @@ failing case, the fix and the run that shows it.
      - The extracted core gives 54.82 degrees at ff, -40 C, 1.32 V and no
        operating point at three cold crossings at 256 kS/s.
      - medium
-     - not built yet
-     - open, listed
+     - Removing each net group's wiring in turn named X: its 21 fF cost
+       4.4 of the 9.9 degrees that all wiring costs (design notes, section
+       2.7). X carries only local wiring already, so the compensation was
+       changed (Cc 0.73 to 0.80 pF). int1_loop refuses ngspice's transient
+       fallback point. A small-step bench holds each phase after a real
+       power-up and needs no operating point.
+     - crossing_phase_margin: 59.16 degrees worst where a point is found,
+       none at ff, -40 C, 1.32 V, 256 kS/s and ss, bcs, -40 C, 1.08 V,
+       2.048 MS/s (listed). Small-step overshoot at most 12.82 %, ringing
+       3 and 4 lobes at two points (listed)
    * - R27
      - A Newton iterate diverges at CLK edges, which keeps every deck at
        reltol 1e-4 and CI at about an hour.

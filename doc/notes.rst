@@ -268,6 +268,10 @@ cause and the fix that was made. All runs are on the schematic.
   by 0.09 mV with no mismatch (typical, 2.048 MS/s), so int1_offset now
   takes its first sample at the end of the second p2 and its last eight
   integrations later.
+- The start-up error at slow_cold, 2.048 MS/s was 20.72 mV with the late
+  store release and Cc 0.73 pF (start-up bench, outside CI) and 36.78 mV
+  with Cc 0.80 pF in the CI run of commit 0d41f7b. It meets the 50 mV row,
+  and the cause of the rise was not traced.
 
 1.6 Drawn core
 --------------
@@ -904,6 +908,13 @@ halves a whole-circuit run, still aborts at a comparator decision
 (section 1.4). The remaining levers are a deck that converges at the cold
 crossings, which would remove 33 minutes of failing searches, reltol 1e-3
 once that divergence is removed, and cheaper offset samples.
+
+A clean-clone run of commit 0d41f7b with an empty HOME took 68 min 23 s and
+415 core-minutes. int1_loop now stops when its search fails, so its six
+crossing runs took 14 wall minutes in all (98 to 165 s each), and the new
+small-step bench took 59 (558 to 613 s each, step limit tclk/1000). The
+modulator runs summed to 177 minutes, the 80 offset samples to 129, the
+start-up runs to 70 and the model runs to 15.
 
 2.7 Wiring capacitance of the drawn core by net
 -----------------------------------------------
@@ -1575,6 +1586,65 @@ the step. The phase margin there is 67.33 degrees, so the loop gain near
 its crossing does not show that mode. Its source was not traced. At 256 kS/s the responses overshoot
 once and then settle from one side, the shape of a slow pole-zero doublet
 rather than of a ring.
+
+The bench was run again with Cc 0.80 pF on the extracted core (signoff sim
+of int1.toml, int1_ring, commit 0f1783c, one run each, step limit
+tclk/1000). The table gives the figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 10 20 16 14 12
+
+   * - Crossing
+     - Speed
+     - Overshoot p1 / p2 (%)
+     - Lobes p1 / p2
+     - Decay p2
+     - Result
+   * - ff, -40 C, 1.32 V
+     - 1
+     - 11.33 / 2.80
+     - 2 / 1
+     - 0.14
+     - met
+   * - ff, -40 C, 1.32 V
+     - 0
+     - 12.82 / 8.11
+     - 3 / 1
+     - 0.01
+     - ringing missed
+   * - ss, -40 C, 1.32 V
+     - 1
+     - 7.45 / 0.37
+     - 2 / 0
+     - 0.00
+     - met
+   * - ss, -40 C, 1.32 V
+     - 0
+     - 8.69 / 5.59
+     - 2 / 1
+     - 0.00
+     - met
+   * - ss, bcs, -40 C, 1.08 V
+     - 1
+     - 8.74 / 0.00
+     - 4 / 0
+     - 0.00
+     - ringing missed
+   * - ss, bcs, -40 C, 1.08 V
+     - 0
+     - 5.12 / 5.85
+     - 1 / 1
+     - 0.02
+     - met
+
+At ss with bcs passives and 2.048 MS/s the p1 response of the 2.78 mV
+output step peaks 8 % beyond its final level at 9.7 ns, swings 10 % the
+other way at 15.6 ns, then 1.3 % at 21 ns, and stays within 0.1 % after
+30 ns. The second lobe is larger than the first, which no two-pole loop
+gives, and the loop gain (67.33 degrees there with Cc 0.73 pF) shows no
+second crossing. The output also moved by 0.24 mV, 9 % of the step, in the
+120 ns before the step, so lobes near 1 % carry that much doubt.
 
 3 Runs outside CI
 =================

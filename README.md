@@ -28,7 +28,9 @@ standard cells. It holds both integrators in reset while RST_N is low and
 for 5 rising CLK edges after RST_N rises. A change of SPEED passes a
 two-stage synchroniser, reaches the bias and the op-amps on a rising CLK
 edge, and holds the integrators in reset for 5 cycles from that edge, the
-time that the class-AB restore needs. DOUT is registered on the falling
+time that the class-AB restore needs. The class-AB stores stay tied to
+their bias for one more cycle, so that each is released with its op-amp's
+loop closed and Y at its operating level. DOUT is registered on the falling
 CLK edge, half a cycle after the comparator decides. The block diagram
 shows the signal path and the cells.
 
@@ -41,13 +43,13 @@ INN ---+     ota, Cs1/Ci1, cmfb                 ota, Cs2/Ci2, cmfb  StrongARM + 
                 +------------ [ dacgate ] <--------+--------------------------------+
 CLK ---------> [ clkgen ]   p1 p1d p2 p2d and complements to every switch           |
 IBIAS -------> [ bias ]     op-amp bias currents, vcmi, vcmo, vbc                   |
-RST_N, SPEED -> [ dsm_ctrl ] int_rst, speed_sync, DOUT register <-------------------+--> DOUT
+RST_N, SPEED -> [ dsm_ctrl ] int_rst, store_rst, speed_sync, DOUT <-----------------+--> DOUT
 ```
 
 ## 2 Results
 
 The figures below come from the sign-off run of CI (`.ci/run` on a clean
-clone of commit c31865d, fixed seeds), `signoff run signoff/dsm.toml` and
+clone of commit 0d41f7b, fixed seeds), `signoff run signoff/dsm.toml` and
 `signoff run signoff/int1.toml`. int1_core is simulated from its extracted
 layout (Magic's netlist with the parallel fingers merged, matched against
 the schematic by LVS). Every other analog cell is the schematic, with
@@ -66,29 +68,32 @@ names.
 | opamp_gain | >= 60 dB | 63.68 dB | fast_hot, 256 kS/s | schematic ota | met |
 | opamp_gain_swing (own row) | >= 60 dB | 63.04 dB | fast_hot, 256 kS/s | schematic ota | met |
 | core_gain (int1.toml) | >= 60 dB | 63.78 dB | fast_hot, 256 kS/s | extracted | met |
-| phase_margin (int1, p1 and p2) | >= 55 deg | 62.32 deg | slow_cold, 256 kS/s | extracted | met |
-| crossing_phase_margin (own row, int1.toml) | >= 55 deg | 54.82 deg, and no operating point at 256 kS/s | ff, -40 C, 1.32 V, 2.048 MS/s; three cold crossings at 256 kS/s | extracted | unmet, pending |
-| cm_margin_int1 | >= 45 deg | 130.2 deg | fast_hot, 256 kS/s | extracted | met |
-| phase_margin_int2 | >= 55 deg | 78.12 deg | fast_hot, 2.048 MS/s | schematic | met |
-| cm_margin_int2 | >= 45 deg | 122.7 deg | fast_hot, 256 kS/s | schematic | met |
-| settling | <= 150 ns | 68.27 ns | slow_cold | extracted | met |
-| crossing_settling (own row, int1.toml) | <= 150 ns | 74.99 ns | ss, 85 C, 1.08 V | extracted | met |
-| offset, 40 samples at each speed | +-5 mV | 4.77 mV at 2.048 MS/s (mean 0.23 mV, sigma 1.51 mV), 4.68 mV at 256 kS/s (mean 0.22 mV, sigma 1.48 mV) | typical | extracted | met |
-| ones_density at +0.25 | 0.605 to 0.645 | 0.625 | all three corners | extracted core, dsm_ctrl in Icarus | met |
+| phase_margin (int1, p1 and p2) | >= 55 deg | 65.91 deg | slow_cold, 2.048 MS/s | extracted | met |
+| crossing_phase_margin (own row, int1.toml) | >= 55 deg | 59.16 deg where found; no operating point at two points | ff, -40 C, 1.32 V, 2.048 MS/s; no point at ff, -40 C, 1.32 V, 256 kS/s and ss, bcs, -40 C, 1.08 V, 2.048 MS/s | extracted | unmet, pending |
+| crossing_step_overshoot (own row, int1.toml) | <= 13 % | 12.82 % | ff, -40 C, 1.32 V, 256 kS/s | extracted | met |
+| crossing_step_ringing (own row, int1.toml) | <= 2 lobes | 4 lobes | ss, bcs, -40 C, 1.08 V, 2.048 MS/s (3 at ff, -40 C, 1.32 V, 256 kS/s) | extracted | unmet, pending |
+| cm_margin_int1 | >= 45 deg | 129.8 deg | fast_hot, 256 kS/s | extracted | met |
+| phase_margin_int2 | >= 55 deg | 80.23 deg | fast_hot, 2.048 MS/s | schematic | met |
+| cm_margin_int2 | >= 45 deg | 122.4 deg | fast_hot, 256 kS/s | schematic | met |
+| settling | <= 150 ns | 76.34 ns | slow_cold | extracted | met |
+| crossing_settling (own row, int1.toml) | <= 150 ns | 88.44 ns | ss, 85 C, 1.08 V | extracted | met |
+| offset, 40 samples at each speed | +-5 mV | 5.09 mV at 2.048 MS/s (mean 0.02 mV, sigma 1.69 mV), 4.63 mV at 256 kS/s (mean 0.01 mV, sigma 1.54 mV) | typical | extracted | unmet at 2.048 MS/s, pending |
+| reset_store (own row), 40 samples at each speed | <= 5 mV | 1.91 mV | typical, 2.048 MS/s | extracted | met |
+| ones_density at +0.25 | 0.605 to 0.645 | 0.625 to 0.630 | all three corners | extracted core, dsm_ctrl in Icarus | met |
 | transfer_typical | <= 0.02 | 0.005 | typical, -0.5 full scale, 2.048 MS/s | extracted core, dsm_ctrl in Icarus | met |
-| supply_fast | <= 300 uA | 143.59 uA | typical | extracted core, dsm_ctrl in Icarus | met |
+| supply_fast | <= 300 uA | 143.57 uA | typical | extracted core, dsm_ctrl in Icarus | met |
 | supply_slow | <= 60 uA | 32.97 uA | typical | extracted core, dsm_ctrl in Icarus | met |
 | reset_release (own row) | 5 edges | 5 | all three corners | extracted core, dsm_ctrl in Icarus | met |
-| startup | <= 50 mV | 20.72 mV | slow_cold, 2.048 MS/s | extracted core, dsm_ctrl as transistors | met |
-| startup_supply_fast, startup_supply_slow (own rows) | <= 300 uA, <= 60 uA | 152.3 uA, 37.43 uA | fast_hot | extracted core, dsm_ctrl as transistors (in Icarus at 256 kS/s) | met |
+| startup | <= 50 mV | 36.78 mV | slow_cold, 2.048 MS/s | extracted core, dsm_ctrl as transistors | met |
+| startup_supply_fast, startup_supply_slow (own rows) | <= 300 uA, <= 60 uA | 152.4 uA, 37.43 uA | fast_hot | extracted core, dsm_ctrl as transistors (in Icarus at 256 kS/s) | met |
 | startup_dout (own row) | 0 | 0 | every corner and speed | extracted core, dsm_ctrl as transistors (in Icarus at 256 kS/s) | met |
-| sndr | >= 72 dB | 74.70 dB (estimate) | fast_hot, 2.048 MS/s | model | met |
-| sndr_stretch | >= 80 dB | 74.82 dB, best 76.94 dB (estimate) | fast_hot, 256 kS/s | model | missed (stretch, gates nothing) |
-| model_agreement | <= 0.015 | 0.005 | slow_cold, 2.048 MS/s | model against extracted core | met |
-| int1_state_agreement, int2_state_agreement (own rows) | <= 0.02 | 0.00028, 0.00182 | fast_hot, 2.048 MS/s | model against extracted core | met |
+| sndr | >= 72 dB | 74.87 dB (estimate) | fast_hot, 256 kS/s | model | met |
+| sndr_stretch | >= 80 dB | 74.87 dB, best 76.80 dB (estimate) | fast_hot, 256 kS/s | model | missed (stretch, gates nothing) |
+| model_agreement | <= 0.015 | 0.005 | typical, 2.048 MS/s | model against extracted core | met |
+| int1_state_agreement, int2_state_agreement (own rows) | <= 0.02 | 0.00078, 0.0078 | fast_hot, 2.048 MS/s | model against extracted core | met |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | RTL | Icarus | met |
 | logic_route | 0 | 0 | routed dsm_ctrl | OpenROAD flow | met |
-| logic_slack_slow, logic_slack_fast | >= 0 ns | 2.099 ns, 0.332 ns | 1.08 V 125 C and 1.32 V -40 C libraries, 5 % derate | OpenROAD flow | met |
+| logic_slack_slow, logic_slack_fast | >= 0 ns | 2.105 ns, 0.334 ns | 1.08 V 125 C and 1.32 V -40 C libraries, 5 % derate | OpenROAD flow | met |
 | DRC, LVS, own rule check (int1_core) | 0 errors, match, 0 | 0, match, 0 | layout | extracted | met |
 
 Some figures above need a caveat.
@@ -110,11 +115,22 @@ Some figures above need a caveat.
   (at most 32 cycles). With the planted CMFB fault's block figures the int2
   figure is 0.0515 at typical (design notes, section 5.4).
 - int1_loop and int2_loop find their operating point without a node
-  shunt. At the three cold crossings of int1.toml at 256 kS/s int1_loop
-  finds none, and at ff, -40 C, 1.32 V and 2.048 MS/s its margin misses
-  the row by 0.18 degrees (design notes, sections 1.4 and 3.4). Both
-  cases are in `signoff/pending`, and so is the model's SNDR at the
+  shunt. int1_loop refuses a point whose DC-loop ties carry more than
+  1 nV, which is how ngspice's transient fallback shows, and stops when its
+  search fails. On the extracted core it finds no point at ff, -40 C,
+  1.32 V, 256 kS/s and at ss with bcs passives, -40 C, 1.08 V, 2.048 MS/s
+  (design notes, section 2.10). The small-step rows hold the loop at every
+  cold crossing from a real power-up, without an operating point. Both
+  misses are in `signoff/pending`, and so is the model's SNDR at the
   crossings where it has no value for the same reason.
+- The offset at 2.048 MS/s misses the 5 mV row by 0.09 mV. Releasing the
+  class-AB stores one cycle after the integrators removed a store error
+  that had hidden about 4 % of the offset there, and no attempt on the
+  second-stage NMOS share was kept (design notes, section 2.9). The row
+  and the 4.0 mV design aim at both speeds are in `signoff/pending`.
+- The start-up error at slow_cold, 2.048 MS/s rose from 20.72 to 36.78 mV
+  with the later store release and Cc 0.80 pF. It meets the 50 mV row,
+  and its cause was not traced.
 - opamp_ac and core_ac still give nodeset starting guesses, listed in
   `signoff/pending`.
 
@@ -127,9 +143,8 @@ block decks, and sndr fails. In `tests/faults/dsm_ctrl_hold_short.patch`
 int_rst is taken one stage early from the hold chain, and logic_bench
 fails. In `tests/faults/int1_core_dummy_joint.patch` the loop that joins
 the dummy capacitors of the array starts one pair late, so a dummy plate
-floats, and LVS of int1.toml fails. The run of dsm.toml ends SIGNOFF PASS,
-and int1.toml ends SIGNOFF OPEN with its failing item in
-`signoff/pending`.
+floats, and LVS of int1.toml fails. Both configurations end SIGNOFF OPEN,
+with every failing item in `signoff/pending`.
 
 ![int1_core layout](doc/int1_core_layout.png)
 
@@ -178,18 +193,19 @@ both configurations side by side and each simulation on one core.
 
 | Job | Time |
 |---|---|
-| one whole-circuit run, 222.5 cycles, extracted core, dsm_ctrl through d_cosim, with the model | 1709 to 1961 s |
-| one start-up run, dsm_ctrl as transistors at 2.048 MS/s, through d_cosim at 256 kS/s | 789 to 951 s, 482 to 545 s |
-| one model bench run (block decks and 65536 model cycles) | 153 to 230 s |
-| one offset sample | 63 to 106 s |
-| `signoff run signoff/int1.toml` (DRC, LVS, extraction, core_gain, crossing rows, fault) | about 17 minutes beside dsm.toml |
-| `.ci/run`, wall time on 8 cores | 67 min 49 s |
-| `.ci/run`, CPU time (user of `time .ci/run`) | 420 core-minutes |
+| one whole-circuit run, 222.5 cycles, extracted core, dsm_ctrl through d_cosim, with the model | 1655 to 1886 s |
+| one start-up run, dsm_ctrl as transistors at 2.048 MS/s, through d_cosim at 256 kS/s | 433 to 1054 s in all |
+| one model bench run (block decks and 65536 model cycles) | 131 to 177 s |
+| one offset sample | 58 to 155 s |
+| one small-step run (int1_ring) | 558 to 613 s |
+| `signoff run signoff/int1.toml` (DRC, LVS, extraction, core_gain, crossing rows, fault) | about 13 minutes of rows beside dsm.toml |
+| `.ci/run`, wall time on 8 cores | 68 min 23 s |
+| `.ci/run`, CPU time (user of `time .ci/run`) | 415 core-minutes |
 
 The 30-minute and 200 core-minute targets for CI are missed, and they
 stand in `signoff/pending` with the 6-minute budget of one whole-circuit
-run and what takes the time (design notes, section 2.6). dsm_ctrl holds 8
-flip-flops (294 transistors) beside 312 MOS devices of the analog part.
+run and what takes the time (design notes, section 2.6). dsm_ctrl holds 9
+flip-flops (334 transistors) beside 312 MOS devices of the analog part.
 As transistors it made a whole-circuit run 2.1 to 2.2 times as long
 (design notes, section 2.2), so the modulator bench runs its gate netlist
 in Icarus.
